@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# Makefile    build, convert and check cricyc
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+VIN      ?= 0.3
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
+SEQUENCES := settle offset ota_ac hold_loop unity_loop cmfb_loop
+
+# Held-step plans, one word a step (tools/stepgen.py)
+PLAN_settle     := sample*12 hold*2
+PLAN_offset     := sample*12 hold compare store transfer:0 restore residue \
+                   sample*2 hold compare store transfer:+1 restore residue \
+                   sample*2 hold compare store transfer:-1 restore residue
+PLAN_ota_ac     := sample*12 hold*2 sample*10 hold*2
+PLAN_hold_loop  := sample*12 hold compare store transfer:0 restore residue*10 store*10
+PLAN_unity_loop := sample*30 hold compare store transfer:0 restore*10
+PLAN_cmfb_loop  := sample*12 hold compare store transfer:0 restore residue*10
+
+.PHONY: all build convert test check clean
+
+all: build
+
+build: build/fsm_top.so build/fsm_cells.sp $(SEQUENCES:%=build/seq/seq_%.inc)
+
+# FSM for d_cosim; vlnggen names the object after its first .v file
+build/fsm_top.so: $(RTL)
+	mkdir -p build
+	cp rtl/fsm_top.sv build/fsm_top.v
+	cd build && rm -rf fsm_top_obj_dir && ngspice vlnggen fsm_top.v ../rtl/cyclic_fsm.sv > vlnggen.log 2>&1 \
+	  || { cat vlnggen.log; exit 1; }
+	test -f $@
+
+# FSM as kit cells for the power bench
+build/fsm_cells.json: rtl/cyclic_fsm.sv
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/synth.log -p "read_slang rtl/cyclic_fsm.sv; \
+	  hierarchy -top cyclic_fsm; synth -top cyclic_fsm -flatten; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge; \
+	  stat -liberty $(LIBERTY); write_json $@"
+
+build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
+	$(PYTHON) tools/netlist2spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice --top cyclic_fsm -o $@
+
+build/seq/seq_%.inc: tools/stepgen.py Makefile
+	mkdir -p build/seq
+	$(PYTHON) tools/stepgen.py "$(PLAN_$*)" --title seq_$*.inc -o $@
+
+# One conversion of the whole macro at the typical corner
+convert: build
+	$(PYTHON) tools/convert.py $(VIN)
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
+
+check: build test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

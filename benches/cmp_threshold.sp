@@ -1,0 +1,175 @@
+cmp_threshold: comparator thresholds at +Vref/4 and -Vref/4
+* ----------------------------------------------------------------------------
+* cmp_threshold.sp    comparator threshold search, both polarities
+* ----------------------------------------------------------------------------
+
+* Every trial is a fresh transient from 0 V (tran uic), because the comparator
+* has floating nodes. The supply ramps in the first microsecond, and then a
+* dummy compare at -vx and the trial compare at vx follow, each a reset step
+* and a compare step as in the macro. The dummy leaves a firm decision of the
+* opposite input in the output latch, so the trial starts from a previous
+* decision and not from the power-up state.
+.param vx = 0
+.include $ROOT/benches/sources.inc
+
+* Step edges
+.param tdummy = {1.5*tclk}
+.param ttrial = {3.5*tclk}
+.param tclose = 10n
+.param tedge  = 1n
+.csparam tstop = {ttrial + 2.25*tclk}
+
+* Second bias current, one per comparator as in the macro
+Ibiaslo  vdd      ibiaslo pwl(0 0 {tramp} 1u)
+Rbiaslo  vdd      ibiaslo 100Meg
+
+* Residue node, 1 pF behind 2 kohm, moved from -vx to vx in the trial's reset step
+Vinp     inp_s    0 pwl(0 0 {tramp} {vcm - vx/2} {ttrial + 20n} {vcm - vx/2} {ttrial + 30n} {vcm + vx/2})
+Rinp     inp_s    inp 2k
+Cinp     inp      vss 1p
+Vinn     inn_s    0 pwl(0 0 {tramp} {vcm + vx/2} {ttrial + 20n} {vcm + vx/2} {ttrial + 30n} {vcm - vx/2})
+Rinn     inn_s    inn 2k
+Cinn     inn      vss 1p
+
+* Phases, closing 10 ns after the rising clock edge and opening at the next
+Vphr     phr_s    0 pwl(0 0
++ {tdummy + tclose}        0     {tdummy + tclose + tedge}        {vdd}
++ {tdummy + tclk}          {vdd} {tdummy + tclk + tedge}          0
++ {ttrial + tclose}        0     {ttrial + tclose + tedge}        {vdd}
++ {ttrial + tclk}          {vdd} {ttrial + tclk + tedge}          0)
+Rphr     phr_s    phr 100
+Vphrb    phrb_s   0 pwl(0 0 {tramp} {vdd}
++ {tdummy + tclose}        {vdd} {tdummy + tclose + tedge}        0
++ {tdummy + tclk}          0     {tdummy + tclk + tedge}          {vdd}
++ {ttrial + tclose}        {vdd} {ttrial + tclose + tedge}        0
++ {ttrial + tclk}          0     {ttrial + tclk + tedge}          {vdd})
+Rphrb    phrb_s   phrb 100
+Vphc     phc_s    0 pwl(0 0
++ {tdummy + tclk + tclose} 0     {tdummy + tclk + tclose + tedge} {vdd}
++ {ttrial}                 {vdd} {ttrial + tedge}                 0
++ {ttrial + tclk + tclose} 0     {ttrial + tclk + tclose + tedge} {vdd})
+Rphc     phc_s    phc 100
+Vphcb    phcb_s   0 pwl(0 0 {tramp} {vdd}
++ {tdummy + tclk + tclose} {vdd} {tdummy + tclk + tclose + tedge} 0
++ {ttrial}                 0     {ttrial + tedge}                 {vdd}
++ {ttrial + tclk + tclose} {vdd} {ttrial + tclk + tclose + tedge} 0)
+Rphcb    phcb_s   phcb 100
+
+* Strobe, high from the falling clock edge of each compare step
+Vstrobe  strobe_s 0 pwl(0 0
++ {tdummy + 1.5*tclk}      0     {tdummy + 1.5*tclk + tedge}      {vdd}
++ {ttrial}                 {vdd} {ttrial + tedge}                 0
++ {ttrial + 1.5*tclk}      0     {ttrial + 1.5*tclk + tedge}      {vdd})
+Rstrobe  strobe_s strobe 100
+
+* Comparators, the second with its reference pins exchanged
+xhi vdd vss ibias   inp inn vrefp vrefn vcm phr phrb phc phcb strobe outhi comparator
+xlo vdd vss ibiaslo inp inn vrefn vrefp vcm phr phrb phc phcb strobe outlo comparator
+
+.control
+set num_threads=1
+let window    = 70m
+let steps     = 10
+let found     = 0
+let threshold = vector(2)
+let vrefm     = vector(2)
+
+* Search, polarity 0 about +Vref/4 on xhi and 1 about -Vref/4 on xlo
+let polarity = 0
+while polarity lt 2
+  let nominal = vrefv/4
+  if polarity = 1
+    let nominal = -vrefv/4
+  end
+  let low = nominal - window
+  let high = nominal + window
+  let bracketed = 1
+
+  * A trial that ends early, leaves its output between logic levels or does
+  * not bracket the threshold at the window ends echoes an Error line and
+  * stops the search, so that no figure is printed and the run fails.
+  let trial = 0
+  while trial lt steps + 2
+    let level = (low + high)/2
+    if trial = 0
+      let level = low
+    end
+    if trial = 1
+      let level = high
+    end
+    alterparam vx = $&level
+    reset
+    save v(outhi) v(outlo) v(vrefp) v(vrefn)
+    tran 1n $&tstop 0 5n uic
+
+    * Decision at the end of the trial
+    let last = length(time) - 1
+    let tend = time[last]
+    if tend lt tstop - 1n
+      echo "Error: trial $&trial of polarity $&polarity stopped at $&tend s"
+      let bracketed = 0
+      break
+    end
+    let out = v(outhi)
+    if polarity = 1
+      let out = v(outlo)
+    end
+    let outend = out[last]
+    let decision = outend gt vddv/2
+    if abs(outend - vddv/2) lt 0.3*vddv
+      echo "Error: output at $&outend V is no logic level, trial $&trial of polarity $&polarity"
+      let bracketed = 0
+      break
+    end
+    let vrefm[polarity] = v(vrefp)[last] - v(vrefn)[last]
+
+    * Window ends, then halving
+    if trial = 0
+      if decision = 1
+        echo "Error: decides high at the low end of the window, polarity $&polarity"
+        let bracketed = 0
+        break
+      end
+    end
+    if trial = 1
+      if decision = 0
+        echo "Error: decides low at the high end of the window, polarity $&polarity"
+        let bracketed = 0
+        break
+      end
+    end
+    if trial gt 1
+      if decision = 1
+        let high = level
+      else
+        let low = level
+      end
+    end
+    destroy all
+    let trial = trial + 1
+  end
+
+  if bracketed = 0
+    break
+  end
+  let threshold[polarity] = (low + high)/2
+  let found = found + 1
+  let polarity = polarity + 1
+end
+
+* Figures, the worse polarity with its sign
+if found = 2
+  let threshold_hi_mv = 1000*threshold[0]
+  let threshold_lo_mv = 1000*threshold[1]
+  let error_hi_mv     = 1000*(threshold[0] - vrefm[0]/4)
+  let error_lo_mv     = 1000*(threshold[1] + vrefm[1]/4)
+  let error_mv = error_hi_mv
+  if abs(error_lo_mv) gt abs(error_hi_mv)
+    let error_mv = error_lo_mv
+  end
+  echo "threshold_hi_mv = $&threshold_hi_mv"
+  echo "threshold_lo_mv = $&threshold_lo_mv"
+  echo "error_mv = $&error_mv"
+end
+.endc
+.end

@@ -1,0 +1,31 @@
+unity_loop: OTA loop phase margin in the unity-feedback steps
+* ----------------------------------------------------------------------------
+* unity_loop.sp    differential loop in steps 1 and 6
+* ----------------------------------------------------------------------------
+
+* Step 1 ties the OTA in unity feedback and step 6 holds CD in feedback,
+* crossed, both with the extra Miller capacitance; the lower margin counts.
+.param nsign = -1
+.param ton   = 15u
+.param tstop = 35.6u
+.param vin   = 0.1
+.include $ROOT/spice/adc.sp
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/seq/seq_unity_loop.inc
+.include $ROOT/benches/loop_probe.inc
+
+Vinp vinp_s 0 {vcm + vin/2}
+Vinn vinn_s 0 {vcm - vin/2}
+Rinp vinp_s vinp 1k
+Rinn vinn_s vinn 1k
+
+xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
++ f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
++ adc_analog
+
+.include $ROOT/benches/loop_run.inc
+.control
+echo "window unity1 16e-6 20e-6" >> loop_setup.txt
+echo "window unity6 30e-6 34e-6" >> loop_setup.txt
+.endc
+.end

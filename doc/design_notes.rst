@@ -1,0 +1,192 @@
+=====================
+cricyc design notes
+=====================
+
+Each entry records a design failure met while building the macro, with its
+cause and its fix. Figures name the run that made them, and all of them come
+from schematic simulation unless marked otherwise.
+
+1 OTA and CMFB
+==============
+
+1.1 DC gain of 57 dB on the first cut
+-------------------------------------
+
+The sg13_lv NMOS has a low output resistance (gds/Id about 0.7/V at
+L = 0.5 um and still 0.3 to 0.5/V at L = 2 to 4 um), so a plain two-stage
+amplifier stopped at 57 dB. The NMOS output devices are now cascoded, and
+the input pair and the PMOS drivers use L = 1 um. The block run that sized it
+gave 71.9 dB at tt, 73.3 dB at ss_cold and 67.0 dB at ff_hot (loop gain at
+10 Hz in an AC dev deck with a stand-in CMFB, outside the sign-off benches).
+
+1.2 Latched at 0 V in unity feedback
+------------------------------------
+
+With fixed PMOS loads an output at 0 V starved the input pair, because in
+step 1 the input common mode follows the output, and the amplifier stayed at
+0 V. The loads now carry all of the first-stage current and follow cmc,
+and 0.2 uA keepers pull the first-stage outputs down.
+
+1.3 Tail boost closed a positive common-mode loop
+-------------------------------------------------
+
+Coupling the whole tail to the common source fed the input common mode back
+into the tail current. Only a small boost device is coupled now, and the
+main tail is fixed.
+
+1.4 CMFB margin read at the wrong break
+--------------------------------------
+
+A break at cmc gave a sign-flipped and misleading margin, because the OTA's
+own common-mode path through the input pair is a second loop. The margin is
+read at the output split, where both paths open, which showed 35 degrees at
+full coupling. A 180 fF divider capacitor on cmc brought it to 56 degrees or
+more in the block runs.
+
+1.5 Step 8 phase margin of 53 degrees
+-------------------------------------
+
+CD adds 1 pF of load in steps 4 and 8, which lowers the second pole. The
+nulling resistor was raised from 7 to 16 kohm, for 64 degrees or more in
+the block runs.
+
+1.6 CMFB refresh kick
+---------------------
+
+At each refresh the capacitors pulled about CR (y - vcm) from each output, a
+differential kick of 26 mV. CR is now 25 fF, half of CS. In the macro the
+refresh capacitors meet the outputs while the clock is high (core.sp swaps
+the phases), because with the clock low the kick landed at the comparator
+strobe and in the middle of every step. The settle bench at tt still sees a
+0.87 mV disturbance after the falling edge of a hold step (settle run,
+mid_step_error_mv), which recovers before the end of the step.
+
+1.7 DC sweep at ss_cold
+-----------------------
+
+The plan left the input pair's headroom at ss_cold open. The OTA's first DC
+sweep (mos_ss, 1.14 V, -20 C, input common mode 0.6 V, outp forced to
+0.85 V and outn to 0.35 V by a bench offset) gave the margins below, as
+|Vds| - vdss from PSP. The NMOS pair's |Vgs| is 0.280 V with its source at
+0.320 V, so the pair fits below vcm with room to spare. The block run is a
+dev deck outside the sign-off benches.
+
+The margins of every device are given in the following table.
+
+=================  ===============================  =========  ============
+Device             Role                             Id (uA)    Margin (mV)
+=================  ===============================  =========  ============
+XM1A, XM1B         input pair                       2.29       230, 233
+XMT                tail                             3.91       217
+XMB                boost, at rest                   0.68       202
+XMLA, XMLB         loads                            2.49       340
+XMKA, XMKB         keepers                          0.20       538
+XMCM, XMCD         CMFB mirror                      1.19       478, 403
+XMPA               PMOS driver, outp at 0.85 V      3.17       189
+XMPB               PMOS driver, outn at 0.35 V      3.10       690
+XMNA, XMQA         NMOS output, cascode (outp)      3.17       103, 553
+XMNB, XMQB         NMOS output, cascode (outn)      3.10       86, 68
+bias devices       references, mirrors, cascode     0.4 - 1.0  244 - 614
+=================  ===============================  =========  ============
+
+Every signal device keeps at least 50 mV beyond saturation. The
+pseudo-resistors (XMR*) are in triode by intent, XMVD sets the cascode bias
+at -77 mV, and the CX switches are off in this state.
+
+2 Comparator
+============
+
+2.1 Threshold followed the previous decision
+--------------------------------------------
+
+A NAND SR latch straight on the StrongARM outputs loaded them unequally
+with its state, so the threshold read 119.8 mV after a high decision and
+130.2 mV after a low one. Equal inverters now sit between the StrongARM
+latch and a NOR SR latch, and both histories give 125.1 mV.
+
+2.2 Preamplifier current when off
+---------------------------------
+
+The tail still conducted 18 nA at ff_hot with its gate at vss. It now sits
+on two parallel enable switches (phr, phc), and the preamplifier's off
+current is 1.4 nA. The whole comparator still draws 16 nA idle at ff_hot
+(about 0.02 uW).
+
+2.3 Threshold spread under mismatch
+-----------------------------------
+
+Minimum-size latch devices behind a preamplifier gain of about 2.3 gave a
+threshold sigma of 13 mV. Larger latch and preamplifier pairs gave 9.5 mV
+(10 fixed-seed samples at tt in a block run).
+
+3 Network and phase driver
+==========================
+
+3.1 Transmission-gate dead zone at ss_cold
+------------------------------------------
+
+Every switch's signal range holds vcm, where at ss_cold and 1.14 V both
+devices sit near threshold, so a 2/4 um gate measured 13 kohm. The loop
+switches are now a 12 um single-finger NMOS with a 16 um PMOS (1.86 kohm
+worst, at 0.61 V) and the vcm switches 6/8 um (4.65 kohm). The gate load grew
+about fourfold, so the crossbar and X lines have stronger drivers.
+
+3.2 One delay line per group drew too much power
+------------------------------------------------
+
+A 10 ns delay for every enable needed about 40 fF per group. Two shared
+delays of the clock (4 ns and 10 ns) now clock a latch per group, so every
+closing and late opening counts from the clock edge. This needs the enables
+to change only in the clock's high half, which the FSM's registers ensure.
+One conversion at tt draws 2.40 uW in the driver and the switch gates
+(block run).
+
+3.3 Amplifier offset only partly cancelled
+------------------------------------------
+
+With a stand-in amplifier of +-5 mV offset, about 0.17 Voff remained in y7
+and 0.06 Voff in y2. The likely cause is the junction and overlap
+capacitance of the six large switches at the summing node, which CD = C1
+does not cancel. This is open; the offset bench measures its effect with
+the real OTA.
+
+3.4 Leakage at ff_hot beyond the residue range
+----------------------------------------------
+
+With y driven to +-1.1 V by a wrong decision, the open U switch leaked from
+y into X and gave 5.8 and 7.4 mV errors at ff_hot. It lies outside the valid
+residue range and is open.
+
+4 Integration
+=============
+
+4.1 Amplifier polarity
+----------------------
+
+The OTA's outp follows its own inp, while the network expects its inp
+terminal to pull outp down. The first settle run railed the output at
+1.2 V differential. core.sp now lands the network's inp terminal on the OTA's
+inn pin.
+
+4.2 No operating point
+----------------------
+
+The switched-capacitor CMFB and the floating plates leave .op without a
+solution (gmin and source stepping both failed). Every bench now starts
+from 0 V on every node (tran uic) and ramps the supply, references and bias
+in the first microsecond, so each bench also repeats the start-up.
+
+4.3 Time step too small
+-----------------------
+
+With method=gear, runs stopped at the CMFB phase edges with "timestep too
+small" at node vcm. The trapezoidal method with rshunt = 1e12 runs through.
+The shunt is 1 Tohm on every node, so it leaks under 1 pA and moves a held
+1 pF plate by less than 25 uV over a 40 us conversion (0.03 LSB).
+
+4.4 Simulation time
+-------------------
+
+A maximum time step of 0.5 ns made an 11.6 us hold bench take 7 minutes.
+The held-step benches now use 5 ns and the conversion benches 10 ns as
+their largest step, and the step control refines at the edges.

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# convert.py    one whole-macro conversion at the typical corner
+# ----------------------------------------------------------------------------
+"""Convert one DC input with the whole macro on transistors (tt, 1.2 V, 27 C).
+
+The run folder is build/convert. It holds the deck, the log and the
+.spiceinit that loads the kit's compiled device models.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice"
+CELLS = ["ota", "cmfb", "scnet", "core", "comparator", "phasegen", "adc"]
+FULL_SCALE = 0.5
+
+SPICEINIT = "".join(f"osdi '{MODELS}/osdi/{name}.osdi'\n"
+                    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+
+HEADER = f"""convert: one conversion at tt
+.lib {MODELS}/models/cornerMOSlv.lib mos_tt
+.lib {MODELS}/models/cornerRES.lib res_typ
+.lib {MODELS}/models/cornerCAP.lib cap_typ
+.temp 27
+.param vdd = 1.2
+.param vref = 0.5
+.include {PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+"""
+
+
+def deck(vin):
+    lines = [HEADER]
+    lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
+    lines += [f".param nconv = 1",
+              f".param vin0 = {vin}", f".param vin1 = {vin}",
+              f".param vin2 = {vin}", f".param vin3 = {vin}",
+              f'.model fsmcosim d_cosim simulation="{ROOT}/build/fsm_top" delay=0.3n',
+              f".option method=trap reltol=1e-4 abstol=1e-10 rshunt=1e12",
+              f".include {ROOT}/benches/sources.inc",
+              f".include {ROOT}/benches/conv_bench.inc",
+              f".include {ROOT}/benches/conv_measure.inc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("vin", help="differential input in volts, full scale +-0.5 V")
+    args = parser.parse_args(argv)
+    try:
+        vin = float(args.vin)
+    except ValueError:
+        print(f"convert: VIN must be a number of volts, not '{args.vin}'", file=sys.stderr)
+        return 2
+    if not -2 * FULL_SCALE <= vin <= 2 * FULL_SCALE:
+        print(f"convert: VIN = {vin} V lies beyond twice the +-{FULL_SCALE} V full scale",
+              file=sys.stderr)
+        return 2
+    if not os.path.exists(os.path.join(ROOT, "build", "fsm_top.so")):
+        print("convert: build/fsm_top.so is missing; run 'make build'", file=sys.stderr)
+        return 2
+
+    folder = os.path.join(ROOT, "build", "convert")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+    with open(os.path.join(folder, "convert.sp"), "w") as handle:
+        handle.write(deck(vin))
+    with open(os.path.join(folder, "convert.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, "convert.log")) as log:
+        text = log.read()
+    found = re.search(r"conversion 0 vin (\S+) code (\S+) ideal (\S+)", text)
+    if status != 0 or not found or re.search(r"^Error|simulation interrupted", text,
+                                             re.MULTILINE | re.IGNORECASE):
+        print(f"convert: the simulation failed; see {folder}/convert.log", file=sys.stderr)
+        return 1
+    code, ideal = int(float(found.group(2))), int(float(found.group(3)))
+    print(f"vin {vin:+.4f} V  code {code}  ideal {ideal}  error {code - ideal:+d} LSB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
