@@ -29,6 +29,7 @@ while k < nconv
   let done_read = -1
   meas tran code_read find codev at=$&tread
   meas tran done_read find v(done) at=$&tread
+  let code_read = floor(code_read + 0.5)
   let ideal = floor(1024*inputs[k]/(2*vrefv) + 512.25)
   if ideal < 0
     let ideal = 0

@@ -12,19 +12,15 @@
 .csparam vrefv = {vref}
 .csparam vddv  = {vdd}
 
-* Supplies and references, each through its source impedance. The 10 pF
-* stands for the reference buffer's own output capacitance.
+* Supplies and references, each through its source impedance
 Vdd    vdd      0 pwl(0 0 {tramp} {vdd})
 Vss    vss      0 0
 Vcm    vcm_s    0 pwl(0 0 {tramp} {vcm})
 Rcm    vcm_s    vcm 50
-Ccm    vcm      0 10p
 Vrefp  vrefp_s  0 pwl(0 0 {tramp} {vcm + vref/2})
 Rrefp  vrefp_s  vrefp 50
-Crefp  vrefp    0 10p
 Vrefn  vrefn_s  0 pwl(0 0 {tramp} {vcm - vref/2})
 Rrefn  vrefn_s  vrefn 50
-Crefn  vrefn    0 10p
 Ibias  vdd      ibias pwl(0 0 {tramp} 1u)
 Rbias  vdd      ibias 100Meg
 

@@ -176,15 +176,28 @@ solution (gmin and source stepping both failed). Every bench now starts
 from 0 V on every node (tran uic) and ramps the supply, references and bias
 in the first microsecond, so each bench also repeats the start-up.
 
-4.3 Time step too small
------------------------
+4.3 CMFB reference on the bias diode
+------------------------------------
 
-With method=gear, runs stopped at the CMFB phase edges with "timestep too
-small" at node vcm. The trapezoidal method with rshunt = 1e12 runs through.
-The shunt is 1 Tohm on every node, so it leaks under 1 pA and moves a held
-1 pF plate by less than 25 uV over a 40 us conversion (0.03 LSB).
+The CMFB's refresh capacitors first met the OTA's reference diode (ibias)
+every period, so each refresh kicked every mirror of the amplifier and of
+the comparators. In simulation the runs stopped about 9 ns after falling
+clock edges with "timestep too small" at node vcm, and removing the four
+cmref and cmc switches of the CMFB in a copy let the same run through. The
+OTA now makes cmref from a copy of the reference diode (XMC3, XMBC) with its
+own 200 fF decoupling capacitor.
 
-4.4 Simulation time
+4.4 Simulator settings
+----------------------
+
+Runs that still stopped with "timestep too small" at switch edges went
+through with the trapezoidal method, abstol = 1e-10 and rshunt = 1e12. The
+shunt is 1 Tohm on every node, so it leaks under 1 pA and moves a held 1 pF
+plate by less than 25 uV over a 40 us conversion (0.03 LSB). XSPICE lowers
+trtol to 1 when the FSM is co-simulated, and xtrtol = 7 keeps the usual
+value, which made a conversion run about 1.7 times faster.
+
+4.5 Simulation time
 -------------------
 
 A maximum time step of 0.5 ns made an 11.6 us hold bench take 7 minutes.

@@ -1,0 +1,155 @@
+=======================
+cricyc design review
+=======================
+
+The plan was reviewed before any design work by reading only, against the
+specification and its locked limits, in three parts: ordinary operation,
+limits and mode changes, and the budgets. A second reading of the plan
+brought five more cases (S1 to S5). Each finding is kept below with its
+failing case, its severity, the fix or the reason for none, and the bench or
+run that covers it, with its result in this landing. Results come from
+schematic simulation at tt (signoff sim, one run each, no mismatch) unless a
+row says otherwise. Rows that need the real-number model, the FSM benches
+or the drawn core stand in signoff/pending until those parts exist.
+
+1 Findings of the plan review
+=============================
+
+The findings of the first review are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - Unity-feedback steps 1 and 6 miss 45 degrees with a 12 MHz OTA and
+       5 kohm switches.
+     - serious
+     - The OTA switches in 1.6 pF of extra Miller capacitance per side (group
+       CX) in steps 1 and 6, with a 16 kohm nulling resistor, and the loop
+       switches are 1.86 kohm at their worst point at ss_cold.
+     - unity_loop, steps 1 and 6 at every corner: R1_RESULT
+   * - R2
+     - Rounding (1024 + S)/2 loses code 0 or makes codes alternately 1.5 and
+       0.5 LSB wide.
+     - serious
+     - code = (1024 + S) >> 1 in 11 bits in the FSM.
+     - conv2 and conv4 compare each code with the ideal floor(1024 vin +
+       512.25): R2_RESULT. An Icarus run of the FSM around an ideal residue
+       loop gave 0 errors in 310 conversions from -0.52 to +0.52 V (a dev
+       run; the self-checking FSM bench is not built yet).
+   * - R3
+     - .op and .ac have no valid operating point with a switched-capacitor
+       CMFB.
+     - serious
+     - The loop benches run the clocked circuit, hold the step and inject
+       eight tones through Tian's voltage and current probes at the split
+       (tools/loopgain.py), and ota_ac takes the gain from two held states.
+       Every bench starts from 0 V with a supply ramp.
+     - ota_ac, hold_loop, unity_loop and cmfb_loop print the output common
+       mode at which they measured: R3_RESULT
+   * - R4
+     - Unordered openings freeze signal-dependent charge at the 5 to 6 and
+       6 to 7 edges.
+     - serious
+     - phasegen opens A, B, CDY, C2Y, NRM, CRS and CDX 4 ns after the edge and
+       every other group at it, and only changing switches move.
+     - offset at D = -1, 0 and +1, and conv4 inputs either side of +Vref/4:
+       R4_RESULT
+   * - R5
+     - The noise budget left out the sampled OTA noise, so the 59 dB stretch
+       was lost.
+     - serious for the stretch row
+     - Cc 0.8 pF and about 2 uA per input device (gm1 about 60 uS).
+     - The model and its .noise runs are not built yet (signoff/pending).
+   * - R6
+     - Half of one residue understates the input-referred offset.
+     - minor
+     - The offset bench reports y7 - y2 (+ D Vref).
+     - offset: R6_RESULT
+   * - R7
+     - The phase-driver budget counted too few edges.
+     - minor
+     - Budget recounted at about 1,300 edges.
+     - phasegen draws 2.40 uW in one conversion at tt with its gate loads
+       (block run). power: R7_RESULT
+   * - R8
+     - The power bench is the longest run.
+     - minor
+     - One conversion is timed and the power bench has its own time limit.
+     - README, section 4: R8_RESULT
+   * - R9
+     - Switches sized at vcm are not sized at their worst point.
+     - minor
+     - Each switch was swept across its own range at ss_cold. The worst
+       point is 0.60 to 0.61 V there (both devices near threshold), not
+       0.68 to 0.70 V as at tt.
+     - Switch sweep (block run): loop switches 1.86 kohm, vcm switches
+       4.65 kohm, reference switches 3.96 kohm at ss_cold. settle and
+       hold_loop at ss_cold: R9_RESULT
+   * - open
+     - The input pair's headroom at ss_cold, 1.14 V, was not assessed.
+     - risk
+     - An NMOS pair in weak inversion.
+     - First DC sweep at ss_cold (doc/design_notes.rst 1.7): |Vgs| 0.280 V,
+       every signal device at least 68 mV beyond saturation.
+
+2 Cases of the second reading
+=============================
+
+The cases of the second reading are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - One 1 uA bias feeding three diode inputs gives the OTA a third of its
+       current in the macro, while the block benches give it all.
+     - serious
+     - ibias is an input of the OTA alone. The OTA mirrors it to icmp1 and
+       icmp2, which feed the comparators, and to the CMFB reference, so every
+       bench that holds the core biases it through the same path.
+     - conv2, conv4 and settle print the bias diode voltage (ibias_v):
+       S1_RESULT
+   * - S2
+     - .noise linearises about an operating point that a switched-capacitor
+       CMFB does not have, so the noise behind the SNDR row can read low.
+     - serious
+     - The rule for the model's noise runs: each .noise deck gives the CMFB
+       and summing nodes DC paths through large noiseless bench elements
+       and fails unless its node voltages and device currents match the
+       settled transient.
+     - Not built yet: listed in signoff/pending with the model.
+   * - S3
+     - B opens with CDCM at the 4 to 5 and 8 to 5 edges and disturbs the
+       voltage that CD stores.
+     - serious
+     - B is in the late group of phasegen, 4 ns after CDCM.
+     - offset at three decisions: S3_RESULT. The model's residue error over
+       x is not built yet.
+   * - S4
+     - Hold phase margin is measured only in step 7, without the 1 pF CD load
+       of steps 4 and 8.
+     - serious
+     - hold_loop probes step 7 and step 8 and reports the lower margin. The
+       nulling resistor was sized for step 8.
+     - hold_loop: S4_RESULT
+   * - S5
+     - No bench measures the comparator thresholds, and the model leaves them
+       out.
+     - serious
+     - cmp_threshold searches both thresholds in every run, and the
+       project's own row comparator_threshold holds the worse one to
+       +-60 mV at 3 sigma over 30 fixed-seed samples.
+     - cmp_threshold: S5_RESULT. The model's thresholds are not built yet.

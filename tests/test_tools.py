@@ -1,0 +1,106 @@
+# ----------------------------------------------------------------------------
+# test_tools.py    enable waveforms and the stdcell netlist writer
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import netlist2spice  # noqa: E402
+import stepgen  # noqa: E402
+
+
+class StepgenTest(unittest.TestCase):
+
+    def test_plan_words(self):
+        self.assertEqual(stepgen.parse("sample*3 transfer:+1 residue"),
+                         [("sample", "", 3), ("transfer", "+1", 1), ("residue", "", 1)])
+
+    def test_bad_plans_fail(self):
+        for plan in ("", "sample*0", "hold:+1", "transfer", "transfer:2", "flip"):
+            with self.assertRaises(ValueError, msg=plan):
+                stepgen.parse(plan)
+
+    def test_decision_picks_one_reference(self):
+        for decision, group in (("+1", "rp"), ("-1", "rn"), ("0", "rz")):
+            closed = stepgen.closed_groups("transfer", decision)
+            self.assertIn(group, closed)
+            self.assertEqual(len(closed & {"rp", "rn", "rz"}), 1)
+
+    def test_edges_follow_the_clock(self):
+        points, periods = stepgen.waveforms(stepgen.parse("sample*2 hold"), 800e-9)
+        self.assertEqual(periods, 3)
+        # A opens and B closes just after the rising edge at 2.5 periods
+        self.assertEqual(points["a"][0], (0.0, 1))
+        self.assertAlmostEqual(points["a"][-1][0], 2.5 * 800e-9 + stepgen.ENABLE_DELAY
+                               + stepgen.EDGE)
+        self.assertEqual(points["a"][-1][1], 0)
+        self.assertEqual(points["b"][-1][1], 1)
+
+    def test_no_step_shorts_a_reference(self):
+        for name in stepgen.STEPS:
+            for decision in ("+1", "-1", "0") if name == "transfer" else ("",):
+                closed = stepgen.closed_groups(name, decision)
+                self.assertFalse({"nrm", "crs"} <= closed, name)
+                self.assertFalse({"b", "a"} <= closed, name)
+
+
+def netlist(cells, ports):
+    return {"modules": {"top": {
+        "ports": ports,
+        "cells": cells,
+        "netnames": {"a": {"bits": [2]}, "y": {"bits": [3]}, "z": {"bits": [4]}},
+    }}}
+
+
+PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+
+
+class NetlistTest(unittest.TestCase):
+
+    def test_pin_order_is_the_kits(self):
+        text, count = netlist2spice.convert(netlist(
+            {"u1": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}}},
+            {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [3]}}),
+            PINS, "top")
+        self.assertEqual(count, 1)
+        self.assertIn("xu1 y a vdd vss sg13g2_inv_1", text)
+        self.assertIn(".subckt top a y vdd vss", text)
+
+    def test_shared_output_gets_a_buffer(self):
+        text, _ = netlist2spice.convert(netlist(
+            {"u1": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}}},
+            {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [3]},
+             "z": {"direction": "output", "bits": [3]}}),
+            PINS, "top")
+        self.assertIn("xport_z z y vdd vss sg13g2_buf_1", text)
+
+    def test_unknown_cell_fails(self):
+        with self.assertRaises(netlist2spice.NetlistError):
+            netlist2spice.convert(netlist(
+                {"u1": {"type": "sg13g2_nokit_1", "connections": {"A": [2], "Y": [3]}}},
+                {"a": {"direction": "input", "bits": [2]}}), PINS, "top")
+
+    def test_unconnected_pin_fails(self):
+        with self.assertRaises(netlist2spice.NetlistError):
+            netlist2spice.convert(netlist(
+                {"u1": {"type": "sg13g2_inv_1", "connections": {"A": [2]}}},
+                {"a": {"direction": "input", "bits": [2]}}), PINS, "top")
+
+    def test_garbled_json_fails(self):
+        folder = tempfile.mkdtemp()
+        path = os.path.join(folder, "broken.json")
+        with open(path, "w") as handle:
+            handle.write("{ not json")
+        cells = os.path.join(folder, "cells.sp")
+        with open(cells, "w") as handle:
+            handle.write(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+        self.assertNotEqual(netlist2spice.main([path, cells, "--top", "top",
+                                                "-o", os.path.join(folder, "out.sp")]), 0)
+
+
+if __name__ == "__main__":
+    unittest.main()
