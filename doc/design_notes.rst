@@ -187,7 +187,20 @@ cmref and cmc switches of the CMFB in a copy let the same run through. The
 OTA now makes cmref from a copy of the reference diode (XMC3, XMBC) with its
 own 200 fF decoupling capacitor.
 
-4.4 Simulator settings
+4.4 Phase driver delay capacitors
+---------------------------------
+
+Runs at ss_cold still stopped about 8 ns after falling clock edges, when
+the 10 ns delay of the CMFB phases fired. With the two delay capacitors of
+the phase driver taken as ideal capacitors in a copy, the same run went
+through. They are now MOS gate capacitors (2 um wide, 1.7 um and 1.4 um
+long). A first try wired the gate to vss, which left only a junction and
+gave 2.3 ns instead of 10 ns. The phase driver's own bench then gave a late
+opening of 4.05, 4.74 and 3.80 ns and a closing of 9.89, 10.8 and 9.91 ns
+at tt, ss_cold and ff_hot, with 5.5 to 5.9 ns between the late opening and
+the next closing and 8.0 to 9.1 ns between the CMFB phases (block runs).
+
+4.5 Simulator settings
 ----------------------
 
 Runs that still stopped with "timestep too small" at switch edges went
@@ -197,9 +210,25 @@ plate by less than 25 uV over a 40 us conversion (0.03 LSB). XSPICE lowers
 trtol to 1 when the FSM is co-simulated, and xtrtol = 7 keeps the usual
 value, which made a conversion run about 1.7 times faster.
 
-4.5 Simulation time
+4.6 Simulation time
 -------------------
 
 A maximum time step of 0.5 ns made an 11.6 us hold bench take 7 minutes.
 The held-step benches now use 5 ns and the conversion benches 10 ns as
 their largest step, and the step control refines at the edges.
+
+4.7 d_cosim bit order
+---------------------
+
+The first co-simulated FSM saw no clock. In this ngspice, the first node of
+a d_cosim vector is its most significant bit, so the clock at in[0] was
+wired to the last node, which was tied low. adc.sp now lists every vector
+from its most significant bit, which a one-bit test module confirmed.
+
+4.8 A failed read-out printed a zero error
+------------------------------------------
+
+When a conversion run stopped early, the read-out measures failed and kept
+no value, and the worst error stayed at its start value of 0. Each read now
+starts from a value that counts as a miss, and the read-out has its own
+known-answer tests (tests/test_conv_measure.py).
