@@ -187,30 +187,26 @@ cmref and cmc switches of the CMFB in a copy let the same run through. The
 OTA now makes cmref from a copy of the reference diode (XMC3, XMBC) with its
 own 200 fF decoupling capacitor.
 
-4.4 Phase driver delay capacitors
----------------------------------
-
-Runs at ss_cold still stopped about 8 ns after falling clock edges, when
-the 10 ns delay of the CMFB phases fired. With the two delay capacitors of
-the phase driver taken as ideal capacitors in a copy, the same run went
-through. They are now MOS gate capacitors (2 um wide, 1.7 um and 1.4 um
-long). A first try wired the gate to vss, which left only a junction and
-gave 2.3 ns instead of 10 ns. The phase driver's own bench then gave a late
-opening of 4.05, 4.74 and 3.80 ns and a closing of 9.89, 10.8 and 9.91 ns
-at tt, ss_cold and ff_hot, with 5.5 to 5.9 ns between the late opening and
-the next closing and 8.0 to 9.1 ns between the CMFB phases (block runs).
-
-4.5 Simulator settings
+4.4 Simulator settings
 ----------------------
 
-Runs that still stopped with "timestep too small" at switch edges went
-through with the trapezoidal method, abstol = 1e-10 and rshunt = 1e12. The
-shunt is 1 Tohm on every node, so it leaks under 1 pA and moves a held 1 pF
-plate by less than 25 uV over a 40 us conversion (0.03 LSB). XSPICE lowers
-trtol to 1 when the FSM is co-simulated, and xtrtol = 7 keeps the usual
-value, which made a conversion run about 1.7 times faster.
+After the fix of 4.3, runs still stopped now and then with "timestep too
+small" about 4 or 9 ns after a clock edge, when the delayed openings and
+closings fire. No single cause was found. In trials, a run at ss_cold went
+through with the phase driver's delay capacitors taken as ideal capacitors
+in a copy, but MOS gate capacitors in their place (same delays within 10%
+at tt, ss_cold and ff_hot in the driver's own bench) stopped other runs.
+Gear stopped runs that the trapezoidal method passed, and xtrtol = 7 (which
+keeps trtol at its usual value where XSPICE lowers it to 1 for the FSM) made
+conversions 1.7 times faster but stopped a four-input conversion at 79 us.
+The sign-off runs use the one setting under which the four-input conversion
+at tt ran through: the trapezoidal method, abstol = 1e-10 and rshunt =
+1e12, with the cap_cmim delay capacitors. The shunt is 1 Tohm on every node,
+so it leaks under 1 pA and moves a held 1 pF plate by less than 25 uV over
+a 40 us conversion (0.03 LSB). A run that still stops is listed in
+signoff/pending with its corner; making every run go through is open.
 
-4.6 Simulation time
+4.5 Simulation time
 -------------------
 
 A maximum time step of 0.5 ns made an 11.6 us hold bench take 7 minutes.

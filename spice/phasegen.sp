@@ -51,18 +51,18 @@ xpb y b mid vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.7
 * ----------------------------------------------------------------------------
 
 .subckt phasegen_delay10 a y vdd vss
-* long pull-down into a gate capacitor sets the 10 ns closing delay, the pull-up resets it at once
+* long pull-down into 45 fF sets the 10 ns closing delay, the pull-up resets it at once
 xn slow a vss vss sg13_lv_nmos w=0.15u l=6u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xp slow a vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-xc vss slow vss vss sg13_lv_nmos w=2u l=1.7u as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ MOS capacitor, 9.9 ns at tt, 10.8 ns at ss_cold
+xc slow vss cap_cmim w=5.5u l=5.5u
 xi slow y vdd vss phasegen_inv
 .ends phasegen_delay10
 
 .subckt phasegen_delay4 a y vdd vss
-* shorter pull-down into a gate capacitor sets the 4 ns late opening
+* shorter pull-down into 37 fF sets the 4 ns late opening
 xn slow a vss vss sg13_lv_nmos w=0.15u l=2.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 xp slow a vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-xc vss slow vss vss sg13_lv_nmos w=2u l=1.4u as=0.58p ad=0.58p ps=4.58u pd=4.58u     $ MOS capacitor, 4.1 ns at tt, 4.7 ns at ss_cold
+xc slow vss cap_cmim w=5u l=5u
 xi slow y vdd vss phasegen_inv
 .ends phasegen_delay4
 

@@ -41,7 +41,7 @@ def deck(vin):
               f".param vin0 = {vin}", f".param vin1 = {vin}",
               f".param vin2 = {vin}", f".param vin3 = {vin}",
               f'.model fsmcosim d_cosim simulation="{ROOT}/build/fsm_top" delay=0.3n',
-              f".option method=gear reltol=1e-4 abstol=1e-10 rshunt=1e12 xtrtol=7",
+              f".option method=trap reltol=1e-4 abstol=1e-10 rshunt=1e12",
               f".include {ROOT}/benches/sources.inc",
               f".include {ROOT}/benches/conv_bench.inc",
               f".include {ROOT}/benches/conv_measure.inc",
