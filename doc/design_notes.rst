@@ -1,6 +1,6 @@
-=====================
+===================
 cricyc design notes
-=====================
+===================
 
 Each entry records a design failure met while building the macro, with its
 cause and its fix. Figures name the run that made them, and all of them come
@@ -35,7 +35,7 @@ into the tail current. Only a small boost device is coupled now, and the
 main tail is fixed.
 
 1.4 CMFB margin read at the wrong break
---------------------------------------
+---------------------------------------
 
 A break at cmc gave a sign-flipped and misleading margin, because the OTA's
 own common-mode path through the input pair is a second loop. The margin is
@@ -67,7 +67,7 @@ mid_step_error_mv), which recovers before the end of the step.
 The plan left the input pair's headroom at ss_cold open. The OTA's first DC
 sweep (mos_ss, 1.14 V, -20 C, input common mode 0.6 V, outp forced to
 0.85 V and outn to 0.35 V by a bench offset) gave the margins below, as
-|Vds| - vdss from PSP. The NMOS pair's |Vgs| is 0.280 V with its source at
+the magnitude of Vds less vdss from PSP. The NMOS pair's Vgs is 0.280 V with its source at
 0.320 V, so the pair fits below vcm with room to spare. The block run is a
 dev deck outside the sign-off benches.
 
@@ -213,7 +213,7 @@ A maximum time step of 0.5 ns made an 11.6 us hold bench take 7 minutes.
 The held-step benches now use 5 ns and the conversion benches 10 ns as
 their largest step, and the step control refines at the edges.
 
-4.7 d_cosim bit order
+4.6 d_cosim bit order
 ---------------------
 
 The first co-simulated FSM saw no clock. In this ngspice, the first node of
@@ -221,7 +221,7 @@ a d_cosim vector is its most significant bit, so the clock at in[0] was
 wired to the last node, which was tied low. adc.sp now lists every vector
 from its most significant bit, which a one-bit test module confirmed.
 
-4.8 A failed read-out printed a zero error
+4.7 A failed read-out printed a zero error
 ------------------------------------------
 
 When a conversion run stopped early, the read-out measures failed and kept

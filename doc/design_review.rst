@@ -1,15 +1,15 @@
-=======================
+====================
 cricyc design review
-=======================
+====================
 
 The plan was reviewed before any design work by reading only, against the
 specification and its locked limits, in three parts: ordinary operation,
 limits and mode changes, and the budgets. A second reading of the plan
 brought five more cases (S1 to S5). Each finding is kept below with its
 failing case, its severity, the fix or the reason for none, and the bench or
-run that covers it, with its result in this landing. Results come from
-schematic simulation at tt (signoff sim, one run each, no mismatch) unless a
-row says otherwise. Rows that need the real-number model, the FSM benches
+run that covers it, with its result in this landing. Results come from the
+signoff run of the CI check on 2026-12-20, on the schematic, unless a row
+says otherwise (a block run is a designer's own deck outside sign-off). Rows that need the real-number model, the FSM benches
 or the drawn core stand in signoff/pending until those parts exist.
 
 1 Findings of the plan review
@@ -33,14 +33,14 @@ The findings of the first review are given in the following table.
      - The OTA switches in 1.6 pF of extra Miller capacitance per side (group
        CX) in steps 1 and 6, with a 16 kohm nulling resistor, and the loop
        switches are 1.86 kohm at their worst point at ss_cold.
-     - unity_loop, steps 1 and 6 at every corner: R1_RESULT
+     - unity_loop, steps 1 and 6 at every corner: 95.6, 97.1 and 107.8 degrees at tt, ss_cold and ff_hot (step 1 the worse).
    * - R2
      - Rounding (1024 + S)/2 loses code 0 or makes codes alternately 1.5 and
        0.5 LSB wide.
      - serious
      - code = (1024 + S) >> 1 in 11 bits in the FSM.
      - conv2 and conv4 compare each code with the ideal floor(1024 vin +
-       512.25): R2_RESULT. An Icarus run of the FSM around an ideal residue
+       512.25): conv2 within 1 LSB at tt and 2 LSB at ff_hot (its ss_cold run stopped, see signoff/pending), conv4 within 1 LSB at tt.. An Icarus run of the FSM around an ideal residue
        loop gave 0 errors in 310 conversions from -0.52 to +0.52 V (a dev
        run; the self-checking FSM bench is not built yet).
    * - R3
@@ -52,7 +52,7 @@ The findings of the first review are given in the following table.
        (tools/loopgain.py), and ota_ac takes the gain from two held states.
        Every bench starts from 0 V with a supply ramp.
      - ota_ac, hold_loop, unity_loop and cmfb_loop print the output common
-       mode at which they measured: R3_RESULT
+       mode at which they measured: 0.605 to 0.613 V. ota_ac gave 71.2, 71.8 and 69.9 dB at tt, ss_cold and ff_hot.
    * - R4
      - Unordered openings freeze signal-dependent charge at the 5 to 6 and
        6 to 7 edges.
@@ -60,7 +60,7 @@ The findings of the first review are given in the following table.
      - phasegen opens A, B, CDY, C2Y, NRM, CRS and CDX 4 ns after the edge and
        every other group at it, and only changing switches move.
      - offset at D = -1, 0 and +1, and conv4 inputs either side of +Vref/4:
-       R4_RESULT
+       the offset at D = +1 and -1 is about +1.1 and -1.1 LSB at tt (means of +1.08 and -1.16 LSB over 21 mismatch runs), and conv4 converted +0.1245 and +0.1255 V to exactly 639 and 640.
    * - R5
      - The noise budget left out the sampled OTA noise, so the 59 dB stretch
        was lost.
@@ -71,18 +71,18 @@ The findings of the first review are given in the following table.
      - Half of one residue understates the input-referred offset.
      - minor
      - The offset bench reports y7 - y2 (+ D Vref).
-     - offset: R6_RESULT
+     - offset: y7 - y2 at D = 0 has a mean of -0.03 LSB and a sigma of 0.20 LSB over the 21 mismatch runs that went through, 0.64 LSB at 3 sigma against 2 LSB. 9 of the 30 runs stopped, so the row stands in signoff/pending.
    * - R7
      - The phase-driver budget counted too few edges.
      - minor
      - Budget recounted at about 1,300 edges.
      - phasegen draws 2.40 uW in one conversion at tt with its gate loads
-       (block run). power: R7_RESULT
+       (block run). power: the run stopped at 14 us, so there is no total yet (signoff/pending).
    * - R8
      - The power bench is the longest run.
      - minor
      - One conversion is timed and the power bench has its own time limit.
-     - README, section 4: R8_RESULT
+     - README, section 4: one conversion takes about 12 CPU minutes, and the power run would take about 43 (it covered 14 us in 12.6 minutes before it stopped).
    * - R9
      - Switches sized at vcm are not sized at their worst point.
      - minor
@@ -91,12 +91,12 @@ The findings of the first review are given in the following table.
        0.68 to 0.70 V as at tt.
      - Switch sweep (block run): loop switches 1.86 kohm, vcm switches
        4.65 kohm, reference switches 3.96 kohm at ss_cold. settle and
-       hold_loop at ss_cold: R9_RESULT
+       hold_loop at ss_cold: 245.6 ns and 78.0 degrees at ss_cold.
    * - open
      - The input pair's headroom at ss_cold, 1.14 V, was not assessed.
      - risk
      - An NMOS pair in weak inversion.
-     - First DC sweep at ss_cold (doc/design_notes.rst 1.7): |Vgs| 0.280 V,
+     - First DC sweep at ss_cold (doc/design_notes.rst 1.7): the pair's Vgs is 0.280 V,
        every signal device at least 68 mV beyond saturation.
 
 2 Cases of the second reading
@@ -121,7 +121,7 @@ The cases of the second reading are given in the following table.
        icmp2, which feed the comparators, and to the CMFB reference, so every
        bench that holds the core biases it through the same path.
      - conv2, conv4 and settle print the bias diode voltage (ibias_v):
-       S1_RESULT
+       0.2710 V in conv2 and conv4 at tt, 0.1925 V in conv2 and settle at ff_hot (settle at tt stopped; settle at ss_cold gave 0.3462 V), so the amplifier sees the same bias in the macro as on its own.
    * - S2
      - .noise linearises about an operating point that a switched-capacitor
        CMFB does not have, so the noise behind the SNDR row can read low.
@@ -136,7 +136,7 @@ The cases of the second reading are given in the following table.
        voltage that CD stores.
      - serious
      - B is in the late group of phasegen, 4 ns after CDCM.
-     - offset at three decisions: S3_RESULT. The model's residue error over
+     - offset at three decisions: D = -1, 0 and +1 gave the offsets listed under R4 and R6.. The model's residue error over
        x is not built yet.
    * - S4
      - Hold phase margin is measured only in step 7, without the 1 pF CD load
@@ -144,7 +144,7 @@ The cases of the second reading are given in the following table.
      - serious
      - hold_loop probes step 7 and step 8 and reports the lower margin. The
        nulling resistor was sized for step 8.
-     - hold_loop: S4_RESULT
+     - hold_loop: step 8 is the worse, at 75.1, 78.0 and 84.1 degrees against 85.5, 88.9 and 93.6 in step 7 (tt, ss_cold, ff_hot).
    * - S5
      - No bench measures the comparator thresholds, and the model leaves them
        out.
@@ -152,4 +152,4 @@ The cases of the second reading are given in the following table.
      - cmp_threshold searches both thresholds in every run, and the
        project's own row comparator_threshold holds the worse one to
        +-60 mV at 3 sigma over 30 fixed-seed samples.
-     - cmp_threshold: S5_RESULT. The model's thresholds are not built yet.
+     - cmp_threshold: 29 of 30 mismatch runs give a mean of 1.2 mV and a sigma of 8.2 mV, 25.8 mV at 3 sigma against 60 mV; one run stopped, so the row stands in signoff/pending. The model's thresholds are not built yet.

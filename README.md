@@ -43,7 +43,39 @@ The files are given in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the `signoff run` of the CI check (`bash .ci/run`
+in a clean clone, 2026-12-20), on the schematic with estimated wire loads
+and no layout, at the corners of the locked table (tt 1.20 V 27 C, ss_cold
+1.14 V -20 C, ff_hot 1.32 V 85 C). "Stopped" marks a run that ngspice
+ended with "timestep too small" before the figure (doc/design_notes.rst,
+4.4); such a row stands open in signoff/pending. The results are given in
+the following table.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| convert_dc (conv2, two inputs) | 2 LSB | 1 | stopped | 2 |
+| convert_dc_typical (conv4, four inputs) | 2 LSB | 1 | | |
+| ota_gain (ota_ac) | 66 dB min | 71.2 | 71.8 | 69.9 |
+| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 75.1 | 78.0 | 84.1 |
+| unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 95.6 | 97.1 | 107.8 |
+| cmfb_phase_margin (cmfb_loop) | 45 deg min | 71.9 | 72.9 | 70.1 |
+| hold_settling (settle, to 0.25 mV) | 350 ns | stopped | 245.6 | 222.5 |
+| residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.64 (21 runs; 9 of 30 stopped) | | |
+| startup (output common mode 10 us after the ramp) | 20 mV | 0.48 | stopped | 10.1 |
+| power (whole macro, FSM as kit cells) | 60 uW | stopped | | |
+| comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 25.8 (29 runs; 1 of 30 stopped) | | |
+
+The four conversions of conv4 gave codes 11, 639, 640 and 819 for inputs of
+-0.4900, +0.1245, +0.1255 and +0.3000 V (ideal 10, 639, 640 and 819). The
+hold-loop crossover is 5.1 to 6.0 MHz in step 8, and the output common mode
+at which the loops were probed is 0.605 to 0.613 V. Rows of the model
+(sndr, dnl, model_agreement) and of the logic (fsm_self_check, fsm_reset,
+flow) are not built yet and stand in signoff/pending. hold_phase_margin and
+hold_settling count as the specification's rows only once the core is
+drawn and extracted. The planted CMFB sign error (tests/faults/cmfb_sign.patch)
+drives the startup figure to about 600 mV at all three corners, but signoff
+cannot count the catch while the clean startup run at ss_cold stops, so the
+fault stands in signoff/pending too.
 
 ## 3 Use
 
@@ -62,4 +94,19 @@ The main commands are given in the following table.
 The ideal code is (1024 + S) >> 1 with S = round(1024 vin / Vref), which is
 floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023.
 
-RUN_TIMES
+## 4 Run times
+
+One whole-macro conversion on transistors with the co-simulated FSM takes
+about 12 CPU minutes at tt (the four conversions of conv4 with the reset
+took 52 minutes on one core), against the plan's 2 minutes. The power
+bench, with the 218 kit cells of the FSM on transistors, covered 14 us of
+its 47.6 us in 12.6 minutes before it stopped, so a whole run would take
+about 43 minutes. The whole CI run took 4,108 s (68 minutes) on the 8 cores
+of this machine, over the 30-minute aim. The conversions and the 30
+mismatch runs of the offset bench take most of it.
+
+## 5 Documents
+
+doc/design_review.rst keeps the review of the plan with the runs that cover
+each finding, and doc/design_notes.rst keeps each design failure met, with
+its cause and fix.
