@@ -228,3 +228,11 @@ When a conversion run stopped early, the read-out measures failed and kept
 no value, and the worst error stayed at its start value of 0. Each read now
 starts from a value that counts as a miss, and the read-out has its own
 known-answer tests (tests/test_conv_measure.py).
+
+4.8 The conversion command read its own figure as an error
+------------------------------------------------------------
+
+make convert VIN=0.3 converted to 819 (ideal 819) but reported a failure,
+because its check for ngspice errors matched the line "error_lsb = 0"
+without regard to case. tools/convert.py now looks for ngspice's own
+messages only, and its read-out has unit tests (tests/test_tools.py).

@@ -104,3 +104,31 @@ class NetlistTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ConvertReadTest(unittest.TestCase):
+
+    def setUp(self):
+        import convert
+        self.read = convert.read_result
+
+    def test_code_and_ideal(self):
+        text = "conversion 0 vin 0.3 code 819 ideal 819\nerror_lsb = 0\n"
+        self.assertEqual(self.read(text), (819, 819))
+
+    def test_lower_case_error_name_is_no_failure(self):
+        self.assertEqual(self.read("error_lsb = 1\nconversion 0 vin -0.49 code 11 ideal 10\n"),
+                         (11, 10))
+
+    def test_stopped_run_fails(self):
+        text = ("doAnalyses: TRAN:  Timestep too small; time = 9.6e-06\n"
+                "conversion 0 vin 0.3 code 819 ideal 819\n")
+        self.assertIsNone(self.read(text))
+
+    def test_missing_done_fails(self):
+        text = "conversion 0 gave no done pulse\nconversion 0 vin 0.3 code -9999 ideal 819\n"
+        self.assertIsNone(self.read(text))
+
+    def test_garbled_line_fails(self):
+        self.assertIsNone(self.read("conversion 0 vin 0.3 code x ideal 819\n"))
+        self.assertIsNone(self.read(""))

@@ -49,6 +49,22 @@ def deck(vin):
     return "\n".join(lines) + "\n"
 
 
+def read_result(text):
+    """(code, ideal) from the log of a conversion run, or None if it failed."""
+    found = re.search(r"conversion 0 vin (\S+) code (\S+) ideal (\S+)", text)
+    stopped = re.search(r"^Error:|Timestep too small|simulation\(s\) aborted|"
+                        r"Simulation interrupted|gave no done pulse", text, re.MULTILINE)
+    if not found or stopped:
+        return None
+    try:
+        code, ideal = int(float(found.group(2))), int(float(found.group(3)))
+    except ValueError:
+        return None
+    if not 0 <= code <= 1023:
+        return None
+    return code, ideal
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("vin", help="differential input in volts, full scale +-0.5 V")
@@ -77,12 +93,11 @@ def main(argv=None):
                                 stdout=log, stderr=subprocess.STDOUT).returncode
     with open(os.path.join(folder, "convert.log")) as log:
         text = log.read()
-    found = re.search(r"conversion 0 vin (\S+) code (\S+) ideal (\S+)", text)
-    if status != 0 or not found or re.search(r"^Error|simulation interrupted", text,
-                                             re.MULTILINE | re.IGNORECASE):
+    result = read_result(text)
+    if status != 0 or result is None:
         print(f"convert: the simulation failed; see {folder}/convert.log", file=sys.stderr)
         return 1
-    code, ideal = int(float(found.group(2))), int(float(found.group(3)))
+    code, ideal = result
     print(f"vin {vin:+.4f} V  code {code}  ideal {ideal}  error {code - ideal:+d} LSB")
     return 0
 

@@ -92,7 +92,9 @@ The main commands are given in the following table.
 | `make check` | the test command: builds everything from source, runs the unit tests and then `signoff run` on each configuration in signoff/ |
 
 The ideal code is (1024 + S) >> 1 with S = round(1024 vin / Vref), which is
-floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023.
+floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023. `make convert
+VIN=0.3` gave code 819 against an ideal 819 (schematic, tt, 2026-12-20), in
+about 20 minutes on a loaded machine.
 
 ## 4 Run times
 
