@@ -92,6 +92,20 @@ def true_margin():
     return crossing, 180 + phase
 
 
+def gains(folder, start=16e-6, stop=20e-6):
+    setup = loopgain.read_setup(os.path.join(folder, "loop_setup.txt"))
+    run_v = loopgain.read_data(os.path.join(folder, "loop_v.txt"))
+    run_i = loopgain.read_data(os.path.join(folder, "loop_i.txt"))
+    return loopgain.loop_gain(run_v, run_i, setup, start, stop)
+
+
+def edit(path, old, new):
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text.replace(old, new, 1))
+
+
 class LoopGainTest(unittest.TestCase):
 
     def setUp(self):
@@ -99,10 +113,7 @@ class LoopGainTest(unittest.TestCase):
 
     def test_gain_at_each_tone(self):
         write_case(self.folder)
-        setup = loopgain.read_setup(os.path.join(self.folder, "loop_setup.txt"))
-        run_v = loopgain.read_data(os.path.join(self.folder, "loop_v.txt"))
-        run_i = loopgain.read_data(os.path.join(self.folder, "loop_i.txt"))
-        for frequency, gain in loopgain.loop_gain(run_v, run_i, setup, 16e-6, 20e-6):
+        for frequency, gain in gains(self.folder):
             expected = true_gain(frequency)
             self.assertLess(abs(gain / expected - 1), 1e-3, f"at {frequency:g} Hz")
 
@@ -124,11 +135,7 @@ class LoopGainTest(unittest.TestCase):
 
     def test_doubled_current_moves_the_gain(self):
         write_case(self.folder, scale_current=2.0)
-        setup = loopgain.read_setup(os.path.join(self.folder, "loop_setup.txt"))
-        run_v = loopgain.read_data(os.path.join(self.folder, "loop_v.txt"))
-        run_i = loopgain.read_data(os.path.join(self.folder, "loop_i.txt"))
-        errors = [abs(gain / true_gain(f) - 1)
-                  for f, gain in loopgain.loop_gain(run_v, run_i, setup, 16e-6, 20e-6)]
+        errors = [abs(gain / true_gain(f) - 1) for f, gain in gains(self.folder)]
         self.assertGreater(max(errors), 0.1)
 
     def test_worst_in_both_orders(self):
@@ -148,20 +155,14 @@ class LoopGainTest(unittest.TestCase):
 
     def test_wrong_columns_fail(self):
         write_case(self.folder)
-        path = os.path.join(self.folder, "loop_v.txt")
-        with open(path) as handle:
-            text = handle.read().replace(" time va vb iab", " time vb va iab", 1)
-        with open(path, "w") as handle:
-            handle.write(text)
+        edit(os.path.join(self.folder, "loop_v.txt"), " time va vb iab", " time vb va iab")
         self.assertNotEqual(loopgain.main([self.folder]), 0)
 
     def test_no_crossover_fails(self):
         write_case(self.folder)
-        setup = os.path.join(self.folder, "loop_setup.txt")
-        with open(setup) as handle:
-            text = handle.read().replace("tones 750000 1.75e+06", "tones 9.25e+06 1.175e+07", 1)
-        with open(setup, "w") as handle:
-            handle.write(text.replace(" 2.75e+06 4.25e+06 5.75e+06 7.25e+06 9.25e+06 1.175e+07", "", 1))
+        edit(os.path.join(self.folder, "loop_setup.txt"),
+             "tones 750000 1.75e+06 2.75e+06 4.25e+06 5.75e+06 7.25e+06 9.25e+06 1.175e+07",
+             "tones 9.25e+06 1.175e+07")
         self.assertNotEqual(loopgain.main([self.folder]), 0)
 
 
