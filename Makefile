@@ -11,6 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
+COMB     ?=
 SEQUENCES := settle offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
@@ -27,7 +28,7 @@ PLAN_cmfb_loop  := sample*12 hold compare store transfer:0 restore residue*10
 
 all: build
 
-build: build/fsm_top.so build/fsm_cells.sp $(SEQUENCES:%=build/seq/seq_%.inc)
+build: build/fsm_top.so build/fsm_cells.sp build/comb.inc $(SEQUENCES:%=build/seq/seq_%.inc)
 
 # FSM for d_cosim; vlnggen names the object after its first .v file
 build/fsm_top.so: $(RTL)
@@ -47,6 +48,11 @@ build/fsm_cells.json: rtl/cyclic_fsm.sv
 
 build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
 	$(PYTHON) tools/netlist2spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice --top cyclic_fsm -o $@
+
+# Breakpoint comb of every bench (tools/combgen.py)
+build/comb.inc: tools/combgen.py Makefile
+	mkdir -p build
+	$(PYTHON) tools/combgen.py $(COMB) -o $@
 
 build/seq/seq_%.inc: tools/stepgen.py Makefile
 	mkdir -p build/seq
