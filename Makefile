@@ -11,24 +11,28 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
-COMB     ?=
-SEQUENCES := settle offset ota_ac hold_loop unity_loop cmfb_loop
+COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/comb_ramp_200ns.inc
+SEQUENCES := settle residue offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
-PLAN_settle     := sample*12 hold*2
-PLAN_offset     := sample*12 hold compare store transfer:0 restore residue \
-                   sample*2 hold compare store transfer:+1 restore residue \
+PLAN_settle     := sample*6 hold compare store transfer:+1 restore residue \
                    sample*2 hold compare store transfer:-1 restore residue
-PLAN_ota_ac     := sample*12 hold*2 sample*10 hold*2
-PLAN_hold_loop  := sample*12 hold compare store transfer:0 restore residue*10 store*10
-PLAN_unity_loop := sample*30 hold compare store transfer:0 restore*10
-PLAN_cmfb_loop  := sample*12 hold compare store transfer:0 restore residue*10
+PLAN_residue    := sample*6 hold compare store \
+                   transfer:0 restore residue store transfer:+1 restore residue store \
+                   transfer:+1 restore residue store transfer:+1 restore residue store \
+                   transfer:-1 restore residue store transfer:0 restore residue store \
+                   transfer:-1 restore residue
+PLAN_offset     := sample*6 hold compare store transfer:0 restore residue
+PLAN_ota_ac     := sample*6 hold*2 sample*3 hold*2
+PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*4 store*4
+PLAN_unity_loop := sample*8 hold compare store transfer:0 restore*4
+PLAN_cmfb_loop  := sample*8 hold compare store transfer:0 restore*4 residue*4
 
-.PHONY: all build convert test check clean
+.PHONY: all build convert test check crossings clean
 
 all: build
 
-build: build/fsm_top.so build/fsm_cells.sp build/comb.inc $(SEQUENCES:%=build/seq/seq_%.inc)
+build: build/fsm_top.so build/fsm_cells.sp $(COMBS) $(SEQUENCES:%=build/seq/seq_%.inc)
 
 # FSM for d_cosim; vlnggen names the object after its first .v file
 build/fsm_top.so: $(RTL)
@@ -49,10 +53,18 @@ build/fsm_cells.json: rtl/cyclic_fsm.sv
 build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
 	$(PYTHON) tools/netlist2spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice --top cyclic_fsm -o $@
 
-# Breakpoint comb of every bench (tools/combgen.py)
-build/comb.inc: tools/combgen.py Makefile
+# Breakpoint combs of the benches (tools/combgen.py)
+build/comb_edge.inc: tools/combgen.py Makefile
 	mkdir -p build
-	$(PYTHON) tools/combgen.py $(COMB) -o $@
+	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 1e-9 -o $@
+
+build/comb_ramp_1us.inc: tools/combgen.py Makefile
+	mkdir -p build
+	$(PYTHON) tools/combgen.py ramp --end 1.2e-6 --step 1e-9 -o $@
+
+build/comb_ramp_200ns.inc: tools/combgen.py Makefile
+	mkdir -p build
+	$(PYTHON) tools/combgen.py ramp --end 0.3e-6 --step 1e-9 -o $@
 
 build/seq/seq_%.inc: tools/stepgen.py Makefile
 	mkdir -p build/seq
@@ -61,6 +73,10 @@ build/seq/seq_%.inc: tools/stepgen.py Makefile
 # One conversion of the whole macro at the typical corner
 convert: build
 	$(PYTHON) tools/convert.py $(VIN)
+
+# Shortest benches at the crossings of the ranges, outside CI
+crossings: build
+	$(PYTHON) tools/crossings.py
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v

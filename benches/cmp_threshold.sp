@@ -4,17 +4,21 @@ cmp_threshold: comparator thresholds at +Vref/4 and -Vref/4
 * ----------------------------------------------------------------------------
 
 * Every trial is a fresh transient from 0 V (tran uic), because the comparator
-* has floating nodes. The supply ramps in the first microsecond, and then a
-* dummy compare at -vx and the trial compare at vx follow, each a reset step
-* and a compare step as in the macro. The dummy leaves a firm decision of the
+* has floating nodes. The supply ramps in the first 0.2 us, and then a dummy
+* compare at -vx and the trial compare at vx follow, each a reset step and a
+* compare step as in the macro. The dummy leaves a firm decision of the
 * opposite input in the output latch, so the trial starts from a previous
-* decision and not from the power-up state.
-.param vx = 0
+* decision and not from the power-up state. The two comparators have inputs
+* of their own, so both thresholds are searched in the same trials.
+.param tramp = 0.2u
+.param vxhi = 0
+.param vxlo = 0
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 
 * Step edges
-.param tdummy = {1.5*tclk}
-.param ttrial = {3.5*tclk}
+.param tdummy = {0.5*tclk}
+.param ttrial = {2.5*tclk}
 .param tclose = 10n
 .param tedge  = 1n
 .csparam tstop = {ttrial + 2.25*tclk}
@@ -23,13 +27,19 @@ cmp_threshold: comparator thresholds at +Vref/4 and -Vref/4
 Ibiaslo  vdd      ibiaslo pwl(0 0 {tramp} 1u)
 Rbiaslo  vdd      ibiaslo 100Meg
 
-* Residue node, 1 pF behind 2 kohm, moved from -vx to vx in the trial's reset step
-Vinp     inp_s    0 pwl(0 0 {tramp} {vcm - vx/2} {ttrial + 20n} {vcm - vx/2} {ttrial + 30n} {vcm + vx/2})
-Rinp     inp_s    inp 2k
-Cinp     inp      vss 1p
-Vinn     inn_s    0 pwl(0 0 {tramp} {vcm + vx/2} {ttrial + 20n} {vcm + vx/2} {ttrial + 30n} {vcm - vx/2})
-Rinn     inn_s    inn 2k
-Cinn     inn      vss 1p
+* Residue nodes, 1 pF behind 2 kohm, moved from -vx to vx in the trial's reset step
+Vinph    inph_s   0 pwl(0 0 {tramp} {vcm - vxhi/2} {ttrial + 20n} {vcm - vxhi/2} {ttrial + 30n} {vcm + vxhi/2})
+Rinph    inph_s   inph 2k
+Cinph    inph     vss 1p
+Vinnh    innh_s   0 pwl(0 0 {tramp} {vcm + vxhi/2} {ttrial + 20n} {vcm + vxhi/2} {ttrial + 30n} {vcm - vxhi/2})
+Rinnh    innh_s   innh 2k
+Cinnh    innh     vss 1p
+Vinpl    inpl_s   0 pwl(0 0 {tramp} {vcm - vxlo/2} {ttrial + 20n} {vcm - vxlo/2} {ttrial + 30n} {vcm + vxlo/2})
+Rinpl    inpl_s   inpl 2k
+Cinpl    inpl     vss 1p
+Vinnl    innl_s   0 pwl(0 0 {tramp} {vcm + vxlo/2} {ttrial + 20n} {vcm + vxlo/2} {ttrial + 30n} {vcm - vxlo/2})
+Rinnl    innl_s   innl 2k
+Cinnl    innl     vss 1p
 
 * Phases, closing 10 ns after the rising clock edge and opening at the next
 Vphr     phr_s    0 pwl(0 0
@@ -63,102 +73,95 @@ Vstrobe  strobe_s 0 pwl(0 0
 Rstrobe  strobe_s strobe 100
 
 * Comparators, the second with its reference pins exchanged
-xhi vdd vss ibias   inp inn vrefp vrefn vcm phr phrb phc phcb strobe outhi comparator
-xlo vdd vss ibiaslo inp inn vrefn vrefp vcm phr phrb phc phcb strobe outlo comparator
+xhi vdd vss ibias   inph innh vrefp vrefn vcm phr phrb phc phcb strobe outhi comparator
+xlo vdd vss ibiaslo inpl innl vrefn vrefp vcm phr phrb phc phcb strobe outlo comparator
 
 .control
 set num_threads=1
-let window    = 70m
-let steps     = 10
-let found     = 0
-let threshold = vector(2)
-let vrefm     = vector(2)
+let window = 70m
+let steps  = 6
+let low    = vector(2)
+let high   = vector(2)
+let level  = vector(2)
+let vrefm  = vector(2)
+let low[0]  = vrefv/4 - window
+let high[0] = vrefv/4 + window
+let low[1]  = -vrefv/4 - window
+let high[1] = -vrefv/4 + window
+let ok = 1
 
-* Search, polarity 0 about +Vref/4 on xhi and 1 about -Vref/4 on xlo
-let polarity = 0
-while polarity lt 2
-  let nominal = vrefv/4
-  if polarity = 1
-    let nominal = -vrefv/4
+* Both polarities at once, +Vref/4 on xhi and -Vref/4 on xlo. A trial that
+* ends early, leaves an output between logic levels or does not bracket the
+* threshold at the window ends echoes an Error line and stops the search, so
+* that no figure is printed and the run fails.
+let trial = 0
+while trial lt steps + 2
+  let level = (low + high)/2
+  if trial = 0
+    let level = low
   end
-  let low = nominal - window
-  let high = nominal + window
-  let bracketed = 1
+  if trial = 1
+    let level = high
+  end
+  let level_hi = level[0]
+  let level_lo = level[1]
+  alterparam vxhi = $&level_hi
+  alterparam vxlo = $&level_lo
+  reset
+  save v(outhi) v(outlo) v(vrefp) v(vrefn)
+  tran 1n $&tstop 0 5n uic
 
-  * A trial that ends early, leaves its output between logic levels or does
-  * not bracket the threshold at the window ends echoes an Error line and
-  * stops the search, so that no figure is printed and the run fails.
-  let trial = 0
-  while trial lt steps + 2
-    let level = (low + high)/2
-    if trial = 0
-      let level = low
-    end
-    if trial = 1
-      let level = high
-    end
-    alterparam vx = $&level
-    reset
-    save v(outhi) v(outlo) v(vrefp) v(vrefn)
-    tran 1n $&tstop 0 5n uic
-
-    * Decision at the end of the trial
-    let last = length(time) - 1
-    let tend = time[last]
-    if tend lt tstop - 1n
-      echo "Error: trial $&trial of polarity $&polarity stopped at $&tend s"
-      let bracketed = 0
-      break
-    end
-    let out = v(outhi)
-    if polarity = 1
-      let out = v(outlo)
-    end
-    let outend = out[last]
+  let last = length(time) - 1
+  let tend = time[last]
+  if tend lt tstop - 1n
+    echo "Error: trial $&trial stopped at $&tend s"
+    let ok = 0
+    break
+  end
+  let outs = vector(2)
+  let outs[0] = v(outhi)[last]
+  let outs[1] = v(outlo)[last]
+  let vrefm[0] = v(vrefp)[last] - v(vrefn)[last]
+  let vrefm[1] = vrefm[0]
+  let polarity = 0
+  while polarity lt 2
+    let outend = outs[polarity]
     let decision = outend gt vddv/2
     if abs(outend - vddv/2) lt 0.3*vddv
       echo "Error: output at $&outend V is no logic level, trial $&trial of polarity $&polarity"
-      let bracketed = 0
-      break
+      let ok = 0
     end
-    let vrefm[polarity] = v(vrefp)[last] - v(vrefn)[last]
-
-    * Window ends, then halving
     if trial = 0
       if decision = 1
         echo "Error: decides high at the low end of the window, polarity $&polarity"
-        let bracketed = 0
-        break
+        let ok = 0
       end
     end
     if trial = 1
       if decision = 0
         echo "Error: decides low at the high end of the window, polarity $&polarity"
-        let bracketed = 0
-        break
+        let ok = 0
       end
     end
     if trial gt 1
       if decision = 1
-        let high = level
+        let high[polarity] = level[polarity]
       else
-        let low = level
+        let low[polarity] = level[polarity]
       end
     end
-    destroy all
-    let trial = trial + 1
+    let polarity = polarity + 1
   end
-
-  if bracketed = 0
+  if ok = 0
     break
   end
-  let threshold[polarity] = (low + high)/2
-  let found = found + 1
-  let polarity = polarity + 1
+  destroy all
+  let trial = trial + 1
 end
 
 * Figures, the worse polarity with its sign
-if found = 2
+if ok = 1
+  let threshold = (low + high)/2
   let threshold_hi_mv = 1000*threshold[0]
   let threshold_lo_mv = 1000*threshold[1]
   let error_hi_mv     = 1000*(threshold[0] - vrefm[0]/4)

@@ -3,6 +3,7 @@ conv2: whole macro, two DC inputs
 * conv2.sp    whole macro on transistors, two DC inputs
 * ----------------------------------------------------------------------------
 
+.param tramp = 0.2u
 .param nconv = 2
 .param vin0  = 0.1255
 .param vin1  = -0.4700
@@ -11,6 +12,7 @@ conv2: whole macro, two DC inputs
 .model fsmcosim d_cosim simulation="$ROOT/build/fsm_top" delay=0.3n
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/benches/conv_bench.inc
 .include $ROOT/benches/conv_measure.inc
 .end

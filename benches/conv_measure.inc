@@ -4,9 +4,9 @@
 
 .control
 set num_threads=1
-save v(ibias) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+save v(ibias) v(done) v(xadc.hi) v(xadc.lo) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 let tstop = tstart + nconv*tconv
-tran 5n $&tstop 0 10n uic
+tran 5n $&tstop 0 20n uic
 
 let half = vddv/2
 let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
@@ -44,6 +44,21 @@ while k < nconv
   end
   let vin_now = inputs[k]
   echo "conversion $&k vin $&vin_now code $&code_read ideal $&ideal"
+
+  * Decisions D1 to D10 as the FSM samples them, at the end of periods
+  * 11, 15, ... 47 of the conversion
+  let j = 0
+  let decisions = vector(10)
+  while j < 10
+    let tdecide = tstart + (50*k + 11 + 4*j)*tclk - 20n
+    let hi_at = -1
+    let lo_at = -1
+    meas tran hi_at find v(xadc.hi) at=$&tdecide
+    meas tran lo_at find v(xadc.lo) at=$&tdecide
+    let decisions[j] = (hi_at gt half) + (lo_at gt half) - 1
+    let j = j + 1
+  end
+  echo conversion $&k decisions $&decisions
   if error > worst
     let worst = error
   end

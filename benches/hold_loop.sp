@@ -5,12 +5,14 @@ hold_loop: OTA loop phase margin in the hold steps
 
 * Step 7 holds C1 in feedback with C2 at the summing node. Step 8 adds CD
 * as load, so both are probed and the lower margin is reported.
+.param tramp = 0.2u
 .param nsign = -1
-.param ton   = 15u
-.param tstop = 30u
+.param ton   = 10.8u
+.param tstop = 17.2u
 .param vin   = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/seq/seq_hold_loop.inc
 .include $ROOT/benches/loop_probe.inc
 
@@ -25,7 +27,7 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 
 .include $ROOT/benches/loop_run.inc
 .control
-echo "window hold7 16e-6 20e-6" >> loop_setup.txt
-echo "window hold8 24e-6 28e-6" >> loop_setup.txt
+echo "window hold7 12.0e-6 13.6e-6" >> loop_setup.txt
+echo "window hold8 15.2e-6 16.8e-6" >> loop_setup.txt
 .endc
 .end

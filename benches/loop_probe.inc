@@ -3,22 +3,23 @@
 * ----------------------------------------------------------------------------
 
 * The probe sits between the OTA outputs (oap, oan) and the network side
-* (onp, onn). Eight tones, each a whole number of cycles in the 4 us window
-* and clear of the clock's harmonics, are injected at once. vscale and
+* (onp, onn). Eight tones at odd multiples of 625 kHz, so that each fits a
+* whole number of cycles in a 1.6 us window of two clock periods and stays
+* clear of the clock's harmonics, are injected at once. vscale and
 * iscale select the voltage or the current run; nsign is -1 for the
 * differential loop and +1 for the common-mode loop.
 .param vscale = 1
 .param iscale = 0
 .param vtone  = 0.5m
 .param itone  = 20n
-.param tone1 = 0.75Meg
-.param tone2 = 1.75Meg
-.param tone3 = 2.75Meg
-.param tone4 = 4.25Meg
-.param tone5 = 5.75Meg
-.param tone6 = 7.25Meg
-.param tone7 = 9.25Meg
-.param tone8 = 11.75Meg
+.param tone1 = 0.625Meg
+.param tone2 = 1.875Meg
+.param tone3 = 3.125Meg
+.param tone4 = 4.375Meg
+.param tone5 = 5.625Meg
+.param tone6 = 6.875Meg
+.param tone7 = 9.375Meg
+.param tone8 = 11.875Meg
 .csparam tone1v = {tone1}
 .csparam tone2v = {tone2}
 .csparam tone3v = {tone3}

@@ -13,7 +13,7 @@ set wr_singlescale
 set wr_vecnames
 save v(oap) v(oan) v(onp) v(onn) i(vprobe_p1) i(vprobe_n1)
 
-tran 2n $&tstopv uic
+tran 2n $&tstopv 0 5n uic
 let va  = v(oap) + nsignv*v(oan)
 let vb  = v(onp) + nsignv*v(onn)
 let iab = -i(vprobe_p1) - nsignv*i(vprobe_n1)
@@ -26,7 +26,7 @@ wrdata loop_v.txt va vb iab
 alterparam vscale = 0
 alterparam iscale = 1
 reset
-tran 2n $&tstopv uic
+tran 2n $&tstopv 0 5n uic
 let va  = v(oap) + nsignv*v(oan)
 let vb  = v(onp) + nsignv*v(onn)
 let iab = -i(vprobe_p1) - nsignv*i(vprobe_n1)

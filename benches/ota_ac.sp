@@ -6,13 +6,15 @@ ota_ac: OTA DC gain from two settled closed-loop states
 * The switched-capacitor CMFB leaves no DC operating point, so the gain is
 * the ratio of the output and input differences of two held states, +0.45 V
 * and -0.45 V, with the CMFB running. Offsets and injection cancel.
+.param tramp = 0.2u
 .param vin = 0.45
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/seq/seq_ota_ac.inc
 
-Vinp vinp_s 0 pwl(0 {vcm + vin/2} {14.5*tclk} {vcm + vin/2} {14.5*tclk + 1n} {vcm - vin/2})
-Vinn vinn_s 0 pwl(0 {vcm - vin/2} {14.5*tclk} {vcm - vin/2} {14.5*tclk + 1n} {vcm + vin/2})
+Vinp vinp_s 0 pwl(0 {vcm + vin/2} {8.5*tclk} {vcm + vin/2} {8.5*tclk + 1n} {vcm - vin/2})
+Vinn vinn_s 0 pwl(0 {vcm - vin/2} {8.5*tclk} {vcm - vin/2} {8.5*tclk + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
 Rinn vinn_s vinn 1k
 
@@ -24,12 +26,12 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 set num_threads=1
 save v(oap) v(oan) v(xdut.xcore.inp) v(xdut.xcore.inn)
 let tstop = (plan_periods + 0.5)*tclk
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 20n uic
 let vout = v(oap) - v(oan)
 let vdiff = v(xdut.xcore.inp) - v(xdut.xcore.inn)
 let vcmout = (v(oap) + v(oan))/2
-let ta = 14.5*tclk - 5n
-let tb = 26.5*tclk - 5n
+let ta = 8.5*tclk - 5n
+let tb = 13.5*tclk - 5n
 meas tran outa find vout at=$&ta
 meas tran outb find vout at=$&tb
 meas tran ina find vdiff at=$&ta

@@ -1,20 +1,26 @@
-settle: hold-phase settling of a full-scale step
+settle: hold-phase settling of a full-scale residue step
 * ----------------------------------------------------------------------------
-* settle.sp    hold-phase settling to 0.25 mV
+* settle.sp    residue step settling to 0.25 mV
 * ----------------------------------------------------------------------------
 
-* Step 2 flips C1 around the OTA after a sample of 0.49 V, the largest output
-* step that the hold configuration sees. The time counts from the clock edge
-* to the last exit from the 0.25 mV band before the falling clock edge, with
-* the final value taken at the end of the step. The disturbance that the
-* falling edge brings (CMFB and comparator switches) is printed apart.
-.param vin = 0.49
+* Two held cycles take x = +20 mV with D = +1 and x = -20 mV with D = -1, so
+* step 7 moves y by about 0.48 V from the value that step 6 restores, the
+* largest residue step that the redundancy allows. The time counts from the
+* rising clock edge of step 7 to the last exit from the 0.25 mV band before
+* the falling edge, around the value at the end of the step. A final value
+* more than 1 mV from 2x - D Vref, or a step that never leaves a 10 mV band
+* around its start, counts as a failure.
+.param tramp = 0.2u
+.param vin   = 0.02
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/seq/seq_settle.inc
 
-Vinp vinp_s 0 {vcm + vin/2}
-Vinn vinn_s 0 {vcm - vin/2}
+* Input, +vin for the first sample and -vin from the second
+.param tswap = {12.5*tclk}
+Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tswap} {vcm + vin/2} {tswap + 1n} {vcm - vin/2})
+Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tswap} {vcm - vin/2} {tswap + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
 Rinn vinn_s vinn 1k
 
@@ -24,27 +30,77 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 
 .control
 set num_threads=1
-save v(yp) v(yn) v(ibias)
-let tedge = 12.5*tclk
-let tstop = tedge + tclk
+save v(yp) v(yn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(ibias)
+let tstop = (plan_periods + 0.5)*tclk
 tran 1n $&tstop 0 5n uic
 let y = v(yp) - v(yn)
-let tfinal = tedge + tclk - 5n
-meas tran yfinal find y at=$&tfinal
-let error = abs(y - yfinal)
-let tmiddle = tedge + 0.5*tclk
-meas tran tlast when error=0.25m cross=last from=$&tedge to=$&tmiddle
-meas tran error_middle find error at=$&tmiddle
-meas tran mid_step_error max error from=$&tmiddle to=$&tfinal
-let t_settle_ns = (tlast - tedge)*1e9
-let mid_step_error_mv = mid_step_error*1000
-if error_middle > 0.25m
-  echo "still $&error_middle V from the final value at the falling clock edge"
-  let t_settle_ns = 1e4
+let vref_now = v(vrefp) - v(vrefn)
+let vin_diff = v(vinp) - v(vinn)
+
+* residue periods and decisions of the two cycles, from seq_settle.inc
+let residue = vector(2)
+let residue[0] = 11
+let residue[1] = 19
+let decision = vector(2)
+let decision[0] = 1
+let decision[1] = -1
+let worst = 0
+let k = 0
+while k < 2
+  let tedge = (residue[k] + 0.5)*tclk
+  let tfinal = tedge + tclk - 5n
+  let tmiddle = tedge + 0.5*tclk
+  let tsample = tedge - 6*tclk
+  let ttransfer = tedge - tclk - 5n
+  let ystart = -9
+  let yfinal = 9
+  let x = 9
+  let vref_t = 0
+  let tlast = 1
+  let error_middle = 1
+  meas tran ystart find y at=$&tedge
+  meas tran yfinal find y at=$&tfinal
+  meas tran x find vin_diff at=$&tsample
+  meas tran vref_t find vref_now at=$&ttransfer
+  let error = abs(y - yfinal)
+  meas tran tlast when error=0.25m cross=last from=$&tedge to=$&tmiddle
+  meas tran error_middle find error at=$&tmiddle
+  let t_ns = (tlast - tedge)*1e9
+  let dk = decision[k]
+  let ideal = 2*x - dk*vref_t
+  let miss_mv = 1000*(yfinal - ideal)
+  let step_mv = 1000*(yfinal - ystart)
+  if error_middle > 0.25m
+    echo "cycle $&k still $&error_middle V from its final value at the falling clock edge"
+    let t_ns = 1e4
+  end
+  if abs(miss_mv) > 1
+    echo "cycle $&k ends $&miss_mv mV from 2x - D Vref"
+    let t_ns = 1e4
+  end
+  if abs(step_mv) < 10
+    echo "cycle $&k moved y by $&step_mv mV only"
+    let t_ns = 1e4
+  end
+  echo "cycle $&k decision $&dk x $&x y_start $&ystart y_final $&yfinal miss_mv $&miss_mv t_ns $&t_ns"
+  if t_ns > worst
+    let worst = t_ns
+  end
+  let k = k + 1
 end
-echo "mid_step_error_mv = $&mid_step_error_mv"
-meas tran ibias_v find v(ibias) at=$&tedge
-echo "y_final_v = $&yfinal"
-echo "t_settle_ns = $&t_settle_ns"
+
+* Reference droop in the transfer step of the first cycle (D = +1)
+let tt0 = (9 + 0.5)*tclk
+let tt1 = tt0 + tclk - 5n
+meas tran vref_min min vref_now from=$&tt0 to=$&tt1
+meas tran vref_end find vref_now at=$&tt1
+meas tran vcm_min min v(vcm) from=$&tt0 to=$&tt1
+meas tran vcm_max max v(vcm) from=$&tt0 to=$&tt1
+let ref_droop_mv = 1000*(vrefv - vref_min)
+let ref_end_error_mv = 1000*(vrefv - vref_end)
+echo "ref_droop_mv = $&ref_droop_mv"
+echo "ref_end_error_mv = $&ref_end_error_mv"
+meas tran ibias_v find v(ibias) at=$&tt0
+echo "t_settle_ns = $&worst"
 .endc
 .end

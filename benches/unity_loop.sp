@@ -5,12 +5,14 @@ unity_loop: OTA loop phase margin in the unity-feedback steps
 
 * Step 1 ties the OTA in unity feedback and step 6 holds CD in feedback,
 * crossed, both with the extra Miller capacitance; the lower margin counts.
+.param tramp = 0.2u
 .param nsign = -1
-.param ton   = 15u
-.param tstop = 35.6u
+.param ton   = 3.6u
+.param tstop = 13.2u
 .param vin   = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/seq/seq_unity_loop.inc
 .include $ROOT/benches/loop_probe.inc
 
@@ -25,7 +27,7 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 
 .include $ROOT/benches/loop_run.inc
 .control
-echo "window unity1 16e-6 20e-6" >> loop_setup.txt
-echo "window unity6 30e-6 34e-6" >> loop_setup.txt
+echo "window unity1 4.8e-6 6.4e-6" >> loop_setup.txt
+echo "window unity6 11.2e-6 12.8e-6" >> loop_setup.txt
 .endc
 .end

@@ -106,6 +106,17 @@ xcin  xn  inp  g_crs gb_crs vdd vss scnet_tgloop
 xcop  yp  outn g_crs gb_crs vdd vss scnet_tgloop
 xcon  yn  outp g_crs gb_crs vdd vss scnet_tgloop
 
+* reference decoupling
+* C1 draws up to 0.5 pC from vrefp, vrefn or vcm at a transfer, and the
+* reference buffers outside the macro answer within their own bandwidth, so
+* each reference carries 2 pF of its own.
+xdrp1 vrefp vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+xdrp2 vrefp vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+xdrn1 vrefn vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+xdrn2 vrefn vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+xdcm1 vcm   vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+xdcm2 vcm   vss cap_cmim w=25.8u l=25.8u          $ 1 pF, two per reference
+
 * wire loads
 xwxp  xp    vss cparasitic c=4f
 xwxn  xn    vss cparasitic c=4f

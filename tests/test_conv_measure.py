@@ -38,7 +38,27 @@ def code_sources(codes, done=True, swap_bits=False):
     return "\n".join(lines)
 
 
-def run(codes, inputs, **options):
+def decision_sources(decisions):
+    """Comparator outputs hi and lo that give each conversion's decisions."""
+    levels = {+1: (1.2, 1.2), 0: (0.0, 1.2), -1: (0.0, 0.0)}
+    hi, lo = ["0 0"], ["0 0"]
+    for k, sequence in enumerate(decisions):
+        for j, decision in enumerate(sequence):
+            start = TSTART + (50 * k + 11 + 4 * j) * TCLK - 0.5 * TCLK
+            high, low = levels[decision]
+            hi.append(f"{start:.9g} {high}")
+            lo.append(f"{start:.9g} {low}")
+            hi.append(f"{start + 2 * TCLK:.9g} {high}")
+            lo.append(f"{start + 2 * TCLK:.9g} {low}")
+    return "\n".join([f"Vhi xadc.hi 0 pwl({' '.join(hi)})",
+                      f"Vlo xadc.lo 0 pwl({' '.join(lo)})"])
+
+
+FIRST = [+1, 0, -1, +1, 0, 0, -1, -1, +1, 0]
+SECOND = [-1, -1, 0, +1, +1, -1, 0, +1, 0, -1]
+
+
+def run(codes, inputs, decisions=(FIRST, SECOND), **options):
     folder = tempfile.mkdtemp()
     try:
         inputs = list(inputs) + [inputs[-1]] * (4 - len(inputs))
@@ -49,6 +69,7 @@ def run(codes, inputs, **options):
             f".csparam nconv = {len(codes)}",
             *[f".csparam vin{k}v = {v}" for k, v in enumerate(inputs)],
             code_sources(codes, **options),
+            decision_sources(list(decisions)[:len(codes)]),
             f".include {ROOT}/benches/conv_measure.inc",
             ".end", ""])
         with open(os.path.join(folder, "case.sp"), "w") as handle:
@@ -63,7 +84,6 @@ def run(codes, inputs, **options):
         shutil.rmtree(folder)
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not on PATH")
 class ConvMeasureTest(unittest.TestCase):
 
     def test_exact_codes(self):
@@ -72,6 +92,13 @@ class ConvMeasureTest(unittest.TestCase):
         self.assertEqual(error, 0)
         self.assertIn("code 640 ideal 640", text)
         self.assertIn("code 30 ideal 30", text)
+
+    def test_decisions_in_order(self):
+        _, text = run([640, 30], [0.1255, -0.4700])
+        printed = re.findall(r"^conversion (\d) decisions (.*)$", text, re.MULTILINE)
+        self.assertEqual(len(printed), 2)
+        for (index, values), expected in zip(printed, (FIRST, SECOND)):
+            self.assertEqual([int(float(v)) for v in values.split()], expected, index)
 
     def test_worst_in_both_orders(self):
         self.assertEqual(run([641, 27], [0.1255, -0.4700])[0], 3)

@@ -14,14 +14,16 @@ import re
 import subprocess
 import sys
 
+from deck import INIT, OPTIONS, expand
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice"
-CELLS = ["ota", "cmfb", "scnet", "core", "comparator", "phasegen", "adc"]
+CELLS = ["ota", "cmfb", "scnet", "core", "comparator", "phasegen"]
 FULL_SCALE = 0.5
 
-SPICEINIT = "".join(f"osdi '{MODELS}/osdi/{name}.osdi'\n"
-                    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+SPICEINIT = "set num_threads=1\n" + INIT + "\n" + "".join(
+    f"osdi '{MODELS}/osdi/{name}.osdi'\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
 
 HEADER = f"""convert: one conversion at tt
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
@@ -35,17 +37,17 @@ HEADER = f"""convert: one conversion at tt
 
 
 def deck(vin):
+    """The conv2 bench at one input, with the cells and the tt header."""
     lines = [HEADER]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
-    lines += [f".param nconv = 1",
-              f".param vin0 = {vin}", f".param vin1 = {vin}",
-              f".param vin2 = {vin}", f".param vin3 = {vin}",
-              f'.model fsmcosim d_cosim simulation="{ROOT}/build/fsm_top" delay=0.3n',
-              f".option method=trap reltol=1e-4 abstol=1e-10 rshunt=1e12",
-              f".include {ROOT}/benches/sources.inc",
-              f".include {ROOT}/benches/conv_bench.inc",
-              f".include {ROOT}/benches/conv_measure.inc",
-              ".end"]
+    lines += [OPTIONS]
+    for line in expand(os.path.join(ROOT, "benches", "conv2.sp"), ROOT)[1:]:
+        if re.match(r"\.param (nconv|vin\d)\b", line):
+            continue
+        if line.startswith(".param tramp"):
+            lines += [line, ".param nconv = 1"] + [f".param vin{k} = {vin}" for k in range(4)]
+            continue
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 

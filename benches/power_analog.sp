@@ -1,0 +1,60 @@
+power_analog: macro power at 25 kS/s with the FSM co-simulated
+* ----------------------------------------------------------------------------
+* power_analog.sp    analog part of the power bench
+* ----------------------------------------------------------------------------
+
+* tools/power.py runs this deck with the corner's header and netlist. The
+* power is what every source of the bench delivers, averaged over the first
+* conversion after a nine-period reset, at vin = +0.3 V. The comparator
+* outputs that the FSM samples are written for the logic run.
+.param tramp = 0.2u
+.param nconv = 1
+.param vin0  = 0.3
+.param vin1  = 0.3
+.param vin2  = 0.3
+.param vin3  = 0.3
+.model fsmcosim d_cosim simulation="$ROOT/build/fsm_top" delay=0.3n
+.include $ROOT/spice/adc.sp
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/benches/conv_bench.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(vcm_s) i(vcm) v(vrefp_s) i(vrefp) v(vrefn_s) i(vrefn) v(clk_s) i(vclk)
++ v(vinp_s) i(vinp) v(vinn_s) i(vinn) v(rst_s) i(vrst) v(xadc.hi) v(xadc.lo) v(done)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+let tstop = tstart + tconv
+tran 5n $&tstop 0 20n uic
+
+* power that each source delivers, en is a source with no load
+let delivered = -(v(vdd)*i(vdd) + v(vcm_s)*i(vcm) + v(vrefp_s)*i(vrefp) + v(vrefn_s)*i(vrefn)
++ + v(clk_s)*i(vclk) + v(vinp_s)*i(vinp) + v(vinn_s)*i(vinn) + v(rst_s)*i(vrst))
+let from = tstart - tclk
+let to = tstart + tconv - tclk
+meas tran analog_w avg delivered from=$&from to=$&to
+meas tran supply_w avg -v(vdd)*i(vdd) from=$&from to=$&to
+let analog_uw = analog_w*1e6
+let supply_uw = supply_w*1e6
+
+let half = vddv/2
+let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
++ + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
++ + 256*(v(code8) gt half) + 512*(v(code9) gt half)
+let tread = tstart + 48.5*tclk
+let code_read = -1
+let done_read = -1
+meas tran code_read find codev at=$&tread
+meas tran done_read find v(done) at=$&tread
+echo "code = $&code_read"
+echo "done = $&done_read"
+echo "window = $&from $&to"
+echo "analog_supply_uw = $&supply_uw"
+echo "analog_uw = $&analog_uw"
+let hi = v(xadc.hi)
+let lo = v(xadc.lo)
+wrdata comparators.txt hi lo
+.endc
+.end

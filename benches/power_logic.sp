@@ -1,0 +1,98 @@
+power_logic: FSM power on transistors
+* ----------------------------------------------------------------------------
+* power_logic.sp    logic part of the power bench
+* ----------------------------------------------------------------------------
+
+* tools/power.py runs this deck with the corner's header after the analog
+* run. The FSM runs alone as kit cells, with the bench's clock, reset and
+* enable and with the comparator outputs that the analog run recorded
+* (comparators.inc), and each enable drives the sg13g2_buf_1 input that it
+* drives in the macro.
+.param tramp  = 0.2u
+.param tclk   = 800n
+.param tstart = {9.5*tclk}
+.param tconv  = {50*tclk}
+.csparam tclk   = {tclk}
+.csparam vddv   = {vdd}
+.csparam tstart = {tstart}
+.csparam tconv  = {tconv}
+.include $ROOT/build/comb_edge.inc
+.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/fsm_cells.sp
+.include comparators.inc
+
+* Supplies and clock as in sources.inc
+* The enable loads have their own supply, because their switching belongs
+* to the analog run.
+Vdd  vdd   0 pwl(0 0 {tramp} {vdd})
+Vddb vddb  0 pwl(0 0 {tramp} {vdd})
+Vss  vss   0 0
+Vclk clk_s 0 pulse(0 {vdd} {0.5*tclk - 0.5n} 1n 1n {0.5*tclk - 1n} {tclk})
+Rclk clk_s clk 100
+
+Vrst rst_s 0 pwl(0 0 {tstart - 0.5*tclk} 0 {tstart - 0.5*tclk + 1n} {vdd})
+Rrst rst_s rst_n 100
+Ven  en 0 {vdd}
+
+xfsm clk rst_n en hi lo
++ f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 done vdd vss
++ cyclic_fsm
+
+* Enable loads, the buffers of adc_analog
+xbuf_a    f_a    l_a    vddb vss sg13g2_buf_1
+xbuf_b    f_b    l_b    vddb vss sg13g2_buf_1
+xbuf_rp   f_rp   l_rp   vddb vss sg13g2_buf_1
+xbuf_rn   f_rn   l_rn   vddb vss sg13g2_buf_1
+xbuf_rz   f_rz   l_rz   vddb vss sg13g2_buf_1
+xbuf_x    f_x    l_x    vddb vss sg13g2_buf_1
+xbuf_c1cm f_c1cm l_c1cm vddb vss sg13g2_buf_1
+xbuf_u    f_u    l_u    vddb vss sg13g2_buf_1
+xbuf_c2cm f_c2cm l_c2cm vddb vss sg13g2_buf_1
+xbuf_c2y  f_c2y  l_c2y  vddb vss sg13g2_buf_1
+xbuf_cdy  f_cdy  l_cdy  vddb vss sg13g2_buf_1
+xbuf_cdcm f_cdcm l_cdcm vddb vss sg13g2_buf_1
+xbuf_cdx  f_cdx  l_cdx  vddb vss sg13g2_buf_1
+xbuf_nrm  f_nrm  l_nrm  vddb vss sg13g2_buf_1
+xbuf_crs  f_crs  l_crs  vddb vss sg13g2_buf_1
+xbuf_cx   f_cx   l_cx   vddb vss sg13g2_buf_1
+xbuf_phr  f_phr  l_phr  vddb vss sg13g2_buf_1
+xbuf_phc  f_phc  l_phc  vddb vss sg13g2_buf_1
+xbuf_cmp  f_cmp  l_cmp  vddb vss sg13g2_buf_1
+
+* Output loads, wire only
+Ccode0 code0 0 5f
+Ccode1 code1 0 5f
+Ccode2 code2 0 5f
+Ccode3 code3 0 5f
+Ccode4 code4 0 5f
+Ccode5 code5 0 5f
+Ccode6 code6 0 5f
+Ccode7 code7 0 5f
+Ccode8 code8 0 5f
+Ccode9 code9 0 5f
+Cdone  done  0 5f
+
+.control
+set num_threads=1
+save v(vdd) i(vdd) v(clk_s) i(vclk) v(rst_s) i(vrst) v(hi_s) i(vhi) v(lo_s) i(vlo) v(done)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+let tstop = tstart + tconv
+tran 5n $&tstop 0 20n uic
+
+let from = tstart - tclk
+let to = tstart + tconv - tclk
+let delivered = -(v(vdd)*i(vdd) + v(clk_s)*i(vclk) + v(rst_s)*i(vrst) + v(hi_s)*i(vhi) + v(lo_s)*i(vlo))
+meas tran logic_w avg delivered from=$&from to=$&to
+let logic_uw = logic_w*1e6
+let half = vddv/2
+let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
++ + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
++ + 256*(v(code8) gt half) + 512*(v(code9) gt half)
+let tread = tstart + 48.5*tclk
+let code_read = -1
+meas tran code_read find codev at=$&tread
+echo "logic_code = $&code_read"
+echo "logic_uw = $&logic_uw"
+.endc
+.end

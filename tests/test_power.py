@@ -1,0 +1,102 @@
+# ----------------------------------------------------------------------------
+# test_power.py    deck assembly and comparator replay of the power bench
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import deck  # noqa: E402
+import power  # noqa: E402
+
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+class Expand(unittest.TestCase):
+
+    def test_nested_includes_are_inlined(self):
+        with tempfile.TemporaryDirectory() as root:
+            write(root, "a/inner.inc", "R1 a b 1k\n")
+            write(root, "a/outer.inc", "C1 a 0 1p\n.include $ROOT/a/inner.inc\n")
+            top = write(root, "top.sp", "title\n.include $ROOT/a/outer.inc\n"
+                                        ".include local.inc\n.end\n")
+            text = deck.assemble(top, root, ["/h.spice"])
+        lines = text.splitlines()
+        self.assertEqual(lines[0], "title")
+        self.assertEqual(lines[1], ".include /h.spice")
+        self.assertEqual(lines[2], deck.OPTIONS)
+        self.assertIn("C1 a 0 1p", lines)
+        self.assertIn("R1 a b 1k", lines)
+        self.assertIn(".include local.inc", lines)
+        self.assertNotIn("$ROOT", text)
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            top = write(root, "top.sp", "title\n.include $ROOT/gone.inc\n.end\n")
+            with self.assertRaises(deck.DeckError):
+                deck.assemble(top, root, [])
+
+    def test_deck_without_end_fails(self):
+        with tempfile.TemporaryDirectory() as root:
+            top = write(root, "top.sp", "title\nR1 a 0 1k\n")
+            with self.assertRaises(deck.DeckError):
+                deck.assemble(top, root, [])
+
+
+class Transitions(unittest.TestCase):
+
+    def test_edges_of_both_outputs(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "c.txt", "time hi lo\n0 0 1.2\n1e-6 0 1.2\n"
+                                          "1.1e-6 1.2 1.2\n2e-6 1.2 0.1\n3e-6 0.0 0.1\n")
+            hi, lo = power.transitions(path, 0.6)
+        self.assertEqual(hi, [(0.0, False), (1.1e-6, True), (3e-6, False)])
+        self.assertEqual(lo, [(0.0, True), (2e-6, False)])
+
+    def test_source_levels_follow_the_edges(self):
+        text = power.pwl_source("hi", "hi", [(0.0, False), (1e-6, True)], 1.2)
+        self.assertIn("pwl(0 0 1e-06 0 1.0002e-06 1.2)", text)
+        self.assertIn("Rhi hi_s hi 1k", text)
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(power.PowerError):
+                power.transitions(os.path.join(folder, "none.txt"), 0.6)
+
+    def test_garbled_rows_fail(self):
+        for text in ("time hi lo\n0 0 x\n", "time hi\n0 0\n", "time hi lo\n0 0 0\n1 0\n",
+                     "time hi lo\n1 0 0\n0.5 0 0\n", "time hi lo\n"):
+            with tempfile.TemporaryDirectory() as folder:
+                path = write(folder, "c.txt", text)
+                with self.assertRaises(power.PowerError, msg=text):
+                    power.transitions(path, 0.6)
+
+
+class Options(unittest.TestCase):
+
+    def test_same_settings_as_the_signoff_decks(self):
+        import tomllib
+        root = os.path.join(os.path.dirname(__file__), "..")
+        with open(os.path.join(root, "signoff", "cricyc.toml"), "rb") as handle:
+            spice = tomllib.load(handle)["spice"]
+        self.assertEqual(deck.OPTIONS, f".option {spice['options']}")
+        self.assertEqual([deck.INIT], spice["init"])
+
+
+class Figures(unittest.TestCase):
+
+    def test_printed_figures(self):
+        found = power.figures("x\nanalog_uw = 12.5\nnote = abc\nlogic_uw = 3e0\n")
+        self.assertEqual(found, {"analog_uw": 12.5, "logic_uw": 3.0})
+
+
+if __name__ == "__main__":
+    unittest.main()
