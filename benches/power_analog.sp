@@ -35,7 +35,8 @@ let delivered = -(v(vdd)*i(vdd) + v(vcm_s)*i(vcm) + v(vrefp_s)*i(vrefp) + v(vref
 let from = tstart - tclk
 let to = tstart + tconv - tclk
 meas tran analog_w avg delivered from=$&from to=$&to
-meas tran supply_w avg -v(vdd)*i(vdd) from=$&from to=$&to
+let supply_p = -v(vdd)*i(vdd)
+meas tran supply_w avg supply_p from=$&from to=$&to
 let analog_uw = analog_w*1e6
 let supply_uw = supply_w*1e6
 

@@ -16,10 +16,12 @@ power_logic: FSM power on transistors
 .csparam vddv   = {vdd}
 .csparam tstart = {tstart}
 .csparam tconv  = {tconv}
-.include $ROOT/build/comb_edge.inc
-.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/fsm_cells.sp
 .include comparators.inc
+
+* Logic only, so a looser reltol serves the power figure and no comb is
+* needed, because no delay stage of the phase driver is in this run.
+.option reltol=1e-3
 
 * Supplies and clock as in sources.inc
 * The enable loads have their own supply, because their switching belongs
@@ -40,25 +42,25 @@ xfsm clk rst_n en hi lo
 + cyclic_fsm
 
 * Enable loads, the buffers of adc_analog
-xbuf_a    f_a    l_a    vddb vss sg13g2_buf_1
-xbuf_b    f_b    l_b    vddb vss sg13g2_buf_1
-xbuf_rp   f_rp   l_rp   vddb vss sg13g2_buf_1
-xbuf_rn   f_rn   l_rn   vddb vss sg13g2_buf_1
-xbuf_rz   f_rz   l_rz   vddb vss sg13g2_buf_1
-xbuf_x    f_x    l_x    vddb vss sg13g2_buf_1
-xbuf_c1cm f_c1cm l_c1cm vddb vss sg13g2_buf_1
-xbuf_u    f_u    l_u    vddb vss sg13g2_buf_1
-xbuf_c2cm f_c2cm l_c2cm vddb vss sg13g2_buf_1
-xbuf_c2y  f_c2y  l_c2y  vddb vss sg13g2_buf_1
-xbuf_cdy  f_cdy  l_cdy  vddb vss sg13g2_buf_1
-xbuf_cdcm f_cdcm l_cdcm vddb vss sg13g2_buf_1
-xbuf_cdx  f_cdx  l_cdx  vddb vss sg13g2_buf_1
-xbuf_nrm  f_nrm  l_nrm  vddb vss sg13g2_buf_1
-xbuf_crs  f_crs  l_crs  vddb vss sg13g2_buf_1
-xbuf_cx   f_cx   l_cx   vddb vss sg13g2_buf_1
-xbuf_phr  f_phr  l_phr  vddb vss sg13g2_buf_1
-xbuf_phc  f_phc  l_phc  vddb vss sg13g2_buf_1
-xbuf_cmp  f_cmp  l_cmp  vddb vss sg13g2_buf_1
+xbuf_a    l_a    f_a    vddb vss sg13g2_buf_1
+xbuf_b    l_b    f_b    vddb vss sg13g2_buf_1
+xbuf_rp   l_rp   f_rp   vddb vss sg13g2_buf_1
+xbuf_rn   l_rn   f_rn   vddb vss sg13g2_buf_1
+xbuf_rz   l_rz   f_rz   vddb vss sg13g2_buf_1
+xbuf_x    l_x    f_x    vddb vss sg13g2_buf_1
+xbuf_c1cm l_c1cm f_c1cm vddb vss sg13g2_buf_1
+xbuf_u    l_u    f_u    vddb vss sg13g2_buf_1
+xbuf_c2cm l_c2cm f_c2cm vddb vss sg13g2_buf_1
+xbuf_c2y  l_c2y  f_c2y  vddb vss sg13g2_buf_1
+xbuf_cdy  l_cdy  f_cdy  vddb vss sg13g2_buf_1
+xbuf_cdcm l_cdcm f_cdcm vddb vss sg13g2_buf_1
+xbuf_cdx  l_cdx  f_cdx  vddb vss sg13g2_buf_1
+xbuf_nrm  l_nrm  f_nrm  vddb vss sg13g2_buf_1
+xbuf_crs  l_crs  f_crs  vddb vss sg13g2_buf_1
+xbuf_cx   l_cx   f_cx   vddb vss sg13g2_buf_1
+xbuf_phr  l_phr  f_phr  vddb vss sg13g2_buf_1
+xbuf_phc  l_phc  f_phc  vddb vss sg13g2_buf_1
+xbuf_cmp  l_cmp  f_cmp  vddb vss sg13g2_buf_1
 
 * Output loads, wire only
 Ccode0 code0 0 5f

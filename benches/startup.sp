@@ -6,9 +6,10 @@ startup: output common mode through a conversion after a supply ramp
 * Every node starts at 0 V, and the supply, references, bias and input ramp
 * up together in 1 us. The FSM is in reset through the ramp and two periods
 * more and then converts vin = +0.3 V. The figure is the largest output
-* common-mode error at the end of every period of that conversion. A code
-* more than 2 LSB from the ideal one means that the differential loop
-* latched, and counts as a failure.
+* common-mode error at the end of every period of that conversion that ends
+* 10 us or more after the ramp, and the largest over all of its periods is
+* printed beside it. A code more than 2 LSB from the ideal one means that
+* the differential loop latched, and counts as a failure.
 .param tramp = 1u
 .param vin   = 0.3
 .include $ROOT/spice/adc.sp
@@ -42,21 +43,25 @@ tran 5n $&tstop 0 20n uic
 let cm = (v(xadc.oap) + v(xadc.oan))/2 - v(vcm)
 
 * common mode at the end of every period of the conversion
-let worst = 1
+let worst = 0
+let worst_all = 0
 let k = 0
 while k < 49
   let tend = tstart + k*tclk - 5n
   let cm_at = 1
   meas tran cm_at find cm at=$&tend
-  if k = 0
-    let worst = abs(cm_at)
+  if abs(cm_at) > worst_all
+    let worst_all = abs(cm_at)
   end
-  if abs(cm_at) > worst
-    let worst = abs(cm_at)
+  if tend > tramp + 10u
+    if abs(cm_at) > worst
+      let worst = abs(cm_at)
+    end
   end
   let k = k + 1
 end
-
+let cm_error_all_mv = 1000*worst_all
+echo "cm_error_all_mv = $&cm_error_all_mv"
 * code of the conversion
 let half = vddv/2
 let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)

@@ -236,3 +236,88 @@ make convert VIN=0.3 converted to 819 (ideal 819) but reported a failure,
 because its check for ngspice errors matched the line "error_lsb = 0"
 without regard to case. tools/convert.py now looks for ngspice's own
 messages only, and its read-out has unit tests (tests/test_tools.py).
+
+4.9 The logic power run drove its loads backwards
+-------------------------------------------------
+
+The first logic run of the power bench gave 42 uW for the FSM alone, rising
+through the reset periods. Its enable loads were sg13g2_buf_1 cells written
+with the FSM output on the X pin, so every buffer drove an FSM output from a
+floating input near mid-rail. The loads now take the FSM output on A, as in
+adc_analog. A DC operating point of the FSM cells alone draws 36 nA in
+reset (block run at tt).
+
+5 Benches and run time
+======================
+
+5.1 Supply ramp comb
+--------------------
+
+The first breakpoint comb (a corner every 0.5 ns from 1 to 14 ns after each
+clock edge, and every 1 ns through the first 1.2 us) let the settle bench
+at tt run through where it had stopped at 0.41 us. The ramp part alone took
+4,800 of the run's 11,900 time points and 125 of its 307 CPU seconds,
+because ngspice restarts with a short step after every breakpoint. Every
+bench except startup now ramps the supply in 0.2 us with a 1 ns comb to
+0.3 us, and only startup keeps the 1 us ramp with its 1.2 us comb. On the
+settle bench at tt the short ramp moved t_settle_ns from 223.26 to 222.86
+and the final value by 1 uV (scratch copies of the signoff run folder of
+2026-12-21, old settle bench, schematic).
+
+5.2 Simulator settings for speed
+--------------------------------
+
+Each setting below was run side by side with the settings it replaces, on
+copies of the same signoff run folder at tt (schematic, 2026-12-21). The
+figures did not move beyond the stated amount, and the settings were
+adopted together.
+
+=====================  ============================  ==========  =====================================
+Bench                  Setting                       CPU (s)     Figures
+=====================  ============================  ==========  =====================================
+settle (step 7)        as before                     311         t 209.24 ns, miss 1.0055 mV
+settle (step 7)        reltol 3e-4                   260         t 209.16 ns, miss 1.0014 mV
+settle (step 7)        comb every 1 ns               267         t 209.11 ns, miss 1.0039 mV
+offset (nominal)       as before                     189         y7 - y2 below 1e-6 LSB
+offset (nominal)       largest step 20 ns            172         y7 - y2 below 1e-5 LSB
+offset (nominal)       all three                     129         y7 - y2 below 1e-5 LSB
+hold_loop (7 and 8)    as before, largest step 2 ns  770         86.72 and 74.86 deg
+hold_loop (7 and 8)    5 ns, reltol 3e-4, 1 ns comb  440         86.73 and 74.86 deg
+=====================  ============================  ==========  =====================================
+
+KLU cut 9% on the old settle bench and is not used, because it breaks
+.noise, which the model's noise runs need. A largest step of 20 ns moved the
+settling time by 7 ns, so settle keeps 5 ns and the loop benches keep 5 ns
+for their tones. The decks with XSPICE devices (the conversions, startup and
+the power run) take `set xtrtol=7`, which keeps trtol at its usual value
+where XSPICE lowers it to 1.
+
+5.3 Held plans
+--------------
+
+The held-step benches now sample for six to eight periods after the 0.2 us
+ramp instead of twelve to thirty, and the differential loop benches read
+1.6 us windows of two clock periods with tones at odd multiples of 625 kHz
+instead of 4 us windows. On the old netlist at tt, ota_ac gave 71.18 dB
+against 71.2 dB, hold_loop 74.86 degrees (step 8) against 75.1 and
+unity_loop 97.08 degrees (step 1) against 95.6, with smooth loop gain over
+all eight tones.
+
+5.4 Common-mode loop under clock images
+---------------------------------------
+
+The same 1.6 us windows failed on the common-mode loop. The switched
+capacitor CMFB makes that loop change once per clock period, so every tone
+at an odd multiple of fs/2 lands on the clock images of every other tone,
+and step 1 read phases that alternated by about 180 degrees from tone to
+tone (cmfb_loop at tt, old netlist). The common-mode bench therefore needs
+tones that stay clear of each other's images (section 5.5).
+
+5.5 Comparator threshold search
+-------------------------------
+
+The search ran both polarities one after the other, with twelve trials each
+from a 1 us ramp, 204 CPU s a mismatch sample. Each comparator now has an
+input of its own, so both thresholds are searched in the same trials, with
+two window checks and six halvings (2.2 mV final interval) from the 0.2 us
+ramp, 57 CPU s a sample at tt.
