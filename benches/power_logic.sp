@@ -16,11 +16,13 @@ power_logic: FSM power on transistors
 .csparam vddv   = {vdd}
 .csparam tstart = {tstart}
 .csparam tconv  = {tconv}
+.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/fsm_cells.sp
 .include comparators.inc
 
-* Logic only, so a looser reltol serves the power figure and no comb is
-* needed, because no delay stage of the phase driver is in this run.
+* Logic only, so a looser reltol serves the power figure, and the clock
+* edge comb is left out, because no delay stage of the phase driver is in
+* this run. The supply ramp keeps its comb.
 .option reltol=1e-3
 
 * Supplies and clock as in sources.inc
