@@ -38,64 +38,88 @@ xpa y a vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.1
 xpb y b vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 .ends phasegen_nand
 
-.subckt phasegen_nor a b y vdd vss
-* stacked pull-up at twice the minimum width
-xna y a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xnb y b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xpa mid a vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xpb y b mid vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-.ends phasegen_nor
-
 * ----------------------------------------------------------------------------
-* Delay stages and latch
+* Delay stages
 * ----------------------------------------------------------------------------
 
-.subckt phasegen_delay10 a y vdd vss
-* long pull-down into 45 fF sets the 10 ns closing delay, the pull-up resets it at once
-xn slow a vss vss sg13_lv_nmos w=0.15u l=6u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xp slow a vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-xc slow vss cap_cmim w=5.5u l=5.5u
-xi slow y vdd vss phasegen_inv
+* The slow node ramps down through a long NMOS once a rises. A plain
+* inverter after it would sit in its high-gain region for over a
+* nanosecond, so a Schmitt stage (xp1 to xn1) detects it instead and its
+* output y switches within about 0.4 ns. xf then pulls the slow node down to
+* turn off the Schmitt stage's input pair. The source of xf is ab, the
+* inverted input, so that it never holds the slow node against the reset.
+
+.subckt phasegen_delay10 a ab y vdd vss
+* long pull-down into 45 fF sets the 10 ns closing delay
+xn  slow a    vss vss sg13_lv_nmos w=0.15u l=5u    as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* reset, minimum because the NAND after the cell ends its output at once
+xp  slow a    vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xc  slow vss  cap_cmim w=5.5u l=5.5u
+* pull-up stack, widened so that the trip point stays near 0.45 V at tt
+xp1 p    slow vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+xp2 y    slow p   vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+* hysteresis and pull-down, minimum
+xp3 p    y    vss vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xn1 y    slow vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* slow node pull-down after the trip, minimum
+xf  slow y    ab  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends phasegen_delay10
 
-.subckt phasegen_delay4 a y vdd vss
+.subckt phasegen_delay4 a ab y vdd vss
 * shorter pull-down into 37 fF sets the 4 ns late opening
-xn slow a vss vss sg13_lv_nmos w=0.15u l=2.5u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xp slow a vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
-xc slow vss cap_cmim w=5u l=5u
-xi slow y vdd vss phasegen_inv
+xn  slow a    vss vss sg13_lv_nmos w=0.15u l=1.9u  as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* reset, minimum since k4b has until the next rising edge to return
+xp  slow a    vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xc  slow vss  cap_cmim w=5u l=5u
+* pull-up stack, widened so that the trip point stays near 0.45 V at tt
+xp1 p    slow vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+xp2 y    slow p   vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+* hysteresis and pull-down, minimum
+xp3 p    y    vss vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xn1 y    slow vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* slow node pull-down after the trip, minimum
+xf  slow y    ab  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends phasegen_delay4
-
-.subckt phasegen_latch d k kb q vdd vss
-* static latch, transparent while k is high
-xn1 d  k  n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xp1 d  kb n1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xi1 n1 qb vdd vss phasegen_inv
-xi2 qb q  vdd vss phasegen_inv
-xn2 q  kb n1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-xp2 q  k  n1 vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-.ends phasegen_latch
 
 * ----------------------------------------------------------------------------
 * Gate pair cells
 * ----------------------------------------------------------------------------
 
-.subckt phasegen_pair a b gn gp vdd vss
-xgate  a b gn vdd vss phasegen_nand
-xinv   gn gp vdd vss phasegen_inv
-.ends phasegen_pair
+* Each cell is one set/reset gate whose output gn is held through the
+* inverter gp. An early group is ready = e AND (k10 OR ready), so it opens as
+* soon as e falls. A late group sets on e AND k10 and resets on NOT e AND k4,
+* so it opens 4 ns after the edge. The reset of a late group uses k4b, the
+* complement of k4.
 
-.subckt phasegen_early e k10 k10b gn gp vdd vss
-* closes when k10 passes e, opens as e falls
-xlatch e k10 k10b ready vdd vss phasegen_latch
-xpair  e ready gn gp vdd vss phasegen_pair
+.subckt phasegen_early e k10 gn gp vdd vss
+* closing path e, k10 stacked at twice the minimum, hold path gp minimum
+xne  gn   e   mid  vss sg13_lv_nmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xnk  mid  k10 vss  vss sg13_lv_nmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xnh  mid  gp  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* opening path e alone, as wide as a NAND input
+xpe  gn   e   vdd  vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+* hold path, minimum
+xpk  hold k10 vdd  vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xph  gn   gp  hold vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xinv gn   gp  vdd  vss phasegen_inv
 .ends phasegen_early
 
-.subckt phasegen_late e k4 k4b k10 k10b gn gp vdd vss
-* opens when k4 passes the fall of e, closes when k10 passes its rise
-xhold  e k4  k4b  held  vdd vss phasegen_latch
-xlatch e k10 k10b ready vdd vss phasegen_latch
-xpair  held ready gn gp vdd vss phasegen_pair
+.subckt phasegen_late e k10 k4b gn gp vdd vss
+* closing path e, k10 stacked at twice the minimum
+xne  gn   e   mid  vss sg13_lv_nmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xnk  mid  k10 vss  vss sg13_lv_nmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xnh  mid  gp  vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* holds a closed switch between the fall of e and k4, minimum
+xnr  gn   gp  rst  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xnq  rst  k4b vss  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* opening path e, k4b stacked at twice the NAND width
+xpe  gn   e   top  vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+xpq  top  k4b vdd  vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+* hold paths, minimum
+xpr  top  gp  vdd  vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xpk  hold k10 top  vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xph  gn   gp  hold vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xinv gn   gp  vdd  vss phasegen_inv
 .ends phasegen_late
 
 * ----------------------------------------------------------------------------
@@ -109,90 +133,85 @@ xpair  held ready gn gp vdd vss phasegen_pair
 + g_cx gb_cx g_phr gb_phr g_phc gb_phc strobe ph1 ph1b ph2 ph2b
 
 * clock timing
-* Closings and late openings are timed from the rising clock edge. Each group
-* latches its enable when k4 or k10 rises, so two shared delays serve all
-* groups, which costs less power and spreads less than one delay per group.
-xclkb  clk    clkb   vdd vss phasegen_inv
+* Closings and late openings are timed from the rising clock edge by two
+* shared delays, k10 and k4, which every group gate reads directly. clkb
+* takes a driver because it also carries the ph2 delay and the strobe gate.
+xclkb  clk    clkb   vdd vss phasegen_drive
 xclkr  clkb   clkr   vdd vss phasegen_inv
-xd10   clkr   y10    vdd vss phasegen_delay10
+xd10   clkr   clkb   y10  vdd vss phasegen_delay10
 xn10   clkr   y10    k10n vdd vss phasegen_nand
 xk10   k10n   k10    vdd vss phasegen_drive
-xk10b  k10    k10b   vdd vss phasegen_drive
-xd4    clkr   y4     vdd vss phasegen_delay4
-xn4    clkr   y4     k4n vdd vss phasegen_nand
-xk4    k4n    k4     vdd vss phasegen_drive
-xk4b   k4     k4b    vdd vss phasegen_drive
+xd4    clkr   clkb   y4   vdd vss phasegen_delay4
+xk4b   y4     k4b    vdd vss phasegen_drive
 
 * early groups
-xrp   e_rp   k10 k10b            gn_rp    gp_rp    vdd vss phasegen_early
+xrp   e_rp   k10          gn_rp    gp_rp    vdd vss phasegen_early
 xdg_rp    gn_rp    g_rp     vdd vss phasegen_drive
 xdgb_rp   gp_rp    gb_rp    vdd vss phasegen_drive
-xrn   e_rn   k10 k10b            gn_rn    gp_rn    vdd vss phasegen_early
+xrn   e_rn   k10          gn_rn    gp_rn    vdd vss phasegen_early
 xdg_rn    gn_rn    g_rn     vdd vss phasegen_drive
 xdgb_rn   gp_rn    gb_rn    vdd vss phasegen_drive
-xrz   e_rz   k10 k10b            gn_rz    gp_rz    vdd vss phasegen_early
+xrz   e_rz   k10          gn_rz    gp_rz    vdd vss phasegen_early
 xdg_rz    gn_rz    g_rz     vdd vss phasegen_drive
 xdgb_rz   gp_rz    gb_rz    vdd vss phasegen_drive
-xx    e_x    k10 k10b            gn_x     gp_x     vdd vss phasegen_early
+xx    e_x    k10          gn_x     gp_x     vdd vss phasegen_early
 xdg_x     gn_x     g_x      vdd vss phasegen_drive4
 xdgb_x    gp_x     gb_x     vdd vss phasegen_drive4
-xc1cm e_c1cm k10 k10b            gn_c1cm  gp_c1cm  vdd vss phasegen_early
+xc1cm e_c1cm k10          gn_c1cm  gp_c1cm  vdd vss phasegen_early
 xdg_c1cm  gn_c1cm  g_c1cm   vdd vss phasegen_drive
 xdgb_c1cm gp_c1cm  gb_c1cm  vdd vss phasegen_drive
-xu    e_u    k10 k10b            gn_u     gp_u     vdd vss phasegen_early
+xu    e_u    k10          gn_u     gp_u     vdd vss phasegen_early
 xdg_u     gn_u     g_u      vdd vss phasegen_drive2
 xdgb_u    gp_u     gb_u     vdd vss phasegen_drive2
-xc2cm e_c2cm k10 k10b            gn_c2cm  gp_c2cm  vdd vss phasegen_early
+xc2cm e_c2cm k10          gn_c2cm  gp_c2cm  vdd vss phasegen_early
 xdg_c2cm  gn_c2cm  g_c2cm   vdd vss phasegen_drive
 xdgb_c2cm gp_c2cm  gb_c2cm  vdd vss phasegen_drive
-xcdcm e_cdcm k10 k10b            gn_cdcm  gp_cdcm  vdd vss phasegen_early
+xcdcm e_cdcm k10          gn_cdcm  gp_cdcm  vdd vss phasegen_early
 xdg_cdcm  gn_cdcm  g_cdcm   vdd vss phasegen_drive
 xdgb_cdcm gp_cdcm  gb_cdcm  vdd vss phasegen_drive
-xcx   e_cx   k10 k10b            gn_cx    gp_cx    vdd vss phasegen_early
+xcx   e_cx   k10          gn_cx    gp_cx    vdd vss phasegen_early
 xdg_cx    gn_cx    g_cx     vdd vss phasegen_drive
 xdgb_cx   gp_cx    gb_cx    vdd vss phasegen_drive
-xphr  e_phr  k10 k10b            gn_phr   gp_phr   vdd vss phasegen_early
+xphr  e_phr  k10          gn_phr   gp_phr   vdd vss phasegen_early
 xdg_phr   gn_phr   g_phr    vdd vss phasegen_drive
 xdgb_phr  gp_phr   gb_phr   vdd vss phasegen_drive
-xphc  e_phc  k10 k10b            gn_phc   gp_phc   vdd vss phasegen_early
+xphc  e_phc  k10          gn_phc   gp_phc   vdd vss phasegen_early
 xdg_phc   gn_phc   g_phc    vdd vss phasegen_drive
 xdgb_phc  gp_phc   gb_phc   vdd vss phasegen_drive
 
 * late groups
-xa    e_a    k4 k4b k10 k10b     gn_a     gp_a     vdd vss phasegen_late
+xa    e_a    k10 k4b      gn_a     gp_a     vdd vss phasegen_late
 xdg_a     gn_a     g_a      vdd vss phasegen_drive
 xdgb_a    gp_a     gb_a     vdd vss phasegen_drive
-xb    e_b    k4 k4b k10 k10b     gn_b     gp_b     vdd vss phasegen_late
+xb    e_b    k10 k4b      gn_b     gp_b     vdd vss phasegen_late
 xdg_b     gn_b     g_b      vdd vss phasegen_drive2
 xdgb_b    gp_b     gb_b     vdd vss phasegen_drive2
-xc2y  e_c2y  k4 k4b k10 k10b     gn_c2y   gp_c2y   vdd vss phasegen_late
+xc2y  e_c2y  k10 k4b      gn_c2y   gp_c2y   vdd vss phasegen_late
 xdg_c2y   gn_c2y   g_c2y    vdd vss phasegen_drive2
 xdgb_c2y  gp_c2y   gb_c2y   vdd vss phasegen_drive2
-xcdy  e_cdy  k4 k4b k10 k10b     gn_cdy   gp_cdy   vdd vss phasegen_late
+xcdy  e_cdy  k10 k4b      gn_cdy   gp_cdy   vdd vss phasegen_late
 xdg_cdy   gn_cdy   g_cdy    vdd vss phasegen_drive2
 xdgb_cdy  gp_cdy   gb_cdy   vdd vss phasegen_drive2
-xcdx  e_cdx  k4 k4b k10 k10b     gn_cdx   gp_cdx   vdd vss phasegen_late
+xcdx  e_cdx  k10 k4b      gn_cdx   gp_cdx   vdd vss phasegen_late
 xdg_cdx   gn_cdx   g_cdx    vdd vss phasegen_drive2
 xdgb_cdx  gp_cdx   gb_cdx   vdd vss phasegen_drive2
-xnrm  e_nrm  k4 k4b k10 k10b     gn_nrm   gp_nrm   vdd vss phasegen_late
+xnrm  e_nrm  k10 k4b      gn_nrm   gp_nrm   vdd vss phasegen_late
 xdg_nrm   gn_nrm   g_nrm    vdd vss phasegen_drive4
 xdgb_nrm  gp_nrm   gb_nrm   vdd vss phasegen_drive4
-xcrs  e_crs  k4 k4b k10 k10b     gn_crs   gp_crs   vdd vss phasegen_late
+xcrs  e_crs  k10 k4b      gn_crs   gp_crs   vdd vss phasegen_late
 xdg_crs   gn_crs   g_crs    vdd vss phasegen_drive4
 xdgb_crs  gp_crs   gb_crs   vdd vss phasegen_drive4
 
 * strobe
-xcmpb  e_cmp cmpb vdd vss phasegen_inv
-xsnor  cmpb clk strobe_x vdd vss phasegen_nor
-xsinv  strobe_x strobe_xb vdd vss phasegen_inv
-xsdrv  strobe_xb strobe vdd vss phasegen_drive2
+xsnand clkb   e_cmp  strobe_n vdd vss phasegen_nand
+xsdrv  strobe_n strobe vdd vss phasegen_drive2
 
 * CMFB phases
 xph1  k10n  ph1  vdd vss phasegen_drive2
 xph1b k10   ph1b vdd vss phasegen_drive2
-xd2   clkb  y2   vdd vss phasegen_delay10
-xn2   clkb  y2   ph2n vdd vss phasegen_nand
-xi2   ph2n  ph2x vdd vss phasegen_inv
+xd2   clkb  clkr  y2   vdd vss phasegen_delay10
+xn2   clkb  y2    ph2n vdd vss phasegen_nand
+xph2x ph2n  ph2x vdd vss phasegen_inv
 xph2  ph2n  ph2  vdd vss phasegen_drive2
 xph2b ph2x  ph2b vdd vss phasegen_drive2
 
