@@ -73,10 +73,19 @@ XCWGN  gn   vss cparasitic c=3f
 * Bias and preamplifier
 * ----------------------------------------------------------------------
 * The tail mirror gate is connected to the ibias diode only while phr or
-* phc is closed and is pulled to vss otherwise.
+* phc is closed and is pulled to vss otherwise. The diode sits on the
+* tail's enable switches (ts), so the bias current also flows only while
+* phr or phc is closed, and diode and tail see the same source voltage.
+* Between those phases ibias is clamped to vdd, so the OTA's PMOS mirror
+* delivers no current and an ideal bias source in a testbench still sees a
+* defined node.
 
 * ibias diode, 1 uA at moderate inversion, long for mirror accuracy
-XMBD   ibias ibias vss  vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XMBD   ibias ibias ts   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+
+* idle clamp, minimum since it carries at most the 1 uA bias
+XMKR   ibias phr   kc   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMKC   kc    phc   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
 * mirror gate enable, minimum since it moves only gate charge
 XMEBR  nb   phr   ibias vss  sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
