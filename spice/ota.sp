@@ -56,9 +56,25 @@ XMRB4  rb3   vdd   ibias vss  sg13_lv_nmos w=0.15u l=20u ng=1 as=0.0435p ad=0.04
 XMT    s     ibias vss   vss  sg13_lv_nmos w=8u l=1u ng=4 as=1.74p ad=1.74p ps=13.7u pd=13.7u            $ 4 uA tail, four reference fingers
 XMB    s     g     vss   vss  sg13_lv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ about 0.5 uA at rest, several uA when boosted
 XCB    g     s     cap_cmim w=11.5u l=11.5u          $ 200 fF, couples about 3/4 of the swing
-XM1A   v1a   inp   s     vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ 2 uA deep in weak inversion, gm about 60 uS, L = 1 um for ro
-XM1B   v1b   inn   s     vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ 2 uA deep in weak inversion, gm about 60 uS, L = 1 um for ro
+XM1A   d1a   inp   s     vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ 2 uA deep in weak inversion, gm about 60 uS
+XM1B   d1b   inn   s     vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ 2 uA deep in weak inversion, gm about 60 uS
+XMCA   v1a   vcs   d1a   vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ cascode at the pair's density, the pair's gds had limited the gain
+XMCB   v1b   vcs   d1b   vss  sg13_lv_nmos w=20u l=1u ng=1 as=5.8p ad=5.8p ps=40.6u pd=40.6u             $ cascode at the pair's density, the pair's gds had limited the gain
 XCWS   s     vss   cparasitic c=3f
+XCWE   d1a   vss   cparasitic c=2f
+XCWF   d1b   vss   cparasitic c=2f
+
+* cascode bias
+* The cascode gate is referred to the common source and not to a rail,
+* because s moves by 150 mV between ss_cold and ff_hot while the pair and
+* its cascode share only 0.33 V at ss_cold. XMSR copies the cascode's Vgs
+* and the triode drop of XMSD sets the pair's Vds, which grows with
+* temperature as the pair's saturation voltage does. The bias current
+* returns through the tail.
+XMSP   vcs   bp    vdd   vdd  sg13_lv_pmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u        $ 0.25 uA, a quarter of the reference
+XMSR   vcs   vcs   vcr   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ cascode copy at a tenth of its current
+XMSD   vcr   vcs   s     vss  sg13_lv_nmos w=0.3u l=4.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u      $ in triode by intent, about 120 mV at ss_cold
+XCWC   vcs   vss   cparasitic c=3f
 
 * loads and common-mode control
 * The loads carry all of the stage current and follow cmc, so a low output
@@ -69,8 +85,8 @@ XMCM   cd    cmc   vss   vss  sg13_lv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4
 XMCD   cd    cd    vdd   vdd  sg13_lv_pmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u            $ mirror input, 1 uA
 XMLA   v1a   cd    vdd   vdd  sg13_lv_pmos w=4.4u l=2u ng=1 as=1.28p ad=1.28p ps=9.38u pd=9.38u          $ 2.2 uA, half tail plus keeper
 XMLB   v1b   cd    vdd   vdd  sg13_lv_pmos w=4.4u l=2u ng=1 as=1.28p ad=1.28p ps=9.38u pd=9.38u          $ 2.2 uA, half tail plus keeper
-XMKA   v1a   ibias vss   vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u        $ 0.2 uA keeper, long for low gds
-XMKB   v1b   ibias vss   vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u        $ 0.2 uA keeper, long for low gds
+XMKA   d1a   ibias vss   vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u        $ 0.2 uA keeper, under the cascode so its gds does not load v1a
+XMKB   d1b   ibias vss   vss  sg13_lv_nmos w=0.5u l=2u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u        $ 0.2 uA keeper, under the cascode so its gds does not load v1a
 XCWD   cd    vss   cparasitic c=3f
 XCWA   v1a   vss   cparasitic c=5f
 XCWN   v1b   vss   cparasitic c=5f
