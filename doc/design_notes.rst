@@ -138,8 +138,11 @@ A 10 ns delay for every enable needed about 40 fF per group. Two shared
 delays of the clock (4 ns and 10 ns) now clock a latch per group, so every
 closing and late opening counts from the clock edge. This needs the enables
 to change only in the clock's high half, which the FSM's registers ensure.
-One conversion at tt draws 2.40 uW in the driver and the switch gates
-(block run).
+One conversion at tt drew 2.40 uW in the driver and the switch gates in the
+first block run. A later comparison bench measured 0.92 uW for the same
+driver over a conversion-like plan of 52 periods, and 0.97 uW for the
+driver of 3.5 (block runs at tt, 2026-12-21), so the first figure is not
+confirmed.
 
 3.3 Amplifier offset only partly cancelled
 ------------------------------------------
@@ -156,6 +159,34 @@ the real OTA.
 With y driven to +-1.1 V by a wrong decision, the open U switch leaked from
 y into X and gave 5.8 and 7.4 mV errors at ff_hot. It lies outside the valid
 residue range and is open.
+
+3.5 Phase driver rebuilt with fewer devices and steep delayed edges
+-----------------------------------------------------------------
+
+Every bench spent most of its time in device evaluation, and the phase
+driver held 436 of the macro's 770 MOS. Each group's static latches and
+NAND are now one set/reset gate (an early group holds on e AND (k10 OR
+ready), a late group sets on e AND k10 and resets on NOT e AND k4), so the
+driver holds 297 MOS. The k10, k4 and ph2 delay stages now end in a small
+Schmitt stage and a pull-down that regenerates the slow node, so their
+outputs switch in 0.3 to 0.4 ns instead of 0.6 to 2.0 ns. On the whole
+macro through a 52-period plan with D = 0, +1 and -1, every gate line kept
+its order and its 984 crossings at tt, ss_cold and ff_hot. Openings moved by
+at most 0.44 ns, and closings and late openings by at most 9% (ph2 at
+ss_cold, where the Schmitt stage trips lower). The settle bench at tt moved
+by 0.5 ns and 3 uV (block runs, 2026-12-21).
+
+3.6 Comparator bias diode drew current at all times
+---------------------------------------------------
+
+Each comparator's bias diode took its 1 uA from the OTA's mirror in every
+step. It now sits on the tail's own enable switches, so the current flows
+only while phr or phc is closed, and two series PMOS clamp ibias to vdd in
+between. The idle current per comparator fell from 1,019 nA to 1.3 nA at tt
+(20.6 nA at ff_hot), and both comparators draw 2.06 uW at tt over a
+conversion, diode included. The decision time after the strobe and the
+nominal thresholds did not move beyond one search step (block runs,
+2026-12-21).
 
 4 Integration
 =============

@@ -63,7 +63,7 @@ class Transitions(unittest.TestCase):
 
     def test_source_levels_follow_the_edges(self):
         text = power.pwl_source("hi", "hi", [(0.0, False), (1e-6, True)], 1.2)
-        self.assertIn("pwl(0 0 1e-06 0 1.0002e-06 1.2)", text)
+        self.assertIn("pwl(0 0 1.002e-06 0 1.003e-06 1.2)", text)
         self.assertIn("Rhi hi_s hi 1k", text)
 
     def test_missing_file_fails(self):

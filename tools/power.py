@@ -23,7 +23,8 @@ import sys
 
 from deck import DeckError, assemble
 
-EDGE = 0.2e-9
+EDGE = 1e-9
+DELAY = 2e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|"
                     r"no such vector|measure .* failed", re.MULTILINE | re.IGNORECASE)
@@ -89,13 +90,19 @@ def transitions(path, threshold):
 
 
 def pwl_source(name, node, edges, vdd):
+    """The recorded output, DELAY later and with EDGE-long edges.
+
+    The comparator output moves about 1 ns after the falling clock edge, and
+    the FSM samples it at the next rising edge. The replay keeps its edges
+    off the clock edge, where ngspice met a Newton failure that it did not
+    recover from."""
     points = []
     for time, high in edges:
         if time == 0.0:
             points.append(f"0 {vdd if high else 0}")
         else:
-            points.append(f"{time:.12g} {0 if high else vdd} "
-                          f"{time + EDGE:.12g} {vdd if high else 0}")
+            points.append(f"{time + DELAY:.12g} {0 if high else vdd} "
+                          f"{time + DELAY + EDGE:.12g} {vdd if high else 0}")
     return (f"V{name} {node}_s 0 pwl({' '.join(points)})\n"
             f"R{name} {node}_s {node} 1k\n")
 
