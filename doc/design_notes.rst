@@ -295,7 +295,40 @@ settle bench at tt the short ramp moved t_settle_ns from 223.26 to 222.86
 and the final value by 1 uV (scratch copies of the signoff run folder of
 2026-12-21, old settle bench, schematic).
 
-5.2 Simulator settings for speed
+5.2 Stop census
+---------------
+
+Each candidate below was judged by counting the runs that ngspice stopped
+with "timestep too small". The first two rows were counted on the first-cut
+netlist before this landing, the others on the netlist of this landing
+(cascoded OTA, phase driver of 3.5).
+
+==========================================  ======================================  =====  =====  ==========================================
+Candidate                                   Benches                                 Runs   Stops  Where the stops fell
+==========================================  ======================================  =====  =====  ==========================================
+0.5 ns comb, 1 us ramp without ramp comb    settle family, clock shifts, 3 corners  58     1      in the supply ramp at ss_cold
+0.5 ns comb, 1 us ramp with 1 ns comb       settle family, new clock shifts         40     0      none
+no edge comb, 0.2 us ramp with 1 ns comb    offset mismatch samples, 3 corners      14     5      3.9 to 9 ns after a clock edge (vcm, ibias)
+1 ns comb, 0.2 us ramp with 1 ns comb       signoff run of this landing             56     17     0.41 us at ss_cold (3), 1 to 13 ns after a clock edge
+==========================================  ======================================  =====  =====  ==========================================
+
+Of the 14 runs without the edge comb, 5 stopped and the other 9 were ended
+unfinished when the candidate was dropped. The signoff run of this landing
+(commit 35608f6, 2026-12-21) stopped 17 of its 56 bench runs, at node vcm
+except the power run (cause unrecorded), and none of the 240 comparator trials of cmp_threshold. Three of the
+stops fell at 0.41 us at ss_cold, 12.5 ns after the first rising clock edge
+and beyond the end of the ramp comb, and the others 1 to 13 ns after later
+clock edges.
+
+The phase driver of 3.5 did not make the edge comb unnecessary, and the
+1 ns comb, adopted for its speed before this count, stops far more runs
+than the 0.5 ns comb did on the first-cut netlist. Every run that stops is
+listed in signoff/pending with its corner and time, and the run_stops item
+stays open after these four recorded attempts. The next candidate is the
+0.5 ns comb on this netlist, with the ramp comb taken past the first clock
+edges.
+
+5.3 Simulator settings for speed
 --------------------------------
 
 Each setting below was run side by side with the settings it replaces, on
@@ -323,7 +356,7 @@ for their tones. The decks with XSPICE devices (the conversions, startup and
 the power run) take `set xtrtol=7`, which keeps trtol at its usual value
 where XSPICE lowers it to 1.
 
-5.3 Held plans
+5.4 Held plans
 --------------
 
 The held-step benches now sample for six to eight periods after the 0.2 us
@@ -334,7 +367,7 @@ against 71.2 dB, hold_loop 74.86 degrees (step 8) against 75.1 and
 unity_loop 97.08 degrees (step 1) against 95.6, with smooth loop gain over
 all eight tones.
 
-5.4 Common-mode loop under clock images
+5.5 Common-mode loop under clock images
 ---------------------------------------
 
 The same 1.6 us windows failed on the common-mode loop. The switched
@@ -342,9 +375,10 @@ capacitor CMFB makes that loop change once per clock period, so every tone
 at an odd multiple of fs/2 lands on the clock images of every other tone,
 and step 1 read phases that alternated by about 180 degrees from tone to
 tone (cmfb_loop at tt, old netlist). The common-mode bench therefore needs
-tones that stay clear of each other's images (section 5.5).
+tones that stay clear of each other's images, which is not built yet
+(signoff/pending).
 
-5.5 Comparator threshold search
+5.6 Comparator threshold search
 -------------------------------
 
 The search ran both polarities one after the other, with twelve trials each
