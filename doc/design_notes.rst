@@ -93,6 +93,21 @@ Every signal device keeps at least 50 mV beyond saturation. The
 pseudo-resistors (XMR*) are in triode by intent, XMVD sets the cascode bias
 at -77 mV, and the CX switches are off in this state.
 
+1.8 Residue gain error of 0.18% from finite gain
+------------------------------------------------
+
+The residue bench fitted a gain error of -0.181% a cycle at tt on the first
+cut (71 dB), and the settle bench's final value at D = +1 ended 1.01 mV
+from 2x - D Vref. The input pair now has NMOS cascodes whose gate follows
+the common source through a copied Vgs and a triode drop, and the keepers
+sit under the cascodes. The gain came to 94.5, 96.8 and 87.7 dB at tt,
+ss_cold and ff_hot, and settle ends within 0.47 mV (signoff run of commit
+35608f6). The residue gain error at ff_hot is still -0.115%, so the part of
+the error that is not gain (parasitic charge at the summing node, or the
+reference path) remains open, and the tt and ss_cold residue runs stopped
+there. The ss_cold headroom table of 1.7 was not repeated for the cascoded
+pair in this landing.
+
 2 Comparator
 ============
 
