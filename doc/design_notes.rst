@@ -105,8 +105,13 @@ ss_cold and ff_hot, and settle ends within 0.47 mV (signoff run of commit
 35608f6). The residue gain error at ff_hot is still -0.115%, so the part of
 the error that is not gain (parasitic charge at the summing node, or the
 reference path) remains open, and the tt and ss_cold residue runs stopped
-there. The ss_cold headroom table of 1.7 was not repeated for the cascoded
-pair in this landing.
+there. The DC sweep of 1.7, repeated with the cascoded pair (block run at
+ss_cold, 1.14 V, input common mode 0.6 V, outp at 0.85 V and outn at
+0.35 V, with a stand-in for the CMFB), gave at least 68 mV beyond
+saturation for every signal device: 68 mV for the pair, 70 and 73 mV for
+its cascodes, and 86 mV for the NMOS output device of outn. The OTA and
+CMFB draw 18.0 uA at tt without the 2 uA of icmp1 and icmp2, 0.1 uA less
+than before (block run).
 
 2 Comparator
 ============
