@@ -7,16 +7,55 @@ cmfb_loop: common-mode loop phase margin
 * the network side. The output common mode couples back to the OTA input at
 * about 1 in step 1, 0.6 in step 6 and 0.38 in step 7, so all three are
 * probed and the lowest margin counts.
+*
+* A window of N clock periods resolves the grid fs/N, on which every clock
+* image of a tone also falls. Tones on grid lines k that differ in k mod N
+* and in -k mod N, and are neither 0 nor N/2 mod N, never meet an image of
+* another, so a window holds (N - 1)/2 tones. Step 1 crosses over near 1 MHz
+* with a flat gain and a phase that turns quickly, so it gets three tones in
+* 7 periods, and steps 6 and 7 get two in 5 periods.
+*
+* A change of step moves the output common mode by about 10 mV, and the
+* refresh removes a third to a half of it each period, so every window
+* starts three periods after its step and its tones. Step 7 comes first
+* because its crossover, near 3 MHz, is least disturbed by the OTA bias
+* that is still settling after power-up.
 .param tramp = 0.2u
-.param nsign = 1
-.param ton   = 3.6u
-.param tstop = 16.4u
 .param vin   = 0.1
+.param tstop = 22.8u
+
+* Step 7, residue from 2.0 us, tones at 9 and 17 fs/5
+.param step7_on    = 2.0u
+.param step7_tone1 = 2.25Meg
+.param step7_tone2 = 4.25Meg
+
+* Step 6, restore from 8.4 us, tones at 3 and 6 fs/5
+.param step6_on    = 8.4u
+.param step6_tone1 = 0.75Meg
+.param step6_tone2 = 1.5Meg
+
+* Step 1, sample from 14.8 us, tones at 3, 5 and 8 fs/7
+.param step1_on    = 14.8u
+.param step1_tone1 = {3*1.25e6/7}
+.param step1_tone2 = {5*1.25e6/7}
+.param step1_tone3 = {8*1.25e6/7}
+
+.csparam step7_onv    = {step7_on}
+.csparam step6_onv    = {step6_on}
+.csparam step1_onv    = {step1_on}
+.csparam step7_tone1v = {step7_tone1}
+.csparam step7_tone2v = {step7_tone2}
+.csparam step6_tone1v = {step6_tone1}
+.csparam step6_tone2v = {step6_tone2}
+.csparam step1_tone1v = {step1_tone1}
+.csparam step1_tone2v = {step1_tone2}
+.csparam step1_tone3v = {step1_tone3}
+
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/seq/seq_cmfb_loop.inc
-.include $ROOT/benches/loop_probe.inc
+.include $ROOT/benches/cm_probe.inc
 
 Vinp vinp_s 0 {vcm + vin/2}
 Vinn vinn_s 0 {vcm - vin/2}
@@ -27,10 +66,18 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 + f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
 + adc_analog
 
-.include $ROOT/benches/loop_run.inc
+.include $ROOT/benches/cm_run.inc
+
 .control
-echo "window cmfb1 4.8e-6 6.4e-6" >> loop_setup.txt
-echo "window cmfb6 11.2e-6 12.8e-6" >> loop_setup.txt
-echo "window cmfb7 14.4e-6 16.0e-6" >> loop_setup.txt
+* windows of 5, 5 and 7 periods
+let start7 = step7_onv + 3*tclk
+let stop7  = start7 + 5*tclk
+let start6 = step6_onv + 3*tclk
+let stop6  = start6 + 5*tclk
+let start1 = step1_onv + 3*tclk
+let stop1  = start1 + 7*tclk
+echo "window cmfb1 $&start1 $&stop1 $&step1_onv $&step1_tone1v $&step1_tone2v $&step1_tone3v" >> loop_setup.txt
+echo "window cmfb6 $&start6 $&stop6 $&step6_onv $&step6_tone1v $&step6_tone2v" >> loop_setup.txt
+echo "window cmfb7 $&start7 $&stop7 $&step7_onv $&step7_tone1v $&step7_tone2v" >> loop_setup.txt
 .endc
 .end

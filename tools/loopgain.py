@@ -17,6 +17,16 @@ network side a load Zb. Then
     T = G/(1 + r) = (Tv - r)/(1 + r)
 which is the return ratio of the loop with both sides loaded as in the
 circuit.
+
+A switched loop such as the CMFB is periodically time-varying, and every
+tone also appears at its clock images f + k fs and k fs - f. Its setup names
+the clock period (clock), and each of its windows carries its own tones and
+the time they started. The reduction refuses a window that is not a whole
+number of clock periods, a tone on a multiple of fs/2, and two tones whose
+sum or difference is a multiple of fs. The background of such a window is
+a periodic waveform of any shape, the clock ripple, on a mean that still
+drifts as the refresh settles. Both are fitted together with the tones by
+least squares, the drift as a straight line.
 """
 
 import cmath
@@ -30,7 +40,7 @@ class LoopError(Exception):
 
 
 def read_setup(path):
-    setup = {"windows": []}
+    setup = {"windows": [], "clock": None}
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -47,21 +57,55 @@ def read_setup(path):
             elif key in ("vtone", "itone", "ton"):
                 (value,) = values
                 setup[key] = float(value)
+            elif key == "clock":
+                (value,) = values
+                setup["clock"] = float(value)
+                if setup["clock"] <= 0:
+                    raise ValueError("the clock period must be positive")
             elif key == "window":
-                name, start, stop = values
-                setup["windows"].append((name, float(start), float(stop)))
+                setup["windows"].append(read_window(values))
             else:
                 raise ValueError(f"unknown key {key}")
         except ValueError as error:
             raise LoopError(f"{path}:{number}: cannot read '{line}': {error}")
-    for key in ("tones", "vtone", "itone", "ton"):
+    for key in ("vtone", "itone"):
         if key not in setup:
             raise LoopError(f"{path}: no {key}")
     if not setup["windows"]:
         raise LoopError(f"{path}: no window")
-    if len(setup["tones"]) < 2:
+    for name, _, _, origin, tones in setup["windows"]:
+        if tones is None and "tones" not in setup:
+            raise LoopError(f"{path}: no tones for window {name}")
+        if origin is None and "ton" not in setup:
+            raise LoopError(f"{path}: no ton for window {name}")
+    if "tones" in setup and len(setup["tones"]) < 2:
         raise LoopError(f"{path}: fewer than two tones")
     return setup
+
+
+def read_window(values):
+    """NAME START STOP, or NAME START STOP ORIGIN TONE TONE ... of its own."""
+    if len(values) == 3:
+        name, start, stop = values
+        return name, float(start), float(stop), None, None
+    if len(values) < 6:
+        raise ValueError("a window of its own needs an origin and at least two tones")
+    name, start, stop, origin = values[:4]
+    return name, float(start), float(stop), float(origin), [float(v) for v in values[4:]]
+
+
+def check_images(tones, start, stop, clock):
+    """Refuse windows where a tone meets a clock image of itself or another."""
+    periods = (stop - start) / clock
+    if periods < 2 or abs(periods - round(periods)) > 1e-3:
+        raise LoopError(f"window {start:g} to {stop:g} s is not a whole number of clock periods")
+    for k, first in enumerate(tones):
+        if abs(2 * first * clock - round(2 * first * clock)) < 1e-3:
+            raise LoopError(f"tone {first:g} Hz sits on a multiple of half the clock frequency")
+        for second in tones[k + 1:]:
+            for combined in (first - second, first + second):
+                if abs(combined * clock - round(combined * clock)) < 1e-3:
+                    raise LoopError(f"tones {first:g} and {second:g} Hz are clock images of each other")
 
 
 def read_data(path):
@@ -106,16 +150,96 @@ def phasor(rows, column, frequency, start, stop, origin):
     return 2 * total / count
 
 
-def loop_gain(run_v, run_i, setup, start, stop):
+def period_grid(rows, start, stop, clock):
+    """Rows of the window as periods x samples, or an error if the grid is uneven."""
+    periods = round((stop - start) / clock)
+    # half a sample of slack, because the printed times carry rounding
+    slack = 0.5 * (rows[1][0] - rows[0][0])
+    inside = [row for row in rows if start - slack <= row[0] < stop - slack]
+    if len(inside) < 16 * periods or len(inside) % periods:
+        raise LoopError(f"window {start:g} to {stop:g} s holds {len(inside)} samples, "
+                        f"not an even grid over {periods} periods")
+    width = len(inside) // periods
+    step = clock / width
+    for p in range(periods):
+        offset = inside[p * width][0] - start - p * clock
+        if abs(offset) > 0.5 * step:
+            raise LoopError(f"window {start:g} to {stop:g} s: samples do not repeat every period")
+    return [inside[p * width:(p + 1) * width] for p in range(periods)]
+
+
+def without_periodic(values):
+    """Subtract the mean period, so that no waveform of the clock period remains.
+
+    values[p][j] is sample j of period p.
+    """
+    periods = len(values)
+    mean = [sum(values[p][j] for p in range(periods)) / periods for j in range(len(values[0]))]
+    return [v - m for period in values for v, m in zip(period, mean)]
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting for a small dense system."""
+    size = len(vector)
+    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
+    for k in range(size):
+        pivot = max(range(k, size), key=lambda r: abs(rows[r][k]))
+        if abs(rows[pivot][k]) < 1e-30:
+            raise LoopError("tones cannot be told apart in the window")
+        rows[k], rows[pivot] = rows[pivot], rows[k]
+        for r in range(k + 1, size):
+            factor = rows[r][k] / rows[k][k]
+            for c in range(k, size + 1):
+                rows[r][c] -= factor * rows[k][c]
+    result = [0.0] * size
+    for k in reversed(range(size)):
+        result[k] = (rows[k][size] - sum(rows[k][c] * result[c] for c in range(k + 1, size))) / rows[k][k]
+    return result
+
+
+def fitted_phasors(rows, columns, tones, start, stop, origin, clock):
+    """Tone phasors of several columns, fitted with the clock ripple and a drift."""
+    grid = period_grid(rows, start, stop, clock)
+    middle = (start + stop) / 2
+    waves = []
+    for frequency in tones:
+        for shift in (0.0, math.pi / 2):
+            waves.append([[math.cos(2 * math.pi * frequency * (row[0] - origin) - shift)
+                           for row in period] for period in grid])
+    waves.append([[(row[0] - middle) / (stop - start) for row in period] for period in grid])
+    regressors = [without_periodic(wave) for wave in waves]
+    normal = [[sum(a * b for a, b in zip(first, second)) for second in regressors]
+              for first in regressors]
+    result = []
+    for column in columns:
+        data = without_periodic([[row[column] for row in period] for period in grid])
+        coefficients = solve(normal, [sum(a * b for a, b in zip(wave, data)) for wave in regressors])
+        result.append([complex(coefficients[2 * k], -coefficients[2 * k + 1])
+                       for k in range(len(tones))])
+    return result
+
+
+def loop_gain(run_v, run_i, setup, start, stop, tones=None, origin=None):
     """(frequency, T) at every tone for one window."""
-    points = []
-    for frequency in setup["tones"]:
+    tones = setup["tones"] if tones is None else tones
+    origin = setup["ton"] if origin is None else origin
+    for frequency in tones:
         cycles = (stop - start) * frequency
         if abs(cycles - round(cycles)) > 1e-3:
             raise LoopError(f"tone {frequency:g} Hz is not periodic in the window")
-        va = phasor(run_v, 1, frequency, start, stop, setup["ton"])
-        vb = phasor(run_v, 2, frequency, start, stop, setup["ton"])
-        current = phasor(run_i, 3, frequency, start, stop, setup["ton"])
+    clock = setup["clock"]
+    if clock:
+        check_images(tones, start, stop, clock)
+        va_all, vb_all = fitted_phasors(run_v, (1, 2), tones, start, stop, origin, clock)
+        (current_all,) = fitted_phasors(run_i, (3,), tones, start, stop, origin, clock)
+    points = []
+    for k, frequency in enumerate(tones):
+        if clock:
+            va, vb, current = va_all[k], vb_all[k], current_all[k]
+        else:
+            va = phasor(run_v, 1, frequency, start, stop, origin)
+            vb = phasor(run_v, 2, frequency, start, stop, origin)
+            current = phasor(run_i, 3, frequency, start, stop, origin)
         # both sides inject itone sin(w (t - ton)), so the mode current is 2 itone
         injected = -2j * setup["itone"]
         if abs(vb) == 0:
@@ -168,8 +292,9 @@ def analyse(folder):
     run_v = read_data(os.path.join(folder, "loop_v.txt"))
     run_i = read_data(os.path.join(folder, "loop_i.txt"))
     results = []
-    for name, start, stop in setup["windows"]:
-        crossing, phase_margin = margin(loop_gain(run_v, run_i, setup, start, stop))
+    for name, start, stop, origin, tones in setup["windows"]:
+        points = loop_gain(run_v, run_i, setup, start, stop, tones, origin)
+        crossing, phase_margin = margin(points)
         results.append((name, phase_margin, crossing))
     return results
 
