@@ -9,11 +9,11 @@ cmfb_loop: common-mode loop phase margin
 * probed and the lowest margin counts.
 *
 * A window of N clock periods resolves the grid fs/N, on which every clock
-* image of a tone also falls. Tones on grid lines k that differ in k mod N
-* and in -k mod N, and are neither 0 nor N/2 mod N, never meet an image of
-* another, so a window holds (N - 1)/2 tones. Step 1 crosses over near 1 MHz
-* with a flat gain and a phase that turns quickly, so it gets three tones in
-* 7 periods, and steps 6 and 7 get two in 5 periods.
+* image of a tone also falls. Tones on grid lines j and k stay clear of each
+* other's images when neither j - k nor j + k is a multiple of N and no line
+* is a multiple of N/2, so a window holds (N - 1)/2 tones. Step 1 crosses
+* over near 1 MHz with a flat gain and a phase that turns quickly, so it
+* gets three tones in 7 periods, and steps 6 and 7 get two in 5 periods.
 *
 * A change of step moves the output common mode by about 10 mV, and the
 * refresh removes a third to a half of it each period, so every window
