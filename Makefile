@@ -56,15 +56,15 @@ build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
 # Breakpoint combs of the benches (tools/combgen.py)
 build/comb_edge.inc: tools/combgen.py Makefile
 	mkdir -p build
-	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 1e-9 -o $@
+	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 0.5e-9 -o $@
 
 build/comb_ramp_1us.inc: tools/combgen.py Makefile
 	mkdir -p build
-	$(PYTHON) tools/combgen.py ramp --end 1.2e-6 --step 1e-9 -o $@
+	$(PYTHON) tools/combgen.py ramp --end 1.5e-6 --step 1e-9 -o $@
 
 build/comb_ramp_200ns.inc: tools/combgen.py Makefile
 	mkdir -p build
-	$(PYTHON) tools/combgen.py ramp --end 0.3e-6 --step 1e-9 -o $@
+	$(PYTHON) tools/combgen.py ramp --end 0.5e-6 --step 1e-9 -o $@
 
 build/seq/seq_%.inc: tools/stepgen.py Makefile
 	mkdir -p build/seq

@@ -40,9 +40,9 @@ XCWC   cmc   vss   cparasitic c=3f
 
 * loop gain trim
 * CA divides the output common mode down by about 2.5 on its way to cmc.
-* At full coupling the CMFB loop crosses near 7 MHz with 35 degrees of
-* margin, because the internal common-mode path through the input pair
-* works against it.
+* At full coupling the first cut's CMFB loop had only 35 degrees of margin,
+* because the internal common-mode path through the input pair works
+* against it.
 XCA    cmc   vss   cap_cmim w=11u l=11u              $ 180 fF, loop gain about 0.4
 
 .ends cmfb

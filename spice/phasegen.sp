@@ -42,24 +42,24 @@ xpb y b vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.1
 * Delay stages
 * ----------------------------------------------------------------------------
 
-* The slow node ramps down through a long NMOS once a rises. A plain
-* inverter after it would sit in its high-gain region for over a
-* nanosecond, so a Schmitt stage (xp1 to xn1) detects it instead and its
-* output y switches within about 0.4 ns. xf then pulls the slow node down to
-* turn off the Schmitt stage's input pair. The source of xf is ab, the
-* inverted input, so that it never holds the slow node against the reset.
+* The slow node ramps down through a long NMOS once a rises, and a stacked
+* inverter (xp1, xp2, xn1) detects it. xf then pulls the slow node down, so
+* that y completes its edge in about 1 ns and the inverter leaves its
+* high-gain region. The source of xf is ab, the inverted input, so that it
+* never holds the slow node against the reset. The stage has no fast
+* regenerative loop, because ngspice failed to converge on one that flipped
+* within a time step.
 
 .subckt phasegen_delay10 a ab y vdd vss
 * long pull-down into 45 fF sets the 10 ns closing delay
-xn  slow a    vss vss sg13_lv_nmos w=0.15u l=5u    as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xn  slow a    vss vss sg13_lv_nmos w=0.15u l=5.8u  as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * reset, minimum because the NAND after the cell ends its output at once
 xp  slow a    vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
 xc  slow vss  cap_cmim w=5.5u l=5.5u
-* pull-up stack, widened so that the trip point stays near 0.45 V at tt
+* pull-up stack, widened so that the trip point sits near 0.55 V at tt
 xp1 p    slow vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 xp2 y    slow p   vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-* hysteresis and pull-down, minimum
-xp3 p    y    vss vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* pull-down, minimum
 xn1 y    slow vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * slow node pull-down after the trip, minimum
 xf  slow y    ab  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
@@ -67,15 +67,14 @@ xf  slow y    ab  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88
 
 .subckt phasegen_delay4 a ab y vdd vss
 * shorter pull-down into 37 fF sets the 4 ns late opening
-xn  slow a    vss vss sg13_lv_nmos w=0.15u l=1.9u  as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+xn  slow a    vss vss sg13_lv_nmos w=0.15u l=2.2u  as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * reset, minimum since k4b has until the next rising edge to return
 xp  slow a    vdd vdd sg13_lv_pmos w=0.30u l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
 xc  slow vss  cap_cmim w=5u l=5u
-* pull-up stack, widened so that the trip point stays near 0.45 V at tt
+* pull-up stack, widened so that the trip point sits near 0.55 V at tt
 xp1 p    slow vdd vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
 xp2 y    slow p   vdd sg13_lv_pmos w=0.60u l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
-* hysteresis and pull-down, minimum
-xp3 p    y    vss vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+* pull-down, minimum
 xn1 y    slow vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 * slow node pull-down after the trip, minimum
 xf  slow y    ab  vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
