@@ -208,6 +208,31 @@ conversion, diode included. The decision time after the strobe and the
 nominal thresholds did not move beyond one search step (block runs,
 2026-12-21).
 
+3.7 Regenerative delay stages stopped the simulator
+---------------------------------------------------
+
+With the Schmitt stages of 3.5, ngspice stopped offset runs at ff_hot 3.2 ns
+after a rising clock edge, in the one time step in which the 4 ns stage's
+hysteresis loop flipped its output from 0.27 to 0.76 V (probe of the stopped
+run, schematic, offset deck, mismatch seed 44). A loop that regenerates
+faster than a time step leaves Newton's method without a solution near its
+starting point, and ngspice then fails every shorter step too. The
+hysteresis device xp3 is removed from both delay stages, so only xf, which
+works on the 37 to 45 fF slow node, still speeds the edge. Without the
+hysteresis the stages tripped about 1.5 ns early, so the long pull-downs
+were lengthened from 5 to 5.8 um and from 1.9 to 2.2 um. The table below
+gives the delays of the stage alone (block runs, schematic).
+
+===========  =========================  =========================  =========================
+Stage        tt, old and new (ns)       ss_cold, old and new (ns)  ff_hot, old and new (ns)
+===========  =========================  =========================  =========================
+10 ns        10.13, 9.98                12.97, 12.12               8.75, 8.99
+4 ns         3.81, 3.70                 5.14, 4.88                 3.10, 3.13
+===========  =========================  =========================  =========================
+
+The output edge now takes 0.5 to 1.4 ns from 10 to 90% instead of 0.2 to
+0.4 ns, and the trip point sits near 0.55 V at tt instead of 0.45 V.
+
 4 Integration
 =============
 
@@ -320,8 +345,11 @@ and the final value by 1 uV (scratch copies of the signoff run folder of
 
 Each candidate below was judged by counting the runs that ngspice stopped
 with "timestep too small". The first two rows were counted on the first-cut
-netlist before this landing, the others on the netlist of this landing
-(cascoded OTA, phase driver of 3.5).
+netlist, the next five on the netlist with the cascoded OTA and the
+Schmitt delay stages of 3.5, and the last on the delay stages of 3.7. The
+offset censuses ran copies of signoff's offset decks with mismatch seeds 41
+to 60, which signoff's own 30 samples do not use (scratch runs, schematic,
+2026-12-21).
 
 ==========================================  ======================================  =====  =====  ==========================================
 Candidate                                   Benches                                 Runs   Stops  Where the stops fell
@@ -329,24 +357,37 @@ Candidate                                   Benches                             
 0.5 ns comb, 1 us ramp without ramp comb    settle family, clock shifts, 3 corners  58     1      in the supply ramp at ss_cold
 0.5 ns comb, 1 us ramp with 1 ns comb       settle family, new clock shifts         40     0      none
 no edge comb, 0.2 us ramp with 1 ns comb    offset mismatch samples, 3 corners      14     5      3.9 to 9 ns after a clock edge (vcm, ibias)
-1 ns comb, 0.2 us ramp with 1 ns comb       signoff run of this landing             56     17     0.41 us at ss_cold (3), 1 to 13 ns after a clock edge
+1 ns comb, 0.2 us ramp with 1 ns comb       signoff run of commit 35608f6           56     17     0.41 us at ss_cold (3), 1 to 13 ns after a clock edge
+1 ns comb as above, itl4 = 100              hold_loop at ss_cold, the stopped run   1      1      the same 0.41 us as without it
+0.5 ns comb, ramp comb to 0.5 us            offset seeds, ss_cold and ff_hot        32     2      3.2 and 8.7 ns after a rising edge, ff_hot
+step limiter instead of the edge comb       offset seeds, ss_cold                   2      2      4.2 and 5.0 ns after a rising edge
+0.5 ns comb, ramp comb to 0.5 us, 3.7       offset seeds, 3 corners                 60     1      5.3 ns after a rising edge, ss_cold
 ==========================================  ======================================  =====  =====  ==========================================
 
 Of the 14 runs without the edge comb, 5 stopped and the other 9 were ended
-unfinished when the candidate was dropped. The signoff run of this landing
-(commit 35608f6, 2026-12-21) stopped 17 of its 56 bench runs, at node vcm
-except the power run (cause unrecorded), and none of the 240 comparator trials of cmp_threshold. Three of the
-stops fell at 0.41 us at ss_cold, 12.5 ns after the first rising clock edge
-and beyond the end of the ramp comb, and the others 1 to 13 ns after later
-clock edges.
+unfinished when the candidate was dropped. The step limiter was a 100 MHz
+tone into 1 pF, windowed to 0.5 to 14.5 ns after each clock edge, which
+bounds the time step through the truncation error without breakpoints. It
+cut the points of an offset run from 5,683 to 3,515 but stopped both of its
+first runs, so it was dropped, and so was the 0.5 ns comb on the Schmitt
+stages after 2 of its 12 ff_hot runs stopped. Probes of the stopped runs
+showed the cause of 3.7 at the first stop. The last stop of the table fell
+as the 4 ns stage's output k4b fell and the seven late groups opened
+together, 0.16 ns after an accepted step (offset deck, seed 60, ss_cold).
+The offset runs of the last row took 121, 164 and 174 CPU s on average at
+ff_hot, ss_cold and tt, on a machine loaded with 10 to 13 runs.
 
-The phase driver of 3.5 did not make the edge comb unnecessary, and the
-1 ns comb, adopted for its speed before this count, stops far more runs
-than the 0.5 ns comb did on the first-cut netlist. Every run that stops is
-listed in signoff/pending with its corner and time, and the run_stops item
-stays open after these four recorded attempts. The next candidate is the
-0.5 ns comb on this netlist, with the ramp comb taken past the first clock
-edges.
+The signoff run of commit 35608f6 (2026-12-21) stopped 17 of its 56 bench
+runs, at node vcm except the power run (cause unrecorded), and none of the
+240 comparator trials of cmp_threshold. Three of the stops fell at 0.41 us
+at ss_cold, 12.5 ns after the first rising clock edge, and the others 1 to
+13 ns after later clock edges. The 1 ns comb had been adopted for its speed
+before it was counted, which was a mistake.
+
+The delay stages of 3.7 with the 0.5 ns comb and the ramp comb to 0.5 us
+(1.5 us for startup) are adopted. One stop in 60 runs remains, so the
+run_stops item stays open, and every run of the signoff check that stops is
+listed in signoff/pending with its corner and time.
 
 5.3 Simulator settings for speed
 --------------------------------

@@ -12,6 +12,9 @@ import deck  # noqa: E402
 import power  # noqa: E402
 
 
+SPICE = '[spice]\noptions = "method=trap reltol=3e-4"\ninit = ["set xtrtol=7"]\n'
+
+
 def write(folder, name, text):
     path = os.path.join(folder, name)
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -24,6 +27,7 @@ class Expand(unittest.TestCase):
 
     def test_nested_includes_are_inlined(self):
         with tempfile.TemporaryDirectory() as root:
+            write(root, "signoff/cricyc.toml", SPICE)
             write(root, "a/inner.inc", "R1 a b 1k\n")
             write(root, "a/outer.inc", "C1 a 0 1p\n.include $ROOT/a/inner.inc\n")
             top = write(root, "top.sp", "title\n.include $ROOT/a/outer.inc\n"
@@ -32,7 +36,7 @@ class Expand(unittest.TestCase):
         lines = text.splitlines()
         self.assertEqual(lines[0], "title")
         self.assertEqual(lines[1], ".include /h.spice")
-        self.assertEqual(lines[2], deck.OPTIONS)
+        self.assertEqual(lines[2], ".option method=trap reltol=3e-4")
         self.assertIn("C1 a 0 1p", lines)
         self.assertIn("R1 a b 1k", lines)
         self.assertIn(".include local.inc", lines)
@@ -40,12 +44,14 @@ class Expand(unittest.TestCase):
 
     def test_missing_include_fails(self):
         with tempfile.TemporaryDirectory() as root:
+            write(root, "signoff/cricyc.toml", SPICE)
             top = write(root, "top.sp", "title\n.include $ROOT/gone.inc\n.end\n")
             with self.assertRaises(deck.DeckError):
                 deck.assemble(top, root, [])
 
     def test_deck_without_end_fails(self):
         with tempfile.TemporaryDirectory() as root:
+            write(root, "signoff/cricyc.toml", SPICE)
             top = write(root, "top.sp", "title\nR1 a 0 1k\n")
             with self.assertRaises(deck.DeckError):
                 deck.assemble(top, root, [])
@@ -80,15 +86,37 @@ class Transitions(unittest.TestCase):
                     power.transitions(path, 0.6)
 
 
-class Options(unittest.TestCase):
+class Settings(unittest.TestCase):
 
-    def test_same_settings_as_the_signoff_decks(self):
-        import tomllib
-        root = os.path.join(os.path.dirname(__file__), "..")
-        with open(os.path.join(root, "signoff", "cricyc.toml"), "rb") as handle:
-            spice = tomllib.load(handle)["spice"]
-        self.assertEqual(deck.OPTIONS, f".option {spice['options']}")
-        self.assertEqual([deck.INIT], spice["init"])
+    def test_options_and_init_come_from_the_configuration(self):
+        with tempfile.TemporaryDirectory() as root:
+            write(root, "signoff/cricyc.toml", SPICE)
+            options, init = deck.settings(root)
+        self.assertEqual(options, ".option method=trap reltol=3e-4")
+        self.assertEqual(init, ["set xtrtol=7"])
+
+    def test_missing_or_garbled_configuration_fails(self):
+        for text in (None, "[spice]\ninit = []\n", "[library]\n", "[spice\n",
+                     '[spice]\noptions = 3\n'):
+            with tempfile.TemporaryDirectory() as root:
+                if text is not None:
+                    write(root, "signoff/cricyc.toml", text)
+                with self.assertRaises(deck.DeckError, msg=text):
+                    deck.settings(root)
+
+
+class Failed(unittest.TestCase):
+
+    def test_stops_errors_and_failed_measures_are_seen(self):
+        for text in ("doAnalyses: TRAN:  Timestep too small; time = 4e-07",
+                     "tran simulation(s) aborted", "Error: no such vector y",
+                     "Simulation interrupted due to error!",
+                     " meas tran y7 find y at=9.995000e-06 failed!"):
+            self.assertTrue(deck.failed("Circuit: x\n" + text + "\n"), text)
+
+    def test_clean_log_passes(self):
+        self.assertFalse(deck.failed("Circuit: x\nNo. of Data Rows : 5683\ny2 = 1e-4\n"
+                                     "error_lsb = 1\n"))
 
 
 class Figures(unittest.TestCase):

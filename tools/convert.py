@@ -14,7 +14,7 @@ import re
 import subprocess
 import sys
 
-from deck import INIT, OPTIONS, expand
+from deck import DeckError, expand, failed, settings
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -22,8 +22,7 @@ MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice"
 CELLS = ["ota", "cmfb", "scnet", "core", "comparator", "phasegen"]
 FULL_SCALE = 0.5
 
-SPICEINIT = "set num_threads=1\n" + INIT + "\n" + "".join(
-    f"osdi '{MODELS}/osdi/{name}.osdi'\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 HEADER = f"""convert: one conversion at tt
 .lib {MODELS}/models/cornerMOSlv.lib mos_tt
@@ -36,11 +35,19 @@ HEADER = f"""convert: one conversion at tt
 """
 
 
+def spiceinit():
+    _, init = settings(ROOT)
+    lines = ["set num_threads=1"] + init
+    lines += [f"osdi '{MODELS}/osdi/{name}.osdi'" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
 def deck(vin):
     """The conv2 bench at one input, with the cells and the tt header."""
+    options, _ = settings(ROOT)
     lines = [HEADER]
     lines += [f".include {ROOT}/spice/{cell}.sp" for cell in CELLS]
-    lines += [OPTIONS]
+    lines += [options]
     for line in expand(os.path.join(ROOT, "benches", "conv2.sp"), ROOT)[1:]:
         if re.match(r"\.param (nconv|vin\d)\b", line):
             continue
@@ -54,9 +61,7 @@ def deck(vin):
 def read_result(text):
     """(code, ideal) from the log of a conversion run, or None if it failed."""
     found = re.search(r"conversion 0 vin (\S+) code (\S+) ideal (\S+)", text)
-    stopped = re.search(r"^Error:|Timestep too small|simulation\(s\) aborted|"
-                        r"Simulation interrupted|gave no done pulse", text, re.MULTILINE)
-    if not found or stopped:
+    if not found or failed(text) or "gave no done pulse" in text:
         return None
     try:
         code, ideal = int(float(found.group(2))), int(float(found.group(3)))
@@ -85,11 +90,16 @@ def main(argv=None):
         return 2
 
     folder = os.path.join(ROOT, "build", "convert")
+    try:
+        init, text = spiceinit(), deck(vin)
+    except DeckError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 2
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(init)
     with open(os.path.join(folder, "convert.sp"), "w") as handle:
-        handle.write(deck(vin))
+        handle.write(text)
     with open(os.path.join(folder, "convert.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT).returncode

@@ -6,14 +6,18 @@
 
 signoff sets $ROOT and inlines includes in the decks that it runs. The
 commands that run ngspice themselves (tools/power.py, tools/convert.py) do
-the same here, with the simulator options of signoff/cricyc.toml.
+the same here, with the simulator settings of signoff/cricyc.toml.
 """
 
+import os
 import re
+import tomllib
 
-OPTIONS = ".option method=trap reltol=3e-4 abstol=1e-10 rshunt=1e12"
-INIT = "set xtrtol=7"
+CONFIG = os.path.join("signoff", "cricyc.toml")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+# ngspice's own spellings; figure names such as error_lsb must not match
+FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error\b|Simulation interrupted|"
+                    r"no such vector|^\s*meas(ure)?\s.*\bfailed", re.MULTILINE)
 
 
 class DeckError(Exception):
@@ -37,10 +41,30 @@ def expand(path, root):
     return out
 
 
-def assemble(body_path, root, includes, extra=()):
-    """A runnable deck: title, includes, options and extra lines, then the body."""
+def settings(root):
+    """(.option line, init lines) from the [spice] table of signoff/cricyc.toml."""
+    path = os.path.join(root, CONFIG)
+    try:
+        with open(path, "rb") as handle:
+            spice = tomllib.load(handle)["spice"]
+        options, init = spice["options"], spice.get("init", [])
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise DeckError(f"cannot read the [spice] options of {path}: {error}")
+    if not isinstance(options, str) or not isinstance(init, list):
+        raise DeckError(f"{path}: [spice] options must be a string and init a list")
+    return f".option {options}", list(init)
+
+
+def failed(text):
+    """True if an ngspice log shows an error, a stopped run or a failed measure."""
+    return FAILED.search(text) is not None
+
+
+def assemble(body_path, root, includes):
+    """A runnable deck: title, includes and options, then the body."""
     body = expand(body_path, root)
     if not body or body[-1].strip().lower() != ".end":
         raise DeckError(f"{body_path} does not end with .end")
-    lines = [body[0]] + [f".include {path}" for path in includes] + [OPTIONS]
-    return "\n".join(lines + list(extra) + body[1:]) + "\n"
+    options, _ = settings(root)
+    lines = [body[0]] + [f".include {path}" for path in includes] + [options]
+    return "\n".join(lines + body[1:]) + "\n"

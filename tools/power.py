@@ -21,13 +21,11 @@ import re
 import subprocess
 import sys
 
-from deck import DeckError, assemble
+from deck import DeckError, assemble, failed
 
 EDGE = 1e-9
 DELAY = 2e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
-FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error|"
-                    r"no such vector|measure .* failed", re.MULTILINE | re.IGNORECASE)
 
 
 class PowerError(Exception):
@@ -49,7 +47,7 @@ def run(folder, name, text):
                                 stdout=handle, stderr=subprocess.STDOUT).returncode
     with open(log) as handle:
         output = handle.read()
-    if status != 0 or FAILED.search(output):
+    if status != 0 or failed(output):
         raise PowerError(f"the {name} run failed; see {log}")
     return figures(output)
 
