@@ -231,7 +231,12 @@ Stage        tt, old and new (ns)       ss_cold, old and new (ns)  ff_hot, old a
 ===========  =========================  =========================  =========================
 
 The output edge now takes 0.5 to 1.4 ns from 10 to 90% instead of 0.2 to
-0.4 ns, and the trip point sits near 0.55 V at tt instead of 0.45 V.
+0.4 ns, and the trip point sits near 0.55 V at tt instead of 0.45 V. In
+the whole macro, through the 52-period plan of 3.5 with D = 0, +1 and -1,
+every gate line moved by at most 0.14 ns at tt, 0.84 ns at ss_cold (the
+closings, now 12.1 to 12.9 ns after the edge) and 0.27 ns at ff_hot. Every
+closing still follows the last opening of its edge by 5.6 ns or more
+(block runs, schematic, 2026-12-21).
 
 4 Integration
 =============
