@@ -19,6 +19,14 @@ ITONE = 20e-9
 STEP = 2e-9
 
 
+def write_runs(folder, rows_v, rows_i):
+    for name, rows in (("loop_v.txt", rows_v), ("loop_i.txt", rows_i)):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(" time va vb iab\n")
+            for row in rows:
+                handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+
+
 def amplifier(frequency):
     """Open-circuit OTA gain -G from vb to va: two poles."""
     return 3000 / ((1 + 1j * frequency / 2e3) * (1 + 1j * frequency / 9e6))
@@ -67,11 +75,7 @@ def write_case(folder, start=16e-6, stop=20e-6, swap=False, scale_current=1.0):
         value_i[2] *= scale_current
         rows_v.append((t, *value_v))
         rows_i.append((t, *value_i))
-    for name, rows in (("loop_v.txt", rows_v), ("loop_i.txt", rows_i)):
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(" time va vb iab\n")
-            for row in rows:
-                handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    write_runs(folder, rows_v, rows_i)
     with open(os.path.join(folder, "loop_setup.txt"), "w") as handle:
         handle.write("tones " + " ".join(f"{f:g}" for f in TONES) + "\n")
         handle.write(f"vtone {VTONE}\nitone {ITONE}\nton {TON}\n")
@@ -145,11 +149,7 @@ def write_clocked(folder, cases=CLOCKED, drift="linear", clock=True, swap=False,
         value_i[2] *= scale_current
         rows_v.append((t, *value_v))
         rows_i.append((t, *value_i))
-    for name, rows in (("loop_v.txt", rows_v), ("loop_i.txt", rows_i)):
-        with open(os.path.join(folder, name), "w") as handle:
-            handle.write(" time va vb iab\n")
-            for row in rows:
-                handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    write_runs(folder, rows_v, rows_i)
     with open(os.path.join(folder, "loop_setup.txt"), "w") as handle:
         handle.write(f"vtone {VTONE}\nitone {ITONE}\n")
         if clock:

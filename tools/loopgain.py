@@ -34,6 +34,8 @@ import math
 import os
 import sys
 
+import linalg
+
 
 class LoopError(Exception):
     pass
@@ -179,22 +181,10 @@ def without_periodic(values):
 
 
 def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting for a small dense system."""
-    size = len(vector)
-    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
-    for k in range(size):
-        pivot = max(range(k, size), key=lambda r: abs(rows[r][k]))
-        if abs(rows[pivot][k]) < 1e-30:
-            raise LoopError("tones cannot be told apart in the window")
-        rows[k], rows[pivot] = rows[pivot], rows[k]
-        for r in range(k + 1, size):
-            factor = rows[r][k] / rows[k][k]
-            for c in range(k, size + 1):
-                rows[r][c] -= factor * rows[k][c]
-    result = [0.0] * size
-    for k in reversed(range(size)):
-        result[k] = (rows[k][size] - sum(rows[k][c] * result[c] for c in range(k + 1, size))) / rows[k][k]
-    return result
+    try:
+        return linalg.solve(matrix, vector, 1e-30)
+    except linalg.SingularError:
+        raise LoopError("tones cannot be told apart in the window")
 
 
 def fitted_phasors(rows, columns, tones, start, stop, origin, clock):

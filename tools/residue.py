@@ -20,6 +20,8 @@ import math
 import os
 import sys
 
+import linalg
+
 FULL_SCALE = 1.0
 LSB = FULL_SCALE / 1024
 DECISIONS = (-1, 0, 1)
@@ -62,19 +64,10 @@ def read_cycles(path):
 
 
 def solve(matrix, vector):
-    """Gaussian elimination with partial pivoting on a small square system."""
-    size = len(vector)
-    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda r: abs(rows[r][column]))
-        if abs(rows[pivot][column]) < 1e-15:
-            raise ResidueError("the cycles do not determine the fit")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for r in range(size):
-            if r != column:
-                factor = rows[r][column] / rows[column][column]
-                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[column])]
-    return [rows[k][size] / rows[k][k] for k in range(size)]
+    try:
+        return linalg.solve(matrix, vector, 1e-15)
+    except linalg.SingularError:
+        raise ResidueError("the cycles do not determine the fit")
 
 
 def fit(cycles):
