@@ -113,6 +113,63 @@ its cascodes, and 86 mV for the NMOS output device of outn. The OTA and
 CMFB draw 18.0 uA at tt without the 2 uA of icmp1 and icmp2, 0.1 uA less
 than before (block run).
 
+1.9 Residue gain error at ff_hot traced to the X switches
+----------------------------------------------------------
+
+The residue bench at ff_hot gave -0.11501% (signoff sim residue --corner
+ff_hot --samples 0, commit 25201c3, schematic), outside the 0.1% of
+residue_gain. The tt run stopped at 26.8 us with "timestep too small" at
+node vcm, so no tt figure exists. The cause is not yet fixed, and no device
+was changed.
+
+Copies of the ff_hot deck saved the plate voltages of C1, C2 and CD. The
+error arises in step 7 and follows the residue itself: a fit over the seven
+cycles gives y7 = 0.99898 y6 + 0.99899 y5. The CD copy of x in step 6 is
+0.028% low and the droop of CD in step 5 and of C2 in step 6 stays below
+0.01%. The network's X difference at the end of step 7 is 49 uV per volt of
+y7, so the finite gain of the OTA explains only about 0.01%, and y drifts
+by less than 25 uV over the last 500 ns of the step, so settling explains
+none of it.
+
+Each experiment below changed one thing in a copy of that deck. The step 7
+error is the slope s - 1 of y7 = s (y6 + y5) + o over the cycles that each
+run completed, and all figures come from the schematic at ff_hot unless the
+row says otherwise.
+
+==========================================  ========  ===============  ====================
+Copy of the ff_hot deck                     Cycles    Step 7 error     Error of cycle 0
+==========================================  ========  ===============  ====================
+as built (residue.py gives -0.11501%)       7         -0.102%          -438 uV
+ff at 27 C (--at temp=27)                   7         n/a              residue.py -0.0989%
+CMFB as an ideal continuous loop            7         -0.089%          -368 uV
+every network switch ideal                  4         -0.009%          -41 uV
+X switches ideal                            6         -0.041%          -156 uV
+X, C1CM and CDX switches ideal              2         n/a              -114 uV
+C1CM switches ideal                         2         n/a              -413 uV
+U and input crossbar switches ideal         6         -0.103%          -431 uV
+CDY switches ideal                          1         n/a              -373 uV
+CDX opened with C1CM, at the edge           4         -0.092%          -354 uV
+==========================================  ========  ===============  ====================
+
+Every copy except the first three stopped with "timestep too small"
+between 11.6 and 27.6 us, so their figures cover only the cycles before the
+stop, and residue.py cannot fit them because it needs two cycles at D = -1.
+An ideal switch here is an XSPICE aswitch with the same gate line and a
+fixed on-resistance (1.5 kohm for the loop switches, 4 kohm for the vcm
+switches).
+
+Leakage of the off switches does not explain the error, because the ff
+process at 27 C still gives -0.0989% and a DC sweep of an off loop switch at
+ff_hot shows 89 pA from either terminal, nearly all of it junction current,
+which changes by less than 0.5 pA between 0.4 and 0.8 V. The CMFB, the U
+switch and the input crossbar are also cleared. Most of the error goes with
+the four X switches (12/16 um transmission gates from the summing node to
+C1.r and C2.a), and the rest with the other switches of CD and C1.
+Which charge of the X switches depends on the signal is not yet found. The
+next steps are a deck with the X switches split by device (NMOS only and
+PMOS only, each ideal in turn) and with their gate edges slowed, and the tt
+and ss_cold figures once their runs go through.
+
 2 Comparator
 ============
 
