@@ -165,10 +165,40 @@ which changes by less than 0.5 pA between 0.4 and 0.8 V. The CMFB, the U
 switch and the input crossbar are also cleared. Most of the error goes with
 the four X switches (12/16 um transmission gates from the summing node to
 C1.r and C2.a), and the rest with the other switches of CD and C1.
-Which charge of the X switches depends on the signal is not yet found. The
-next steps are a deck with the X switches split by device (NMOS only and
-PMOS only, each ideal in turn) and with their gate edges slowed, and the tt
-and ss_cold figures once their runs go through.
+On the merged phase driver (commit 5ba32d8) the residue bench at ff_hot
+gave -0.1189% (signoff sim residue --corner ff_hot --samples 0, run
+build/r0_ff, schematic). Copies of that deck split the step 7 error as
+e7 = y7 - y6 - y5 = a y6 + b y5 + o, so that an X switch term can be told
+from a C1 term. The residue.py figure of each copy is given in the following
+table, with a and b, all from the schematic at ff_hot.
+
+=========================================  ============  =========  =========
+Copy of the ff_hot deck of 5ba32d8         residue.py    a          b
+=========================================  ============  =========  =========
+X NMOS ideal (3 kohm), PMOS as built       -0.04397%     -0.097%    +0.031%
+X PMOS ideal (3 kohm), NMOS as built       -0.14330%     -0.103%    -0.156%
+X gates through 60 kohm (slow edges)       -0.00748%     -0.090%    +0.034%
+half-size dummies on C2.a, antiphase       -0.12472%     -0.112%    -0.111%
+=========================================  ============  =========  =========
+
+The y5 term comes from the NMOS of the X switches at their opening on the 5
+to 6 edge. An ideal NMOS or a slow gate edge removes it, and a dummy on C2.a
+does not, so the charge that matters is the part that lands on X while the
+OTA runs open loop. The OTA then moves y, and C2.a follows y through C2
+until the channel has gone. The slow edge is no fix, because the X opening
+then overlaps the reference switches and y6 - x moves by 250 uV with D.
+The y6 term of about -0.1% does not depend on the X switches and stays with
+C1CM, CDX and CDY.
+
+Half-size dummy transmission gates on X, gated in antiphase to the X
+switches, were tried in the macro. With a dummy beside each of the four X
+switches the ff_hot run stopped at 9.21 us, and with dummies beside the two
+C2.a switches only it stopped at 27.61 us, both with "timestep too small"
+at node vcm (runs build/r1_ff and build/r2_ff), so neither gave a figure.
+The network is therefore unchanged. Halved X switches, the C1CM, CDX and
+CDY follow-ups and the tt and ss_cold runs were not made. The offset bench
+at 5ba32d8 gave -2.7e-6, -5.2e-6 and +2.3e-6 LSB at tt, ss_cold and ff_hot
+(signoff sim offset --samples 0, run build/o0, schematic).
 
 2 Comparator
 ============
