@@ -527,9 +527,19 @@ The same 1.6 us windows failed on the common-mode loop. The switched
 capacitor CMFB makes that loop change once per clock period, so every tone
 at an odd multiple of fs/2 lands on the clock images of every other tone,
 and step 1 read phases that alternated by about 180 degrees from tone to
-tone (cmfb_loop at tt, old netlist). The common-mode bench therefore needs
-tones that stay clear of each other's images, which is not built yet
-(signoff/pending).
+tone (cmfb_loop at tt, old netlist).
+
+cmfb_loop now holds steps 7, 6 and 1 one after the other, each with its own
+gated tones on the grid fs/N of its window of N periods. No two tones of a
+window sum or differ by a multiple of fs, so no tone falls on another's
+clock image: step 1 gets three tones in 7 periods and steps 6 and 7 two in
+5. Each window starts three periods after its step, and tools/loopgain.py
+fits the tones together with the clock ripple and a drift. On the
+cascoded OTA this bench read at least 71 degrees in every step at every
+corner, step 7 being the lowest with 71.0, 72.6 and 72.2 degrees at tt,
+ss_cold and ff_hot, each within 3 degrees of the same fit with the tones
+off subtracted and in line with the overshoot of a common-mode step (block
+runs of commit c6be5fc, schematic). A run took 529 to 563 CPU s.
 
 5.6 Comparator threshold search
 -------------------------------
