@@ -114,7 +114,7 @@ CMFB draw 18.0 uA at tt without the 2 uA of icmp1 and icmp2, 0.1 uA less
 than before (block run).
 
 1.9 Residue gain error at ff_hot traced to the X switches
-----------------------------------------------------------
+---------------------------------------------------------
 
 The residue bench at ff_hot gave -0.11501% (signoff sim residue --corner
 ff_hot --samples 0, commit 25201c3, schematic), outside the 0.1% of
@@ -268,7 +268,7 @@ y into X and gave 5.8 and 7.4 mV errors at ff_hot. It lies outside the valid
 residue range and is open.
 
 3.5 Phase driver rebuilt with fewer devices and steep delayed edges
------------------------------------------------------------------
+-------------------------------------------------------------------
 
 Every bench spent most of its time in device evaluation, and the phase
 driver held 436 of the macro's 770 MOS. Each group's static latches and
@@ -398,7 +398,7 @@ starts from a value that counts as a miss, and the read-out has its own
 known-answer tests (tests/test_conv_measure.py).
 
 4.8 The conversion command read its own figure as an error
-------------------------------------------------------------
+----------------------------------------------------------
 
 make convert VIN=0.3 converted to 819 (ideal 819) but reported a failure,
 because its check for ngspice errors matched the line "error_lsb = 0"
