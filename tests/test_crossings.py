@@ -4,6 +4,7 @@
 
 import os
 import sys
+import tempfile
 import tomllib
 import unittest
 
@@ -56,3 +57,21 @@ class Configuration(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TableTest(unittest.TestCase):
+
+    def test_title_rules_and_count_of_misses(self):
+        rows = [("ota_gain", "ota_ac.gain_db", "min 66", "ff_hot_low", 82.3, "met"),
+                ("residue_gain", "residue.gain_error_pct", "-0.1 to 0.1", "ff_hot_low", -0.114, "missed"),
+                ("hold_phase_margin", "hold_loop.pm_deg", "min 60", "ff_hot_wcs", None, "no figure")]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "crossings.rst")
+            crossings.write_table(path, rows, "test run")
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        self.assertEqual(len(lines[0]), len(lines[1]))
+        self.assertEqual(lines[0], lines[2])
+        self.assertIn("     - none", lines)
+        self.assertEqual(lines[-1], "1 figures met their limits and 2 were missed or not printed. "
+                                    "Every such case stands in signoff/pending with its reason.")

@@ -112,7 +112,8 @@ def judge(figure, number, bounds):
 
 
 def write_table(path, rows, run_name):
-    lines = ["==================", "cricyc at crossings", "==================", "",
+    title = "cricyc at crossings"
+    lines = ["=" * len(title), title, "=" * len(title), "",
              "Each block's shortest bench was run once on the schematic at the",
              "crossings of the specification's ranges, outside CI, by `make crossings`",
              f"({run_name}). The corners are given in the following table.", "",
@@ -126,6 +127,9 @@ def write_table(path, rows, run_name):
         shown = "none" if number is None else f"{number:.4g}"
         lines += [f"   * - {row}", f"     - {figure}", f"     - {limit}", f"     - {corner}",
                   f"     - {shown}", f"     - {verdict}"]
+    misses = sum(1 for *_, verdict in rows if verdict != "met")
+    lines += ["", f"{len(rows) - misses} figures met their limits and {misses} were missed or "
+              "not printed. Every such case stands in signoff/pending with its reason."]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -43,44 +43,46 @@ The files are given in the following table.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/cricyc.toml` on commit
-35608f6 in the working tree (2026-12-21), the same check that `make check`
-runs, on the schematic with
-estimated wire loads and no layout, at the corners of the locked table (tt
-1.20 V 27 C, ss_cold 1.14 V -20 C, ff_hot 1.32 V 85 C). "Stopped" marks a
-run that ngspice ended with "timestep too small" before its figure
-(doc/design_notes.rst 5.2). Such a row stands open in signoff/pending, and
-so does every row that is missed. The core is not drawn yet, so there is no
-extracted figure. The results are given in the following table.
+The figures below come from `make check` on commit 694d890 in a working
+tree (2026-12-21), whose `signoff run signoff/cricyc.toml` is the check
+that CI runs. They are schematic figures, with estimated wire loads, at the
+corners of the locked table (tt 1.20 V 27 C, ss_cold 1.14 V -20 C, ff_hot
+1.32 V 85 C). The core's layout is not part of the project yet
+(signoff/pending, core_layout), so there is no extracted figure, and
+hold_phase_margin and hold_settling are measured on the schematic core.
+The results are given in the following table.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| convert_dc (conv2, two inputs) | 2 LSB | 1 | stopped | stopped |
-| convert_dc_typical (conv4, four inputs) | 2 LSB | stopped | | |
-| ota_gain (ota_ac) | 66 dB min | 94.5 | 96.8 | 87.7 |
-| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.1 | stopped | stopped |
-| unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | stopped | stopped | stopped |
-| cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 11.5 (step 1, no measurement) | stopped | no crossover in step 1 |
-| hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.4 | stopped | 221.9 |
-| residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.53 (28 runs; 2 of 30 stopped) | | |
-| startup (output common mode from 10 us after the ramp) | 20 mV | 2.47 | stopped | stopped |
-| power (analog run and logic run) | 60 uW | stopped | | |
-| residue_gain (own row, residue) | 0.1% | stopped | stopped | -0.115 |
-| comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 (30 of 30) | | |
+| convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 |
+| convert_dc_typical (conv4, four inputs) | 2 LSB | 0 | | |
+| ota_gain (ota_ac) | 66 dB min | 94.3 | 96.7 | 87.6 |
+| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.0 | 76.3 | 82.2 |
+| unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 95.9 | 97.7 | 106.5 |
+| cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 70.1 | 71.9 | 71.2 |
+| hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.5 | 231.9 | 221.9 |
+| residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.56 | | |
+| startup (output common mode from 10 us after the ramp) | 20 mV | 4.6 | 10.5 | 4.6 |
+| power (analog run and logic run) | 60 uW | no figure (the logic run stopped) | | |
+| residue_gain (own row, residue) | 0.1% | -0.080 | -0.047 | -0.118 (missed) |
+| comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 | | |
 
-conv2 converted +0.1255 and -0.4700 V to 640 and 31 at tt (ideal 640 and
-30). settle ended 0.24 and 0.15 mV from 2x - D Vref at tt, and the
-reference droop in the D = +1 transfer step was 27.8 mV at tt and 37.8 mV
-at ff_hot, recovered to 0.1 uV or less by the end of the step. cmfb_loop
-read 103.3 degrees in step 6 and 66.6 in step 7 at tt, but its tones do
-not give a measurement in step 1 (doc/design_notes.rst 5.5). The planted
-CMFB sign error (tests/faults/cmfb_sign.patch) drove the output common mode
-600 mV off and the code to 512 at tt and ff_hot, but signoff cannot count
-the catch while the clean startup runs stop. Rows of the model (sndr, dnl,
-model_agreement) and of the logic (fsm_self_check, fsm_reset, flow) are not
-built yet. hold_phase_margin and hold_settling count as the
-specification's rows only once the core is drawn and extracted. Every open
+No run of this check stopped except the logic run of the power bench, which
+ngspice ended with "timestep too small" at 19.2 us. conv2 converted
++0.1255 and -0.4700 V to 640 and 31 at every corner (ideal 640 and 30),
+and conv4 converted -0.4900, +0.1245, +0.1255 and +0.3000 V to 10, 639,
+640 and 819, exactly the ideal codes. settle ended 0.005 to 0.46 mV from
+2x - D Vref, and the reference droop in the D = +1 transfer step was 27.6,
+17.4 and 37.9 mV at tt, ss_cold and ff_hot, recovered by the end of the
+step. Step 7 is the lowest step of cmfb_loop at every corner, and steps 1
+and 6 read 75 to 83 degrees. The residue fit gives offsets of 0.09 LSB or
+less at D = -1, 0 and +1 at every corner. The power bench's analog run gave
+25.75 uW at tt with code 819. startup converted +0.3 V to 819 after the
+ramp at every corner. Rows of the model (sndr, dnl, model_agreement) and of
+the logic (fsm_self_check, fsm_reset, flow) are not built yet. Every open
 row stands in signoff/pending with its reason.
+
+The same benches at the crossings of the ranges are in doc/crossings.rst.
 
 ## 3 Use
 
