@@ -195,10 +195,92 @@ switches, were tried in the macro. With a dummy beside each of the four X
 switches the ff_hot run stopped at 9.21 us, and with dummies beside the two
 C2.a switches only it stopped at 27.61 us, both with "timestep too small"
 at node vcm (runs build/r1_ff and build/r2_ff), so neither gave a figure.
-The network is therefore unchanged. Halved X switches, the C1CM, CDX and
-CDY follow-ups and the tt and ss_cold runs were not made. The offset bench
-at 5ba32d8 gave -2.7e-6, -5.2e-6 and +2.3e-6 LSB at tt, ss_cold and ff_hot
-(signoff sim offset --samples 0, run build/o0, schematic).
+
+Further copies of the same deck (the network at commit 7b5baba is that of
+5ba32d8) gave the figures below. Where the unchanged copy stopped, the input
+was raised by 5 uV or the bench clock delayed by 0.2 ns, and the row says
+so. Every figure is from the schematic at ff_hot, and the scripts and runs
+are in build/exp3.
+
+====================================================  ============  =========  =========
+Copy of the ff_hot deck                               residue.py    a          b
+====================================================  ============  =========  =========
+as built                                              -0.11890%     -0.109%    -0.102%
+dummies beside all four X switches, input +5 uV       -0.12696%     -0.126%    -0.113%
+dummies beside the C2.a switches, clock +0.2 ns       -0.12141%     -0.114%    -0.107%
+X switches 8/32 um                                    -0.11023%     -0.119%    -0.075%
+X switches 8/40 um                                    -0.11100%     -0.127%    -0.069%
+100 fF MIM from each X node to vss                    -0.11394%     -0.127%    -0.099%
+CDY switches 6/8 um (as the vcm switches)             -0.12491%     -0.116%    -0.100%
+CDX switches 6/8 um                                   -0.10857%     -0.086%    -0.102%
+====================================================  ============  =========  =========
+
+The dummies beside the C2.a switches stopped at 8.41 us with the input
+raised by 5 uV, so that row uses the delayed clock. Both dummy variants make
+the error worse, and the one whose charge matches that of all four X
+switches is the worst. An X switch opens early in its gate edge and a dummy
+closes late in its own, so X is kicked in between while the OTA runs open
+loop.
+
+The X NMOS was narrowed and the PMOS widened so that the opening charge on
+X cancels. The NMOS cannot go below 8 um, because the worst on-resistance
+at ss_cold (0.2 V to vdd - 0.2 V, 1.14 V, -20 C) would then exceed that of
+the present switch. The following table gives that resistance for the sizes
+tried (DC sweeps of the transmission gate alone, schematic).
+
+==============  ===================  ==============
+NMOS/PMOS (um)  Worst at ss_cold     Where
+==============  ===================  ==============
+12/16           1.86 kohm            0.61 V
+8/32            1.82 kohm            0.57 V
+8/40            1.65 kohm            0.57 V
+6/32            2.35 kohm            0.56 V
+6/40            2.15 kohm            0.56 V
+==============  ===================  ==============
+
+Resizing moves b from -0.102% to -0.075%, but a grows by 0.010%, and a
+wider PMOS gains no more. The 100 fF on X shows the same trade, so the y6
+term does depend on the X node capacitance. Halving CDX cuts a to -0.086%,
+but its worst on-resistance at ss_cold rises to 4.65 kohm in the step 6 loop
+of CD, and X switches 8/32 with CDX 6/8 stopped at 8.41 us unchanged and at
+22.40 us with the input raised by 5 uV. Its five cycles give a step 7 slope
+of -0.080% against -0.106% as built, but residue.py needs two cycles at
+D = -1, so that pair has no figure. Halving CDY makes a worse.
+
+X switches of 8/32 um were then run in the macro from a changed
+spice/scnet.sp (a new scnet_tgsum for xx1p, xx1n, xx2p and xx2n), and the
+following table compares those runs with the network as built, all from
+the schematic.
+
+=====================================  =======  =====================  =====================
+Bench (signoff sim ... --samples 0)    Corner   As built               X switches 8/32 um
+=====================================  =======  =====================  =====================
+residue, gain_error_pct                ff_hot   -0.1189% (r0_ff)       -0.11023% (res_ff1)
+residue, gain_error_pct                tt       stopped at 28.40 us    stopped at 24.41 us
+residue copy, input +5 uV              tt       -0.08838%              -0.10011%
+settle, t_settle_ns                    tt       208.5 ns (settle0)     224.13 ns (settle1)
+settle, error_middle                   tt       32.7 uV                37.0 uV
+offset, vos_lsb                        tt       -2.7e-6 (o0)           +1.5e-7 (o1)
+offset, vos_lsb                        ss_cold  -5.2e-6                -3.6e-6
+offset, vos_lsb                        ff_hot   +2.3e-6                +1.3e-6
+=====================================  =======  =====================  =====================
+
+The two tt residue runs (res_tt0 and res_tt1) stopped with "timestep too
+small" at node vcm, so the tt figures come from copies of their decks with
+the input raised by 5 uV (build/exp3/tt_base_v5 and tt_sz8_32_v5). The
+resized switches gain 0.009% at ff_hot but lose 0.012% at tt, which takes
+tt just past the limit. The wider PMOS also adds gate load to gb_x and
+junction capacitance to X, and the settle bench at tt is 15.6 ns slower
+with it. The change is therefore not taken, the network stays as built, and
+the change is kept as build/xsize_8_32.patch. The runs were made on commit
+7b5baba.
+
+residue_gain still misses its 0.1% at ff_hot. The y5 term that is left
+needs the X channel to be gone before the OTA is left open loop. The y6
+term is cut by a smaller CDX and raised by more capacitance on X, which
+points to the charge on X at the openings of CDX and the crossbar on the 6
+to 7 edge. The ss_cold residue run and the loop-margin benches with a
+smaller CDX were not made.
 
 2 Comparator
 ============
