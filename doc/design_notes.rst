@@ -272,8 +272,7 @@ resized switches gain 0.009% at ff_hot but lose 0.012% at tt, which takes
 tt just past the limit. The wider PMOS also adds gate load to gb_x and
 junction capacitance to X, and the settle bench at tt is 15.6 ns slower
 with it. The change is therefore not taken, the network stays as built, and
-the change is kept as build/xsize_8_32.patch. The runs were made on commit
-7b5baba.
+the change was not kept. The runs were made on commit 7b5baba.
 
 residue_gain still misses its 0.1% at ff_hot. The y5 term that is left
 needs the X channel to be gone before the OTA is left open loop. The y6
@@ -281,6 +280,14 @@ term is cut by a smaller CDX and raised by more capacitance on X, which
 points to the charge on X at the openings of CDX and the crossbar on the 6
 to 7 edge. The ss_cold residue run and the loop-margin benches with a
 smaller CDX were not made.
+
+The runs on commits 5ba32d8 and 7b5baba used breakpoint combs left in
+their build folder from before commit 493ca52 (1 ns edge comb, ramp comb to
+0.3 us), not the combs of the commit, which explains their stops. On the
+combs of the commit, the signoff check of commit 694d890 gave -0.0796%,
+-0.0473% and -0.1179% at tt, ss_cold and ff_hot with no stop. These are the
+three recorded attempts on this row (1.8 and the two trials above), and
+the row stays open in signoff/pending with its best figure.
 
 2 Comparator
 ============
