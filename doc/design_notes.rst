@@ -566,9 +566,14 @@ at ss_cold, 12.5 ns after the first rising clock edge, and the others 1 to
 before it was counted, which was a mistake.
 
 The delay stages of 3.7 with the 0.5 ns comb and the ramp comb to 0.5 us
-(1.5 us for startup) are adopted. One stop in 60 runs remains, so the
-run_stops item stays open, and every run of the signoff check that stops is
-listed in signoff/pending with its corner and time.
+(1.5 us for startup) are adopted. In `make check` on commit 694d890 all 90
+of its ngspice runs finished except the logic run of the power bench, which
+stopped at 19.2 us at node hi. That run carries 3,000 MOS of the FSM's cells
+and has no edge comb. The crossing runs of doc/crossings.rst stopped once
+in 21 (hold_loop at ff, 1.32 V, 85 C with wcs passives, at 10.80 us). One
+stop in 60 census runs remains as well, so the run_stops item stays open,
+and every run of the signoff check that stops is listed in signoff/pending
+with its corner and time.
 
 5.3 Simulator settings for speed
 --------------------------------

@@ -52,7 +52,7 @@ The findings of the first review are given in the following table.
        (tools/loopgain.py), and ota_ac takes the gain from two held states.
        Every bench starts from 0 V with a supply ramp.
      - ota_ac, hold_loop, unity_loop and cmfb_loop print the output common
-       mode at which they measured: 0.605 to 0.613 V. ota_ac gave 71.2, 71.8 and 69.9 dB at tt, ss_cold and ff_hot.
+       mode at which they measured: 0.595 to 0.622 V. ota_ac gave 94.3, 96.7 and 87.6 dB at tt, ss_cold and ff_hot.
    * - R4
      - Unordered openings freeze signal-dependent charge at the 5 to 6 and
        6 to 7 edges.
@@ -159,7 +159,7 @@ The cases of the second reading are given in the following table.
 
 A review of the first-cut netlists and benches found the cases below. Each
 is kept with its failing case, its severity, the fix and the run that
-covers it. Results come from the signoff run of commit 35608f6
+covers it. Results come from `make check` on commit 694d890
 (2026-12-21, schematic) unless a row says otherwise.
 
 .. list-table::
@@ -180,7 +180,7 @@ covers it. Results come from the signoff run of commit 35608f6
        bench fits y = (1 + g)(2x - D Vref) + o_D over seven held cycles with
        D = -1, 0 and +1, and the project's own row residue_gain holds g to
        0.1% at every corner.
-     - ota_ac: 94.5, 96.8 and 87.7 dB at tt, ss_cold and ff_hot. residue: -0.115% at ff_hot, missed, so the rest of the error is not gain; the tt and ss_cold runs stopped (signoff/pending). The first-cut netlist gave -0.181% at tt.
+     - ota_ac: 94.3, 96.7 and 87.6 dB at tt, ss_cold and ff_hot. residue: -0.080%, -0.047% and -0.118% at tt, ss_cold and ff_hot, so ff_hot still misses. The rest of the error is not gain but the charge of the X, CDX and crossbar switches at their openings (doc/design_notes.rst 1.9), open in signoff/pending after three recorded attempts. The first-cut netlist gave -0.181% at tt.
    * - F2
      - settle held step 2 with the comparators in reset and took its final
        value from the same step, so an open loop would pass.
@@ -189,23 +189,23 @@ covers it. Results come from the signoff run of commit 35608f6
        D = -1 (x = -20 mV), about 0.48 V of residue step, with both
        comparators attached. A final value more than 1 mV from 2x - D Vref,
        or a step that never leaves a 10 mV band, fails the run.
-     - settle: 208.4 ns at tt and 221.9 ns at ff_hot, final values 0.15 to 0.47 mV from 2x - D Vref; the ss_cold run stopped (signoff/pending). The first-cut OTA ended 1.01 mV off and failed this check.
+     - settle: 208.5, 231.9 and 221.9 ns at tt, ss_cold and ff_hot, final values 0.005 to 0.46 mV from 2x - D Vref. The first-cut OTA ended 1.01 mV off and failed this check.
    * - F3
      - The offset row sees x = 0 and D = 0 only.
      - medium
      - The residue bench covers D = +1 and -1 away from x = 0 at every
        corner, and the conversion benches print all ten decisions of every
        conversion.
-     - residue: offsets at D = -1, 0 and +1 at ff_hot are printed with the fit. conv2 printed its decisions at tt (D1 = +1 for +0.1255 V); conv4 on the first-cut netlist gave D1 = 0 for +0.1245 V and +1 for +0.1255 V.
+     - residue: offsets at D = -1, 0 and +1 of 0.09 LSB or less at every corner. conv2 and conv4 print all ten decisions of every conversion; conv4 converted -0.4900, +0.1245, +0.1255 and +0.3000 V to exactly the ideal codes.
    * - F4
      - The CMFB margin is read in step 7 only, while steps 1 and 6 couple
        the output common mode back at about 1 and 0.6.
      - medium
-     - cmfb_loop holds steps 1, 6 and 7 and prints the worst. Its tones, at
-       odd multiples of fs/2, fall on each other's clock images in the
-       switched-capacitor CM loop, so step 1 does not give a measurement
-       yet (doc/design_notes.rst 5.5).
-     - cmfb_loop at tt: 103.3 degrees in step 6 and 66.6 in step 7; step 1 gives no measurement (11.5 degrees from alternating phases at tt, no crossover at ff_hot). Open in signoff/pending (cmfb_phase_margin, cm_loop_tones).
+     - cmfb_loop holds steps 7, 6 and 1 one after the other and prints the
+       worst. Each step gets its own gated tones, placed so that no tone
+       falls on another's clock image in the switched-capacitor CM loop
+       (doc/design_notes.rst 5.5).
+     - cmfb_loop: 70.1, 71.9 and 71.2 degrees at tt, ss_cold and ff_hot, each in step 7; steps 1 and 6 read 75 to 83 degrees.
    * - F5
      - vcm, vrefp and vrefn came through 50 ohm into a few fF.
      - medium
@@ -213,22 +213,22 @@ covers it. Results come from the signoff run of commit 35608f6
        the benches feed them through 500 ohm, a reference buffer's output
        resistance. settle prints the droop in the D = +1 transfer step and
        the error left at its end.
-     - settle: droop of 27.8 mV at tt and 37.8 mV at ff_hot in the D = +1 transfer step, 0.1 uV or less left at its end.
+     - settle: droop of 27.6, 17.4 and 37.9 mV at tt, ss_cold and ff_hot in the D = +1 transfer step, 0.1 uV or less left at its end.
    * - F6
      - One conversion took 12 CPU minutes and make check 68 minutes on 8
        cores.
      - medium
-     - Phase driver with 297 instead of 436 MOS, 0.2 us supply ramp, 1 ns
+     - Phase driver with 297 instead of 436 MOS, 0.2 us supply ramp, 0.5 ns
        comb, reltol 3e-4, xtrtol 7 in XSPICE decks, shorter held plans,
        both comparator thresholds in one search, and the power run split
        into an analog and a logic run (doc/design_notes.rst 5).
-     - The signoff run took 258 CPU minutes, over 180, and 17 of 56 runs stopped with the 1 ns comb (README section 4, doc/design_notes.rst 5.2). Open in signoff/pending (run_stops).
+     - The phase driver's delay stages lost their regenerative loop (doc/design_notes.rst 3.7), and the 0.5 ns comb with a ramp comb to 0.5 us replaced the 1 ns comb. Only the power bench's logic run stopped in the check, against 17 of 56 runs before, and 1 of 60 runs stopped in the census (doc/design_notes.rst 5.2). The check took 413 CPU minutes, over 180 (README section 4). Open in signoff/pending (run_stops, check_cpu, power).
    * - F7
      - The comparator bias diodes drew 1 uA each at all times.
      - low
      - The diode sits on the comparator's own enable switches, so it draws
        only while phr or phc is closed.
-     - Comparator idle current 1.3 nA at tt and 20.6 nA at ff_hot instead of 1 uA (block runs). cmp_threshold: 23.5 mV at 3 sigma over 30 of 30 samples (limit 60).
+     - Comparator idle current 1.3 nA at tt and 20.6 nA at ff_hot instead of 1 uA (block runs). cmp_threshold: 23.5 mV at 3 sigma over 30 of 30 samples (limit 60). power: the analog run gave 25.75 uW at tt, but the logic run stopped at 19.2 us, so the row has no figure yet (signoff/pending).
    * - F8
      - startup read the output common mode at one point.
      - low
@@ -236,4 +236,4 @@ covers it. Results come from the signoff run of commit 35608f6
        common-mode error at the end of every period of the conversion from
        10 us after the ramp, and a code more than 2 LSB from the ideal one
        fails the run.
-     - startup at tt: 2.47 mV from 10 us after the ramp, 8.74 mV over the whole conversion, code 819 against 819; ss_cold and ff_hot stopped (signoff/pending). The planted CMFB sign error gave code 512 and 600 mV at tt and ff_hot.
+     - startup: 4.6, 10.5 and 4.6 mV at tt, ss_cold and ff_hot from 10 us after the ramp, code 819 against 819 at every corner. The planted CMFB sign error gave code 512 and 600 mV at every corner, and signoff counts it as caught.

@@ -78,7 +78,9 @@ step. Step 7 is the lowest step of cmfb_loop at every corner, and steps 1
 and 6 read 75 to 83 degrees. The residue fit gives offsets of 0.09 LSB or
 less at D = -1, 0 and +1 at every corner. The power bench's analog run gave
 25.75 uW at tt with code 819. startup converted +0.3 V to 819 after the
-ramp at every corner. Rows of the model (sndr, dnl, model_agreement) and of
+ramp at every corner. The planted CMFB sign error
+(tests/faults/cmfb_sign.patch) drove the output common mode 600 mV off and
+the code to 512 at every corner, and signoff counts it as caught. Rows of the model (sndr, dnl, model_agreement) and of
 the logic (fsm_self_check, fsm_reset, flow) are not built yet. Every open
 row stands in signoff/pending with its reason.
 
@@ -107,38 +109,45 @@ been run on the netlist of this landing.
 
 ## 4 Run times
 
-The signoff run of commit 35608f6 took 58 minutes on the 8 cores of this
-machine and 15,478 CPU seconds (258 CPU minutes, user and system time from
-/usr/bin/time), faults included. That is over the 180 CPU minutes that
-`make check` may take, and 17 of its runs stopped early, so runs that go
-through will cost more. The time of each bench is given in the following
-table, as the summed wall time of its runs. Other jobs shared the machine
-during the first half of the run, so these seconds overstate the CPU time
-by about a third.
+`make check` on commit 694d890 took 24,771 CPU seconds (413 CPU minutes,
+user and system time from /usr/bin/time) and 95 minutes on the 8 cores of
+this machine, which other jobs shared for most of the run. That is over the
+180 CPU minutes that `make check` may take (signoff/pending, check_cpu).
+The CPU time of each bench is given in the following table, summed over
+its ngspice processes, as read from the kernel's process accounting every
+2 s during the same run. The build, the unit tests and the post-processing
+scripts make up the rest.
 
-| Bench | Runs | Wall time of the runs (s) |
+| Bench | Runs | CPU time of the runs (s) |
 |---|---|---|
-| offset (30 mismatch samples) | 30 | 5,997 |
-| conv2 | 3 | 3,371 (two runs stopped) |
-| cmp_threshold (30 mismatch samples) | 30 | 1,851 |
-| cmfb_loop | 3 | 1,743 |
-| hold_loop | 3 | 1,568 |
-| unity_loop | 3 | 1,441 (all stopped) |
-| settle | 3 | 1,439 |
-| startup | 3 | 1,200 |
-| fault cmfb_sign (startup) | 3 | 1,353 |
-| conv4 | 1 | 925 (stopped at 40.4 us) |
-| residue | 3 | 867 |
-| ota_ac | 3 | 644 |
-| power | 1 | 132 (stopped at 11.2 us) |
+| offset (30 mismatch samples) | 30 | 4,977 |
+| cmp_threshold (30 mismatch samples) | 30 | 2,926 |
+| conv2 (two conversions at each corner) | 3 | 2,882 |
+| fault cmfb_sign (startup at each corner) | 3 | 2,064 |
+| startup | 3 | 1,928 |
+| conv4 (four conversions) | 1 | 1,902 |
+| cmfb_loop | 3 | 1,885 |
+| hold_loop | 3 | 1,442 |
+| power (analog run, and the logic run to its stop at 19.2 us) | 2 | 1,159 |
+| residue | 3 | 1,153 |
+| unity_loop | 3 | 1,126 |
+| settle | 3 | 707 |
+| ota_ac | 3 | 468 |
+| total (ngspice runs) | 90 | 24,619 |
 
-Single-bench runs at tt on the first-cut netlist gave the following
-figures, user and system time from /usr/bin/time (2026-12-21): conv4 with
-this landing's settings 2,066 s for four conversions and the reset, about
-8 CPU minutes a conversion against the aim of 4; startup 501 s; the power
-bench's analog run 492 s. The logic run of the power bench covered 16 us
-of its 47.6 us in 261 to 394 s, so the whole power bench would take about
-20 CPU minutes, against the aim of 12.
+A conversion costs about 475 CPU s (conv4 at tt), against the aim of 240.
+Most of the time goes into the breakpoint combs and the phase driver: the
+0.5 ns edge comb and the ramp comb to 0.5 us, which keep ngspice from
+stopping (doc/design_notes.rst 5.2), set the time points of every run,
+and the phase driver holds 297 of the 624 MOS of a held-step bench. An
+offset run spends about 2,400 of its 6,500 time points in the first
+0.5 us, and about 340 in each clock period after it. Sampling for two
+periods instead of six before the held cycle cut the time points of an
+offset run by 21% but moved vos_lsb by up to 0.2 LSB, so the six periods
+are kept (scratch copies of the offset deck, mismatch seeds 41 to 45, tt,
+schematic).
+
+`make crossings` on commit 493ca52 took 7,416 CPU seconds for its 21 runs.
 
 ## 5 Documents
 
