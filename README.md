@@ -103,9 +103,9 @@ The main commands are given in the following table.
 
 The ideal code is (1024 + S) >> 1 with S = round(1024 vin / Vref), which is
 floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023. `make convert
-VIN=0.3` gave code 819 against an ideal 819 (schematic, tt, 2026-12-20), in
-about 20 minutes on a loaded machine, with the first-cut netlist. It has not
-been run on the netlist of this landing.
+VIN=0.3` gave code 819 against an ideal 819 on commit 3c3a6b5 (schematic,
+tt, 2026-12-21), in 644 CPU seconds and 12 minutes on a loaded machine,
+the FSM build included.
 
 ## 4 Run times
 
