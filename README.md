@@ -113,6 +113,9 @@ the FSM build included.
 user and system time from /usr/bin/time) and 95 minutes on the 8 cores of
 this machine, which other jobs shared for most of the run. That is over the
 180 CPU minutes that `make check` may take (signoff/pending, check_cpu).
+`.ci/run` on commit 3c3a6b5, in a clean clone with an empty HOME, ended
+SIGNOFF OPEN in 3,779 s (63 minutes) and 24,315 CPU seconds on the 8
+otherwise idle cores of this machine.
 The CPU time of each bench is given in the following table, summed over
 its ngspice processes, as read from the kernel's process accounting every
 2 s during the same run. The build, the unit tests and the post-processing
