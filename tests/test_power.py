@@ -111,7 +111,8 @@ class Failed(unittest.TestCase):
         for text in ("doAnalyses: TRAN:  Timestep too small; time = 4e-07",
                      "tran simulation(s) aborted", "Error: no such vector y",
                      "Simulation interrupted due to error!",
-                     " meas tran y7 find y at=9.995000e-06 failed!"):
+                     " meas tran y7 find y at=9.995000e-06 failed!", "ERROR: d_cosim",
+                     "error: no model", "note: Measure y2 failed"):
             self.assertTrue(deck.failed("Circuit: x\n" + text + "\n"), text)
 
     def test_clean_log_passes(self):

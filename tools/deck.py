@@ -16,8 +16,8 @@ import tomllib
 CONFIG = os.path.join("signoff", "cricyc.toml")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 # ngspice's own spellings; figure names such as error_lsb must not match
-FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^Error\b|Simulation interrupted|"
-                    r"no such vector|^\s*meas(ure)?\s.*\bfailed", re.MULTILINE)
+FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^(?i:error)\b|Simulation interrupted|"
+                    r"no such vector|(?i:\bmeas(?:ure)?\b.*\bfailed)", re.MULTILINE)
 
 
 class DeckError(Exception):
