@@ -19,6 +19,21 @@ ITONE = 20e-9
 STEP = 2e-9
 
 
+def add_tone(value_v, value_i, runs_of_tone, phase):
+    voltage_run, current_run = runs_of_tone
+    for k in range(3):
+        value_v[k] += (voltage_run[k] * phase).real
+        value_i[k] += (current_run[k] * phase).real
+
+
+def append_rows(rows_v, rows_i, t, value_v, value_i, swap, scale_current):
+    if swap:
+        value_v[0], value_v[1] = value_v[1], value_v[0]
+    value_i[2] *= scale_current
+    rows_v.append((t, *value_v))
+    rows_i.append((t, *value_i))
+
+
 def write_runs(folder, rows_v, rows_i):
     for name, rows in (("loop_v.txt", rows_v), ("loop_i.txt", rows_i)):
         with open(os.path.join(folder, name), "w") as handle:
@@ -65,16 +80,8 @@ def write_case(folder, start=16e-6, stop=20e-6, swap=False, scale_current=1.0):
         value_v = [0.0, 0.0, 0.0]
         value_i = [0.0, 0.0, 0.0]
         for f in TONES:
-            phase = cmath.exp(2j * math.pi * f * (t - TON))
-            voltage_run, current_run = runs(f)
-            for k in range(3):
-                value_v[k] += (voltage_run[k] * phase).real
-                value_i[k] += (current_run[k] * phase).real
-        if swap:
-            value_v[0], value_v[1] = value_v[1], value_v[0]
-        value_i[2] *= scale_current
-        rows_v.append((t, *value_v))
-        rows_i.append((t, *value_i))
+            add_tone(value_v, value_i, runs(f), cmath.exp(2j * math.pi * f * (t - TON)))
+        append_rows(rows_v, rows_i, t, value_v, value_i, swap, scale_current)
     write_runs(folder, rows_v, rows_i)
     with open(os.path.join(folder, "loop_setup.txt"), "w") as handle:
         handle.write("tones " + " ".join(f"{f:g}" for f in TONES) + "\n")
@@ -139,16 +146,9 @@ def write_clocked(folder, cases=CLOCKED, drift="linear", clock=True, swap=False,
             if not origin <= t < end:
                 continue
             for f in tones:
-                phase = cmath.exp(2j * math.pi * f * (t - origin))
-                voltage_run, current_run = clocked_runs(f, scale)
-                for n in range(3):
-                    value_v[n] += (voltage_run[n] * phase).real
-                    value_i[n] += (current_run[n] * phase).real
-        if swap:
-            value_v[0], value_v[1] = value_v[1], value_v[0]
-        value_i[2] *= scale_current
-        rows_v.append((t, *value_v))
-        rows_i.append((t, *value_i))
+                add_tone(value_v, value_i, clocked_runs(f, scale),
+                         cmath.exp(2j * math.pi * f * (t - origin)))
+        append_rows(rows_v, rows_i, t, value_v, value_i, swap, scale_current)
     write_runs(folder, rows_v, rows_i)
     with open(os.path.join(folder, "loop_setup.txt"), "w") as handle:
         handle.write(f"vtone {VTONE}\nitone {ITONE}\n")
