@@ -504,6 +504,19 @@ floating input near mid-rail. The loads now take the FSM output on A, as in
 adc_analog. A DC operating point of the FSM cells alone draws 36 nA in
 reset (block run at tt).
 
+4.10 Shared failed-run check and crossing table
+-----------------------------------------------
+
+When power.py and convert.py were given one check for failed ngspice runs
+(tools/deck.py), the first version matched "Error" in one case only and a
+failed measure only at the start of a line, which was weaker than the
+power run's old check, and a case-blind match would have failed a log that
+prints error_lsb. The check now matches an error line in any case and a
+failed measure anywhere in a line, but not a figure name, and unit tests
+hold all of these cases. The first crossing table had title rules one
+character short, which docutils rejects, and tools/crossings.py now draws
+them from the title's length.
+
 5 Benches and run time
 ======================
 
