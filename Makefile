@@ -78,6 +78,15 @@ convert: build
 crossings: build
 	$(PYTHON) tools/crossings.py
 
+# FSM reset bench in Icarus, and the stock OpenROAD flow of the FSM
+.PHONY: reset flow
+
+reset:
+	tb/fsm_reset.sh
+
+flow:
+	$(PYTHON) flow/flow.py
+
 test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 
