@@ -656,3 +656,117 @@ from a 1 us ramp, 204 CPU s a mismatch sample. Each comparator now has an
 input of its own, so both thresholds are searched in the same trials, with
 two window checks and six halvings (2.2 mV final interval) from the 0.2 us
 ramp, 57 CPU s a sample at tt.
+
+7 Logic and flow
+================
+
+The FSM (rtl/cyclic_fsm.sv) is checked in Icarus by a reset bench and is
+taken through the kit's stock OpenROAD flow by flow/flow.py. Both are
+command benches without corners in signoff/cricyc.toml (fsm_reset and
+flow). The RTL met both unchanged. The figures of this section come from
+`signoff sim signoff/cricyc.toml fsm_reset` and `signoff sim
+signoff/cricyc.toml flow` at commit 2b1b9f3. The slack is that of the
+routed FSM with parasitics extracted by OpenRCX.
+
+7.1 Reset bench
+---------------
+
+tb/fsm_reset_tb.sv drives the 800 ns clock with en high and gives the
+comparator outputs new random values 1 ns after every falling edge (hi
+implies lo). From seed 11 it asserts rst_n 400 times at random points of
+the conversion, mid-period included, holds it for 10 ns to five periods and
+releases it for 1 ns to 120 periods. A release never falls on a rising
+edge, because the SDC times rst_n from that edge. The outputs are checked
+0.1 ns after every clock edge and after every assertion of rst_n, 51,867
+checks in all. The figure unknown_outputs adds up every X or Z bit of sw,
+code and done at every check, every check with rst_n low at which sw is not
+the sampling state (groups A, X, U, C2CM, NRM and CX) or done is high, and
+every rising edge after a release at which done differs from period 49 of
+the restarted schedule. A run takes 6.4 CPU s.
+
+The bench was run on copies of the RTL with one slip each, which were not
+committed. Each slip and its figure are given in the following table.
+
+========================================  ===============
+Copy of rtl/cyclic_fsm.sv                 unknown_outputs
+========================================  ===============
+as built                                  0
+done not reset                            48
+sw reset to the hold step                 2425
+reset synchronous to the clock            531
+period counter not reset                  73972
+code not reset                            1060
+========================================  ===============
+
+7.2 Flow
+--------
+
+flow/flow.py clears build/flow, runs the stock flow in $FLOW_HOME on
+flow/config.mk up to the finished layout, and reads its reports. The route
+figure adds the violations of the last detailed-routing pass (route log and
+5_route_drc.rpt, the larger of the two) to the net and pin violations of
+the last antenna check. The slack figures are the worst of the two corners,
+written by flow/corner_slack.tcl after the final extraction. Hold slack
+includes the removal checks of rst_n. A missing report, count or corner
+stops the bench. The settings that matter are given in the following
+table.
+
+=========================  =============================  ==============================================
+Setting                    Value                          Reason
+=========================  =============================  ==============================================
+CORNERS                    slow fast                      1.08 V 125 C and 1.32 V -40 C Liberty, which
+                                                          enclose the macro's supply and temperature
+derate                     0.95 early, 1.05 late          cells and nets, at both corners
+clock                      800 ns on clk                  1.25 MHz
+hi, lo                     0.5 to 2.0 ns after the        the latches settle about 1 ns after the strobe,
+                           falling edge                   and the rising edge samples them
+en, rst_n                  0 to 20 ns after the           driven by registers of the system on clk
+                           rising edge
+sw[18:0]                   valid 2 ns after the edge      the phase driver's 4 ns ordered openings count
+                                                          from the rising edge
+code, done                 20 ns before the next edge     sampled by the system at a rising edge
+output load                5 fF                           sg13g2_buf_1 input (2.1 fF) and wire
+input driver               sg13g2_buf_4
+HOLD_SLACK_MARGIN          0.1 ns                         also SETUP_SLACK_MARGIN
+CORE_UTILIZATION           30%                            PLACE_DENSITY 0.60
+CTS_CLUSTER_SIZE           8                              the Liberty fanout limit binds the tree
+CTS_BUF_DISTANCE           100 um
+MAKE_TRACKS                0.48 um by 0.42 um             Metal1 to Metal5 on the site and row grid
+FASTROUTE_TCL              layer adjustment 0.3
+FILL_CELLS                 sg13g2_fill_1, sg13g2_fill_2   no decap cells
+NUM_CORES                  2
+=========================  =============================  ==============================================
+
+Both corners read one set of parasitics, because the platform has one
+OpenRCX rules file. The results are given in the following table.
+
+=======================  ==========  =================================================
+Figure                   Value       Where
+=======================  ==========  =================================================
+route_violations         0           37 and 17 after the first two passes
+setup_slack_ns           1.1006      slow, register sw[7] to its port, 2 ns budget
+hold_slack_ns            0.1772      fast, code[4] to itself
+cells                    315         after synthesis, 4,748 um2, die 161 by 161 um
+CPU time                 298 s       user and system, 273 s of wall time on 2 cores
+=======================  ==========  =================================================
+
+Of the 188 s that the flow's steps take, detailed routing takes 118 s and
+global routing 28 s. Two runs gave the same figures. Every path other than
+those to the switch enables keeps more than 398 ns of setup slack.
+
+7.3 Figure printed under the bench's name
+-----------------------------------------
+
+The reset bench first printed fsm_reset.unknown_outputs, and signoff found
+no figure, because it adds the bench's name itself. Both benches now print
+bare names (unknown_outputs, route_violations, setup_slack_ns and
+hold_slack_ns).
+
+7.4 Empty antenna report
+------------------------
+
+The first flow run routed clean, but the bench stopped on
+drt_antennas.log, which check_antennas leaves empty when no net breaks the
+rule. The counts are now read from the ANT-0001 and ANT-0002 lines of the
+route log, whose last pair follows the antenna repair, and a log without
+them still stops the bench.
