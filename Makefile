@@ -11,7 +11,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
-COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/comb_ramp_200ns.inc
+COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/limit_ramp_500ns.inc
 SEQUENCES := settle residue offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
@@ -53,18 +53,18 @@ build/fsm_cells.json: rtl/cyclic_fsm.sv
 build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
 	$(PYTHON) tools/netlist2spice.py $< $(CELLS)/spice/sg13g2_stdcell.spice --top cyclic_fsm -o $@
 
-# Breakpoint combs of the benches (tools/combgen.py)
+# Time step limiters of the benches (tools/combgen.py)
 build/comb_edge.inc: tools/combgen.py Makefile
 	mkdir -p build
 	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 0.5e-9 -o $@
 
+build/limit_ramp_500ns.inc: tools/combgen.py Makefile
+	mkdir -p build
+	$(PYTHON) tools/combgen.py tone --end 0.5e-6 --freq 100e6 -o $@
+
 build/comb_ramp_1us.inc: tools/combgen.py Makefile
 	mkdir -p build
 	$(PYTHON) tools/combgen.py ramp --end 1.5e-6 --step 1e-9 -o $@
-
-build/comb_ramp_200ns.inc: tools/combgen.py Makefile
-	mkdir -p build
-	$(PYTHON) tools/combgen.py ramp --end 0.5e-6 --step 1e-9 -o $@
 
 build/seq/seq_%.inc: tools/stepgen.py Makefile
 	mkdir -p build/seq

@@ -53,7 +53,8 @@ cmfb_loop: common-mode loop phase margin
 
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_cmfb_loop.inc
 .include $ROOT/benches/cm_probe.inc
 

@@ -14,7 +14,10 @@ cmp_threshold: comparator thresholds at +Vref/4 and -Vref/4
 .param vxhi = 0
 .param vxlo = 0
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+
+* No clock edge comb, because the phases here are bench sources and no delay
+* stage of the phase driver is in the deck
 
 * Step edges
 .param tdummy = {0.5*tclk}
@@ -109,7 +112,7 @@ while trial lt steps + 2
   alterparam vxlo = $&level_lo
   reset
   save v(outhi) v(outlo) v(vrefp) v(vrefn)
-  tran 1n $&tstop 0 5n uic
+  tran 1n $&tstop 0 20n uic
 
   let last = length(time) - 1
   let tend = time[last]

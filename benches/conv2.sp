@@ -12,7 +12,8 @@ conv2: whole macro, two DC inputs
 .model fsmcosim d_cosim simulation="$ROOT/build/fsm_top" delay=0.3n
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/benches/conv_bench.inc
 .include $ROOT/benches/conv_measure.inc
 .end

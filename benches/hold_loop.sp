@@ -12,7 +12,8 @@ hold_loop: OTA loop phase margin in the hold steps
 .param vin   = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_hold_loop.inc
 .include $ROOT/benches/loop_probe.inc
 

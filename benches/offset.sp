@@ -9,7 +9,8 @@ offset: input-referred residue offset after polarity reversal
 .param tramp = 0.2u
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_offset.inc
 
 Vinp vinp_s 0 {vcm}

@@ -10,7 +10,8 @@ ota_ac: OTA DC gain from two settled closed-loop states
 .param vin = 0.45
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_ota_ac.inc
 
 Vinp vinp_s 0 pwl(0 {vcm + vin/2} {8.5*tclk} {vcm + vin/2} {8.5*tclk + 1n} {vcm - vin/2})

@@ -16,7 +16,7 @@ power_logic: FSM power on transistors
 .csparam vddv   = {vdd}
 .csparam tstart = {tstart}
 .csparam tconv  = {tconv}
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/fsm_cells.sp
 .include comparators.inc
 

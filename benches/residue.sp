@@ -13,7 +13,8 @@ residue: residue gain error and offsets at D = -1, 0 and +1
 .param vin   = 0.2
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_residue.inc
 
 Vinp vinp_s 0 {vcm + vin/2}

@@ -14,7 +14,8 @@ settle: hold-phase settling of a full-scale residue step
 .param vin   = 0.02
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_settle.inc
 
 * Input, +vin for the first sample and -vin from the second

@@ -30,6 +30,3 @@ Rbias  vdd      ibias 100Meg
 * Clock, 1 ns edges through 100 ohm, rising edges at (k + 0.5) tclk
 Vclk clk_s 0 pulse(0 {vdd} {0.5*tclk - 0.5n} 1n 1n {0.5*tclk - 1n} {tclk})
 Rclk clk_s clk 100
-
-* Breakpoint comb after every clock edge and through the supply ramp
-.include $ROOT/build/comb_edge.inc

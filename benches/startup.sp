@@ -15,6 +15,7 @@ startup: output common mode through a conversion after a supply ramp
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/comb_ramp_1us.inc
+.include $ROOT/build/comb_edge.inc
 .csparam tramp = {tramp}
 .csparam vinv  = {vin}
 .model fsmcosim d_cosim simulation="$ROOT/build/fsm_top" delay=0.3n

@@ -520,8 +520,8 @@ them from the title's length.
 5 Benches and run time
 ======================
 
-5.1 Supply ramp comb
---------------------
+5.1 Supply ramp
+---------------
 
 The first breakpoint comb (a corner every 0.5 ns from 1 to 14 ns after each
 clock edge, and every 1 ns through the first 1.2 us) let the settle bench
@@ -534,16 +534,47 @@ settle bench at tt the short ramp moved t_settle_ns from 223.26 to 222.86
 and the final value by 1 uV (scratch copies of the signoff run folder of
 2026-12-21, old settle bench, schematic).
 
+After every breakpoint ngspice restarts at a tenth of the gap to the next
+one, so each corner of a comb costs four to five time points. In an offset
+run at tt the 1 ns ramp comb to 0.5 us took 2,373 of 6,498 time points and
+57 of 171 CPU s. The ramp comb of every bench but startup is now replaced by
+a 100 MHz tone into 1 pF until 0.5 us, written by `tools/combgen.py tone`.
+Its truncation error holds the step to about 1.4 ns without breakpoints.
+The startup bench, whose supply ramps in 1 us while the clock runs, keeps
+its 1 ns comb to 1.5 us, because with a tone to 1.5 us in its place 1 of 20
+census runs stopped in the ramp (5.2). The
+table below gives the cost of the first 0.6 us of that offset run (mismatch
+seed 41, scratch copies of a signoff deck of commit 1db78d9, schematic).
+
+============================  ==========  ===========  ==========
+Ramp element                  CPU (s)     Time points  Iterations
+============================  ==========  ===========  ==========
+1 ns comb (first 0.5 us)      57.2        2,373        5,493
+2 ns comb                     33.4        1,344        3,397
+100 MHz tone                  29.1        873          3,010
+50 MHz tone                   21.8        595          2,189
+none                          17.7        362          1,702
+============================  ==========  ===========  ==========
+
+Without a ramp element 11 of the first 37 census runs stopped in the ramp
+(5.2), so the tone is kept at 100 MHz, the closest to the comb's 1 ns bound.
+On four offset samples of signoff's own seeds (1 to 4, tt) the tone moved
+vos_lsb by at most 2.1e-4 LSB, and on the settle bench at tt it left both
+final values and the miss unchanged to the printed digits and moved the
+settling times from 207.284 and 208.53 ns to 207.275 and 208.53 ns.
+
 5.2 Stop census
 ---------------
 
 Each candidate below was judged by counting the runs that ngspice stopped
 with "timestep too small". The first two rows were counted on the first-cut
 netlist, the next five on the netlist with the cascoded OTA and the
-Schmitt delay stages of 3.5, and the last on the delay stages of 3.7. The
-offset censuses ran copies of signoff's offset decks with mismatch seeds 41
-to 60, which signoff's own 30 samples do not use (scratch runs, schematic,
-2026-12-21).
+Schmitt delay stages of 3.5, and the others on the delay stages of 3.7,
+the last six on commit 1db78d9. The offset, startup and comparator censuses
+ran copies of signoff's decks with mismatch seeds 41 to 70, which signoff's
+own 30 samples do not use (scratch runs, schematic, 2026-12-21). A run
+"to 1.3 us" or "to 2.2 us" ends there, past the ramp and the first clock
+periods.
 
 ==========================================  ======================================  =====  =====  ==========================================
 Candidate                                   Benches                                 Runs   Stops  Where the stops fell
@@ -556,6 +587,11 @@ no edge comb, 0.2 us ramp with 1 ns comb    offset mismatch samples, 3 corners  
 0.5 ns comb, ramp comb to 0.5 us            offset seeds, ss_cold and ff_hot        32     2      3.2 and 8.7 ns after a rising edge, ff_hot
 step limiter instead of the edge comb       offset seeds, ss_cold                   2      2      4.2 and 5.0 ns after a rising edge
 0.5 ns comb, ramp comb to 0.5 us, 3.7       offset seeds, 3 corners                 60     1      5.3 ns after a rising edge, ss_cold
+0.5 ns comb, no ramp element                offset seeds to 1.3 us, 3 corners       37     11     47 to 116 ns, in the ramp (vcm)
+0.5 ns comb, 100 MHz ramp tone to 0.5 us    offset seeds to 1.3 us, 3 corners       60     0      none
+no edge comb, 100 MHz ramp tone             offset seeds, 3 corners                 10     6      2.5 to 10 ns after a clock edge (vcm)
+no edge comb, ramp tone, 20 ns step         cmp_threshold seeds 41 to 70, tt        30     0      none (240 trials)
+0.5 ns comb, 100 MHz tone to 1.5 us         startup seeds to 2.2 us, 3 corners      20     1      0.42 us at ff_hot, in the ramp (ibias)
 ==========================================  ======================================  =====  =====  ==========================================
 
 Of the 14 runs without the edge comb, 5 stopped and the other 9 were ended
@@ -565,7 +601,7 @@ bounds the time step through the truncation error without breakpoints. It
 cut the points of an offset run from 5,683 to 3,515 but stopped both of its
 first runs, so it was dropped, and so was the 0.5 ns comb on the Schmitt
 stages after 2 of its 12 ff_hot runs stopped. Probes of the stopped runs
-showed the cause of 3.7 at the first stop. The last stop of the table fell
+showed the cause of 3.7 at the first stop. The stop of the eighth row fell
 as the 4 ns stage's output k4b fell and the seven late groups opened
 together, 0.16 ns after an accepted step (offset deck, seed 60, ss_cold).
 The offset runs of the last row took 121, 164 and 174 CPU s on average at
@@ -578,8 +614,19 @@ at ss_cold, 12.5 ns after the first rising clock edge, and the others 1 to
 13 ns after later clock edges. The 1 ns comb had been adopted for its speed
 before it was counted, which was a mistake.
 
-The delay stages of 3.7 with the 0.5 ns comb and the ramp comb to 0.5 us
-(1.5 us for startup) are adopted. In `make check` on commit 694d890 all 90
+The censuses of commit 1db78d9 looked for CPU time (5.1). The candidates
+without a ramp element, without the edge comb and with the startup tone
+were ended after the runs listed, once their stops had ruled them out. A
+200 MHz tone windowed to 0.5 to 14.5 ns after each clock edge, in place of
+both combs, cut an offset run at tt from 6,498 to 3,565 time points but
+took 19,163 Newton iterations and 173 CPU s against 19,011 and 171 s, so
+it buys nothing and was not counted. CPU time follows the iterations, and a
+comb's extra points converge in two or three each.
+
+The delay stages of 3.7 with the 0.5 ns comb are adopted, with the 100 MHz
+ramp tone to 0.5 us of 5.1 (the 1 ns ramp comb to 1.5 us for startup), and
+the comparator deck runs without the edge comb. In `make check` on commit
+694d890, before the ramp tone, all 90
 of its ngspice runs finished except the logic run of the power bench, which
 stopped at 19.2 us at node hi. That run carries 3,000 MOS of the FSM's cells
 and has no edge comb. The crossing runs of doc/crossings.rst stopped once
@@ -656,3 +703,11 @@ from a 1 us ramp, 204 CPU s a mismatch sample. Each comparator now has an
 input of its own, so both thresholds are searched in the same trials, with
 two window checks and six halvings (2.2 mV final interval) from the 0.2 us
 ramp, 57 CPU s a sample at tt.
+
+The comparator deck has no delay stage, because its phases are bench
+sources, so it now runs without the clock edge comb, with the 100 MHz ramp
+tone of 5.1 and a largest step of 20 ns instead of 5 ns. A census of 30
+mismatch samples (seeds 41 to 70, tt, 240 trials) had no stop, at 43 to
+47 CPU s a sample against 103 to 115 CPU s for seeds 41 to 44 on the old
+settings, which gave the same thresholds on all four seeds (scratch copies
+of a signoff deck of commit 1db78d9, schematic, on a loaded machine).
