@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_tools.py    enable waveforms and the stdcell netlist writer
+# test_tools.py    enable waveforms, step limiters and the stdcell netlist writer
 # ----------------------------------------------------------------------------
 
 import json
@@ -9,6 +9,7 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import combgen  # noqa: E402
 import netlist2spice  # noqa: E402
 import stepgen  # noqa: E402
 
@@ -57,6 +58,34 @@ def netlist(cells, ports):
 
 
 PINS = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_buf_1": ["X", "A", "VDD", "VSS"]}
+
+
+class CombgenTest(unittest.TestCase):
+    def written(self, argv):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "limit.inc")
+            self.assertEqual(combgen.main(argv + ["-o", path]), 0)
+            with open(path) as handle:
+                return handle.read()
+
+    def test_tone_ends_with_the_ramp(self):
+        text = self.written(["tone", "--end", "0.5e-6", "--freq", "100e6"])
+        self.assertIn("u(500n - time)*sin(2*pi*100e6*time)", text)
+        self.assertIn("Climit_ramp limit_ramp 0 1p", text)
+        self.assertNotIn("pwl", text)
+
+    def test_edge_corners_follow_both_edges(self):
+        text = self.written(["edge", "--first", "1e-9", "--last", "2e-9", "--step", "0.5e-9"])
+        for corner in ("1.000n", "1.500n", "2.000n", "401.000n", "402.000n", "800.000n"):
+            self.assertIn(corner, text)
+        self.assertNotIn("2.500n", text)
+
+    def test_bad_limiters_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "limit.inc")
+            self.assertEqual(combgen.main(["tone", "--end", "0", "-o", path]), 2)
+            self.assertEqual(combgen.main(["tone", "--end", "1e-6", "--freq", "-1", "-o", path]), 2)
+            self.assertEqual(combgen.main(["edge", "--last", "0.5e-6", "-o", path]), 2)
 
 
 class NetlistTest(unittest.TestCase):
