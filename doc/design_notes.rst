@@ -561,7 +561,13 @@ Without a ramp element 11 of the first 37 census runs stopped in the ramp
 On four offset samples of signoff's own seeds (1 to 4, tt) the tone moved
 vos_lsb by at most 2.1e-4 LSB, and on the settle bench at tt it left both
 final values and the miss unchanged to the printed digits and moved the
-settling times from 207.284 and 208.53 ns to 207.275 and 208.53 ns.
+settling times from 207.284 and 208.53 ns to 207.275 and 208.53 ns. conv4
+at tt gave the same four codes (10, 639, 640, 819) and the same forty
+decisions as the `.ci/run` of commit 3c3a6b5 (`signoff sim
+signoff/cricyc.toml conv4 --corner tt --samples 0 -j 1` on commit 8160922,
+2,398 CPU s on a machine loaded with 8 to 13 runs, against 1,902 s on the
+idle one). The startup bench, run once with the tone before it went back to
+its comb, gave 4.6376 mV against 4.6374 mV.
 
 5.2 Stop census
 ---------------
