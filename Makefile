@@ -87,6 +87,12 @@ reset:
 flow:
 	$(PYTHON) flow/flow.py
 
+# Self-checking FSM bench around the ideal model, in Icarus
+.PHONY: fsm-check
+
+fsm-check:
+	tb/fsm_check.sh
+
 test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 

@@ -1,0 +1,75 @@
+model_residue: held cycles for the model's residue and settling parameters
+* ----------------------------------------------------------------------------
+* model_residue.sp    residue fit and hold-step settling, one run
+* ----------------------------------------------------------------------------
+
+* The plan and input of the residue bench (seq_residue.inc, x = 0.2 V, seven
+* forced cycles). Each cycle writes residue.txt for the fit of
+* tools/residue.py, and settle.txt with y at the rising edge of step 7, 100
+* and 200 ns after it, at the strobe and at the end of the step.
+.param tramp = 0.2u
+.param vin   = 0.2
+.include $ROOT/spice/adc.sp
+.include $ROOT/benches/sources.inc
+.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/seq/seq_residue.inc
+
+Vinp vinp_s 0 {vcm + vin/2}
+Vinn vinn_s 0 {vcm - vin/2}
+Rinp vinp_s vinp 1k
+Rinn vinn_s vinn 1k
+
+xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
++ f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
++ adc_analog
+
+.control
+set num_threads=1
+save v(yp) v(yn) v(vrefp) v(vrefn)
+let tstop = (plan_periods + 0.5)*tclk
+tran 1n $&tstop 0 20n uic
+let y = v(yp) - v(yn)
+let vref_now = v(vrefp) - v(vrefn)
+
+* decisions of the cycles, from seq_residue.inc; cycle j starts at period 9 + 4j
+let decision = vector(7)
+let decision[0] = 0
+let decision[1] = 1
+let decision[2] = 1
+let decision[3] = 1
+let decision[4] = -1
+let decision[5] = 0
+let decision[6] = -1
+echo "" > residue.txt
+echo "" > settle.txt
+let j = 0
+while j < 7
+  let first = 9 + 4*j
+  let tstore = (first - 1 + 1.5)*tclk - 5n
+  let ttransfer = (first + 1.5)*tclk - 5n
+  let tedge = (first + 2 + 0.5)*tclk
+  let t100 = tedge + 100n
+  let t200 = tedge + 200n
+  let tstrobe = (first + 3)*tclk
+  let tresidue = (first + 2 + 1.5)*tclk - 5n
+  let x = 9
+  let yr = 9
+  let vr = 0
+  let ys = 9
+  let y1 = 9
+  let y2 = 9
+  let yc = 9
+  meas tran x find y at=$&tstore
+  meas tran yr find y at=$&tresidue
+  meas tran vr find vref_now at=$&ttransfer
+  meas tran ys find y at=$&tedge
+  meas tran y1 find y at=$&t100
+  meas tran y2 find y at=$&t200
+  meas tran yc find y at=$&tstrobe
+  let d = decision[j]
+  echo "cycle $&j $&d $&x $&yr $&vr" >> residue.txt
+  echo "settle $&j $&ys $&y1 $&y2 $&yc $&yr" >> settle.txt
+  let j = j + 1
+end
+.endc
+.end

@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# test_model.py    known answers for the model, its parameters and agree
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import agree  # noqa: E402
+import model  # noqa: E402
+
+LSB = 1.0 / 1024
+
+
+def ideal_code(vin):
+    return min(1023, max(0, math.floor(1024 * vin + 512.25)))
+
+
+def settle_rows(tau, steps):
+    """Rows of an exponential step of time constant tau from each start."""
+    rows = []
+    for start, end in steps:
+        error = lambda t: (start - end) * math.exp(-t / tau)  # noqa: E731
+        rows.append((start, end + error(100e-9), end + error(200e-9), end + error(390e-9), end))
+    return rows
+
+
+def write_settle(folder, rows):
+    path = os.path.join(folder, "settle.txt")
+    with open(path, "w") as handle:
+        handle.write("\n")
+        for k, row in enumerate(rows):
+            handle.write(f"settle {k} " + " ".join(f"{v:.12e}" for v in row) + "\n")
+    return path
+
+
+class Settling(unittest.TestCase):
+
+    def test_time_constant_of_an_exponential(self):
+        tau, strobe = model.settling(settle_rows(25e-9, [(0.2, 0.4), (0.1, -0.3)]))
+        self.assertAlmostEqual(tau * 1e9, 25.0, places=6)
+        self.assertAlmostEqual(strobe, 0.4 * math.exp(-390 / 25), places=12)
+
+    def test_slowest_cycle_is_taken_in_both_orders(self):
+        slow = settle_rows(40e-9, [(0.1, -0.3)])
+        fast = settle_rows(20e-9, [(0.2, 0.4)])
+        for rows in (slow + fast, fast + slow):
+            tau, _ = model.settling(rows)
+            self.assertAlmostEqual(tau * 1e9, 40.0, places=6)
+
+    def test_small_steps_give_no_time_constant(self):
+        with self.assertRaises(model.ModelError):
+            model.settling(settle_rows(25e-9, [(0.2, 0.21)]))
+
+    def test_file_round_trip(self):
+        rows = settle_rows(30e-9, [(0.2, 0.4)])
+        with tempfile.TemporaryDirectory() as folder:
+            read = model.read_settle(write_settle(folder, rows))
+        self.assertEqual(len(read), 1)
+        for a, b in zip(read[0], rows[0]):
+            self.assertAlmostEqual(a, b, places=11)
+
+    def test_missing_or_garbled_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model.ModelError):
+                model.read_settle(os.path.join(folder, "settle.txt"))
+            for text in ("", "settle 0 0.1 0.2\n", "settle 0 0.1 0.2 x 0.3 0.4\n",
+                         "cycle 0 0.1 0.2 0.2 0.3 0.4\n", "settle 0 0.1 0.2 0.2 0.3 nan\n"):
+                path = os.path.join(folder, "settle.txt")
+                with open(path, "w") as handle:
+                    handle.write(text)
+                with self.assertRaises(model.ModelError, msg=text):
+                    model.read_settle(path)
+
+
+class Records(unittest.TestCase):
+
+    def test_sine_is_coherent_at_its_bin(self):
+        values = model.sine(samples=64, cycles=5, amplitude=0.4)
+        self.assertEqual(len(values), 64)
+        self.assertAlmostEqual(values[0], 0.0)
+        self.assertAlmostEqual(max(values), 0.4, places=2)
+        self.assertEqual(math.gcd(model.SINE_BIN, model.SINE_SAMPLES), 1)
+        self.assertGreaterEqual(model.SINE_SAMPLES, 4096)
+
+    def test_ramp_passes_both_ends_with_64_samples_a_code(self):
+        values = model.ramp()
+        self.assertLess(values[0], -0.5)
+        self.assertGreater(values[-1], 0.5)
+        per_code = len(values) / (1024 * (values[-1] - values[0]))
+        self.assertGreaterEqual(per_code, 64)
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus")
+class Model(unittest.TestCase):
+
+    INPUTS = [0.0, 0.3, -0.3, 0.1255, -0.47, 0.5, -0.5, 0.525, -0.525, 0.12, -0.13]
+
+    def run_model(self, parameters, inputs):
+        with tempfile.TemporaryDirectory() as folder:
+            binary = model.compile_model(folder, ROOT)
+            _, codes = model.convert(folder, binary, "case", inputs,
+                                     model.plusargs(parameters, 0.5))
+        return codes
+
+    def test_ideal_parameters_give_ideal_codes(self):
+        codes = self.run_model(model.ideal_parameters(), self.INPUTS)
+        self.assertEqual(codes, [ideal_code(v) for v in self.INPUTS])
+
+    def test_common_offset_shifts_the_input(self):
+        parameters = model.ideal_parameters()
+        for name in ("offset_minus", "offset_zero", "offset_plus"):
+            parameters[name] = 8 * LSB
+        inputs = [0.0003, 0.2003, -0.2997, 0.4103]
+        codes = self.run_model(parameters, inputs)
+        self.assertEqual(codes, [ideal_code(v + 8 * LSB) for v in inputs])
+
+    def test_thresholds_within_the_redundancy_move_only_the_last_decision(self):
+        parameters = model.ideal_parameters()
+        parameters["threshold_hi"] = 0.2
+        parameters["threshold_lo"] = -0.05
+        parameters["settle_tau"] = 30e-9
+        codes = self.run_model(parameters, self.INPUTS)
+        errors = [abs(c - ideal_code(v)) for c, v in zip(codes, self.INPUTS)]
+        self.assertLessEqual(max(errors), 1)
+        self.assertEqual(codes[:2], [512, 819])
+
+    def test_threshold_beyond_the_redundancy_shows(self):
+        parameters = model.ideal_parameters()
+        parameters["threshold_hi"] = 0.3
+        codes = self.run_model(parameters, [0.14, 0.28])
+        errors = [abs(c - ideal_code(v)) for c, v in zip(codes, [0.14, 0.28])]
+        self.assertGreater(max(errors), 8)
+
+    def test_missing_model_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model.ModelError):
+                model.convert(folder, os.path.join(folder, "none.vvp"), "case", [0.1],
+                              model.plusargs(model.ideal_parameters(), 0.5))
+
+
+class Agree(unittest.TestCase):
+
+    LOG = ("conversion 0 vin 0.1255 code 640 ideal 640\n"
+           "conversion 0 decisions 1 0 1\n"
+           "conversion 1 vin -0.47 code 31 ideal 30\n")
+
+    def test_codes_of_a_conversion_log(self):
+        self.assertEqual(agree.transistor_codes(self.LOG), [(0.1255, 640), (-0.47, 31)])
+
+    def test_missing_or_garbled_conversions_fail(self):
+        for text in ("", self.LOG.splitlines()[0] + "\n",
+                     self.LOG.replace("code 31", "code 31.5"),
+                     self.LOG.replace("code 31", "code 1024")):
+            with self.assertRaises(model.ModelError, msg=text):
+                agree.transistor_codes(text)
+
+    def test_larger_difference_in_both_orders(self):
+        self.assertEqual(agree.difference([640, 31], [641, 28]), 3)
+        self.assertEqual(agree.difference([640, 31], [637, 30]), 3)
+        self.assertEqual(agree.difference([31, 640], [28, 641]), 3)
+        with self.assertRaises(model.ModelError):
+            agree.difference([640], [640, 30])
+
+
+if __name__ == "__main__":
+    unittest.main()
