@@ -770,3 +770,84 @@ drt_antennas.log, which check_antennas leaves empty when no net breaks the
 rule. The counts are now read from the ANT-0001 and ANT-0002 lines of the
 route log, whose last pair follows the antenna repair, and a log without
 them still stops the bench.
+
+8 Model
+=======
+
+model/cricyc_model.sv is a real-number model of the macro around the real
+rtl/cyclic_fsm.sv. It follows the FSM's enables. C1 takes vin when A opens,
+CD takes y when CDCM opens, and each step sets a target for y that y
+approaches with one time constant from the 10 ns closing delay on. Step 7
+sets y = (1 + g)(2x - D Vref) + o_D, and the comparators take y at the
+falling edge of a compare step against their two thresholds. Noise enters as
+two seeded Gaussian draws ($dist_normal), one at the sample and one at each
+store of CD.
+
+The model bench (tools/model.py) takes its parameters from two block decks
+at the corner, and tools/agree.py takes the same ones. The parameters are
+given in the following table.
+
+=======================  ======================================  ===================================
+Parameter                Block run                               Taken as
+=======================  ======================================  ===================================
+g, o_-1, o_0, o_+1       benches/model_residue.sp, 7 cycles      least-squares fit of tools/residue.py
+settling time constant   the same run, y 100 and 200 ns after    slowest cycle with a step over 50 mV
+                         the rising edge of step 7
+thresholds               benches/cmp_threshold.sp, 8 trials     nominal sample, 2.2 mV resolution
+noise                    not built                               zero
+=======================  ======================================  ===================================
+
+The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
+a ramp of 72,000 samples from -0.51 to +0.51 V, about 69 samples a code.
+tools/spectrum.py and tools/linearity.py measure them. The run of
+`signoff sim signoff/cricyc.toml model --corner tt --samples 0 -j 1` on the
+schematic (commit 7b9edff with the bench entries of the following commit)
+gave the figures below, in 722 CPU s (user and system), of which the
+ramp in Icarus took about 110 s.
+
+=======================  ===========
+Figure                   tt
+=======================  ===========
+gain_error_pct           -0.07956
+offset_minus_lsb         -0.0888
+offset_zero_lsb          -0.0144
+offset_plus_lsb          0.0668
+settle_tau_ns            26.503
+settle_strobe_error_mv   0.0180
+threshold_hi_mv          123.906
+threshold_lo_mv          -123.906
+sndr_db                  61.412
+sfdr_db                  72.543
+dnl_lsb                  0.2025
+inl_lsb                  0.2543
+=======================  ===========
+
+The SNDR holds no noise, because the .noise decks of the model are not
+built. The budget's 270 uV rms of thermal noise would bring a noiseless
+61.4 dB to about 58 dB, so sndr stays pending until the noise is measured.
+Only tt was run.
+
+tb/fsm_check_tb.sv converts 1,217 inputs with the ideal model (0, both
+full scales, 1.05 full scale both ways, each side of +-Vref/4 by 1 uV and
+0.3 LSB, and a sweep of 1,200 points from -0.53 to +0.53 V). Every code is
+compared with floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023, and
+every step's enables are checked for a closed pair that joins two of vin,
+vrefp, vrefn, vcm, the summing node and the OTA output. It gave no failure
+in 4.3 CPU s. The fault fsm_weight starts the index of D1 at 1, and gave
+928 failures in a patched copy.
+
+8.1 Figure line read before the end of the log
+----------------------------------------------
+
+The first fsm_check script took its figure from the last line of the log,
+but vvp writes its $finish note after the bench's own lines, so a good run
+failed. The script now searches the whole log for the failures line.
+
+8.2 Threshold test that forgot the last decision
+------------------------------------------------
+
+A unit test expected no code to move when both thresholds moved within the
+redundancy, and three codes moved by 1 LSB. The last decision has no cycle
+after it to correct it, so its threshold sets the final transition. The
+test now bounds the change to 1 LSB, and a second test moves a threshold
+beyond the redundancy and expects errors of more than 8 LSB.
