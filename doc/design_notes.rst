@@ -801,9 +801,8 @@ The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
 a ramp of 72,000 samples from -0.51 to +0.51 V, about 69 samples a code.
 tools/spectrum.py and tools/linearity.py measure them. The run of
 `signoff sim signoff/cricyc.toml model --corner tt --samples 0 -j 1` on the
-schematic (commit 7b9edff with the bench entries of the following commit)
-gave the figures below, in 722 CPU s (user and system), of which the
-ramp in Icarus took about 110 s.
+schematic (commit 7b9edff) gave the figures below, in 722 CPU s (user and
+system), of which the ramp in Icarus took about 110 s.
 
 =======================  ===========
 Figure                   tt
