@@ -835,6 +835,21 @@ vrefp, vrefn, vcm, the summing node and the OTA output. It gave no failure
 in 4.3 CPU s. The fault fsm_weight starts the index of D1 at 1, and gave
 928 failures in a patched copy.
 
+The fault model_dnl gives the output PMOS of the OTA the minimum length of
+0.13 um in place of 1 um. In a patched copy at tt it moved the figures as
+given in the following table, so it is not caught at tt, and the other
+corners were not run.
+
+=======================  ===========  ===========
+Figure                   tt           tt, fault
+=======================  ===========  ===========
+gain_error_pct           -0.07956     -0.19138
+settle_tau_ns            26.503       31.826
+sndr_db                  61.412       59.778
+dnl_lsb                  0.2025       0.464
+inl_lsb                  0.2543       0.6051
+=======================  ===========  ===========
+
 8.1 Figure line read before the end of the log
 ----------------------------------------------
 
