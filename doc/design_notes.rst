@@ -826,6 +826,12 @@ built. The budget's 270 uV rms of thermal noise would bring a noiseless
 61.4 dB to about 58 dB, so sndr stays pending until the noise is measured.
 Only tt was run.
 
+The agree bench converts the two inputs of conv2 with the whole macro on
+transistors and then with the model at the parameters of its own block runs.
+`signoff sim signoff/cricyc.toml agree --corner tt --samples 0 -j 1` on
+commit 7b9edff (schematic) gave codes 640 and 31 from both, a code_diff_lsb
+of 0, in 1,903 CPU s, most of it the conversions on transistors.
+
 tb/fsm_check_tb.sv converts 1,217 inputs with the ideal model (0, both
 full scales, 1.05 full scale both ways, each side of +-Vref/4 by 1 uV and
 0.3 LSB, and a sweep of 1,200 points from -0.53 to +0.53 V). Every code is
