@@ -7,29 +7,39 @@ power_logic: FSM power on transistors
 * run. The FSM runs alone as kit cells, with the bench's clock, reset and
 * enable and with the comparator outputs that the analog run recorded
 * (comparators.inc), and each enable drives the sg13g2_buf_1 input that it
-* drives in the macro.
-.param tramp  = 0.2u
+* drives in the macro. The window holds the same 50 periods as the analog
+* run's, from one period before the end of reset, but the run starts from
+* an operating point in reset and resets for only 2.5 periods. The replayed
+* comparator edges are placed from tfrom.
 .param tclk   = 800n
-.param tstart = {9.5*tclk}
+.param tstart = {2.5*tclk}
 .param tconv  = {50*tclk}
+.param tfrom  = {tstart - tclk}
 .csparam tclk   = {tclk}
 .csparam vddv   = {vdd}
 .csparam tstart = {tstart}
 .csparam tconv  = {tconv}
-.include $ROOT/build/comb_ramp_200ns.inc
 .include $ROOT/build/fsm_cells.sp
 .include comparators.inc
 
-* Logic only, so a looser reltol serves the power figure, and the clock
-* edge comb is left out, because no delay stage of the phase driver is in
-* this run. The supply ramp keeps its comb.
-.option reltol=1e-3
+* Logic power only, so a looser reltol serves. Newton gets 40 iterations a
+* time point before the step is cut, because a cut step restarts from the
+* failed iterate.
+.option reltol=1e-3 itl4=40
 
-* Supplies and clock as in sources.inc
+* Breakpoint comb, a bench element on no node of the FSM
+* The 44 flops switch together as the clock crosses mid-rail, and a long
+* step into that crossing ends in a Newton failure that ngspice never
+* recovers from. Corners 0.25 ns before, at and 0.25 ns after the middle of
+* every clock edge keep the steps there short.
+Vcomb_logic comb_logic 0 pwl(0 0 0.25n 1m 399.75n 0 400n 1m 400.25n 0 799.75n 1m 800n 0) r=0
+Rcomb_logic comb_logic 0 1G
+
+* Supplies, clock as in sources.inc
 * The enable loads have their own supply, because their switching belongs
 * to the analog run.
-Vdd  vdd   0 pwl(0 0 {tramp} {vdd})
-Vddb vddb  0 pwl(0 0 {tramp} {vdd})
+Vdd  vdd   0 {vdd}
+Vddb vddb  0 {vdd}
 Vss  vss   0 0
 Vclk clk_s 0 pulse(0 {vdd} {0.5*tclk - 0.5n} 1n 1n {0.5*tclk - 1n} {tclk})
 Rclk clk_s clk 100
@@ -81,8 +91,8 @@ Cdone  done  0 5f
 set num_threads=1
 save v(vdd) i(vdd) v(clk_s) i(vclk) v(rst_s) i(vrst) v(hi_s) i(vhi) v(lo_s) i(vlo) v(done)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-let tstop = tstart + tconv
-tran 5n $&tstop 0 20n uic
+let tstop = tstart + tconv - tclk
+tran 5n $&tstop 0 200n
 
 let from = tstart - tclk
 let to = tstart + tconv - tclk

@@ -68,9 +68,17 @@ class Transitions(unittest.TestCase):
         self.assertEqual(lo, [(0.0, True), (2e-6, False)])
 
     def test_source_levels_follow_the_edges(self):
-        text = power.pwl_source("hi", "hi", [(0.0, False), (1e-6, True)], 1.2)
-        self.assertIn("pwl(0 0 1.002e-06 0 1.003e-06 1.2)", text)
+        text = power.pwl_source("hi", "hi", [(0.0, False), (1e-6, True)], 1.2, 0.5e-6)
+        self.assertIn("pwl(0 0 {tfrom + 5.02e-07} 0 {tfrom + 5.03e-07} 1.2)", text)
         self.assertIn("Rhi hi_s hi 1k", text)
+
+    def test_edges_before_the_window_set_the_first_level(self):
+        edges = [(0.0, False), (0.1e-6, True), (2e-6, False), (3e-6, True)]
+        text = power.pwl_source("lo", "lo", edges, 1.2, 1e-6)
+        self.assertIn("pwl(0 1.2 {tfrom + 1.002e-06} 1.2 "
+                      "{tfrom + 1.003e-06} 0 {tfrom + 2.002e-06} 0 {tfrom + 2.003e-06} 1.2)", text)
+        text = power.pwl_source("lo", "lo", edges[:2], 1.2, 1e-6)
+        self.assertIn("pwl(0 1.2)", text)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -84,6 +92,19 @@ class Transitions(unittest.TestCase):
                 path = write(folder, "c.txt", text)
                 with self.assertRaises(power.PowerError, msg=text):
                     power.transitions(path, 0.6)
+
+
+class Window(unittest.TestCase):
+
+    def test_printed_window(self):
+        start, end = power.window("x\nanalog_uw = 25.7\nwindow = 6.8E-06 4.68E-05\n")
+        self.assertEqual((start, end), (6.8e-6, 4.68e-5))
+
+    def test_missing_or_garbled_window_fails(self):
+        for text in ("analog_uw = 25.7\n", "window = 6.8E-06\n", "window = x 4.68E-05\n",
+                     "window = 4.68E-05 6.8E-06\n", "window = 0 4.68E-05\n"):
+            with self.assertRaises(power.PowerError, msg=text):
+                power.window(text)
 
 
 class Settings(unittest.TestCase):

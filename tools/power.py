@@ -8,9 +8,10 @@ benches/power_analog.sp runs the whole macro on transistors with the FSM
 co-simulated and averages what every bench source delivers over one
 conversion. benches/power_logic.sp then runs the FSM alone as kit cells on
 transistors, with the comparator outputs that the first run recorded, and
-averages its power over the same window. Device evaluation sets the run
-time, so the 3,000 transistors of the logic stay out of the analog run's
-time points. The logic run must give the same code as the analog run.
+averages its power over a window of the same periods. Device evaluation
+sets the run time, so the 3,000 transistors of the logic stay out of the
+analog run's time points. The logic run must give the same code as the
+analog run.
 
 signoff runs this with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set,
 from the project's root.
@@ -26,6 +27,7 @@ from deck import DeckError, assemble, failed
 EDGE = 1e-9
 DELAY = 2e-9
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+WINDOW = re.compile(r"^window = (\S+) (\S+)\s*$", re.MULTILINE)
 
 
 class PowerError(Exception):
@@ -35,6 +37,18 @@ class PowerError(Exception):
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)
             if re.fullmatch(r"[-+0-9.eE]+", value)}
+
+
+def window(text):
+    """Start and end of the averaged window that the analog run printed."""
+    found = WINDOW.search(text)
+    try:
+        start, end = (float(value) for value in found.groups())
+    except (AttributeError, ValueError):
+        raise PowerError("the analog run printed no window")
+    if not 0 < start < end:
+        raise PowerError(f"the analog run's window {start:g} to {end:g} is empty")
+    return start, end
 
 
 def run(folder, name, text):
@@ -49,7 +63,7 @@ def run(folder, name, text):
         output = handle.read()
     if status != 0 or failed(output):
         raise PowerError(f"the {name} run failed; see {log}")
-    return figures(output)
+    return output
 
 
 def transitions(path, threshold):
@@ -87,20 +101,26 @@ def transitions(path, threshold):
     return edges
 
 
-def pwl_source(name, node, edges, vdd):
+def pwl_source(name, node, edges, vdd, start):
     """The recorded output, DELAY later and with EDGE-long edges.
 
     The comparator output moves about 1 ns after the falling clock edge, and
     the FSM samples it at the next rising edge. The replay keeps its edges
     off the clock edge, where ngspice met a Newton failure that it did not
-    recover from."""
+    recover from. Times are written from tfrom, the logic run's own window
+    start, because its reset is shorter than the analog run's. The FSM is in
+    reset before the window, so earlier edges only set the first level."""
+    level = False
     points = []
     for time, high in edges:
-        if time == 0.0:
-            points.append(f"0 {vdd if high else 0}")
+        time += DELAY
+        if time <= start:
+            level = high
         else:
-            points.append(f"{time + DELAY:.12g} {0 if high else vdd} "
-                          f"{time + DELAY + EDGE:.12g} {vdd if high else 0}")
+            offset = time - start
+            points.append(f"{{tfrom + {offset:.12g}}} {0 if high else vdd} "
+                          f"{{tfrom + {offset + EDGE:.12g}}} {vdd if high else 0}")
+    points.insert(0, f"0 {vdd if level else 0}")
     return (f"V{name} {node}_s 0 pwl({' '.join(points)})\n"
             f"R{name} {node}_s {node} 1k\n")
 
@@ -118,9 +138,11 @@ def main():
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     try:
-        analog = run(folder, "analog",
+        output = run(folder, "analog",
                      assemble(os.path.join(root, "benches/power_analog.sp"), root,
                               [header, netlist, cells]))
+        analog = figures(output)
+        start, _ = window(output)
         for name in ("analog_uw", "code", "done"):
             if name not in analog:
                 raise PowerError(f"the analog run printed no {name}")
@@ -129,10 +151,11 @@ def main():
         hi, lo = transitions(os.path.join(folder, "comparators.txt"), vdd / 2)
         with open(os.path.join(folder, "comparators.inc"), "w") as handle:
             handle.write("* comparator outputs of the analog run, written by tools/power.py\n")
-            handle.write(pwl_source("hi", "hi", hi, vdd))
-            handle.write(pwl_source("lo", "lo", lo, vdd))
-        logic = run(folder, "logic",
-                    assemble(os.path.join(root, "benches/power_logic.sp"), root, [header, cells]))
+            handle.write(pwl_source("hi", "hi", hi, vdd, start))
+            handle.write(pwl_source("lo", "lo", lo, vdd, start))
+        logic = figures(run(folder, "logic",
+                            assemble(os.path.join(root, "benches/power_logic.sp"), root,
+                                     [header, cells])))
         for name in ("logic_uw", "logic_code"):
             if name not in logic:
                 raise PowerError(f"the logic run printed no {name}")
