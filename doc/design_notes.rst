@@ -656,3 +656,100 @@ from a 1 us ramp, 204 CPU s a mismatch sample. Each comparator now has an
 input of its own, so both thresholds are searched in the same trials, with
 two window checks and six halvings (2.2 mV final interval) from the 0.2 us
 ramp, 57 CPU s a sample at tt.
+
+5.7 Logic run of the power bench
+--------------------------------
+
+The logic run of the power bench (benches/power_logic.sp) simulates the FSM
+as 3,000 transistors of kit cells and replays the comparator outputs that
+the analog run recorded. In the check of commit 694d890 it stopped at
+19.2 us with "timestep too small" at node hi, after 577 CPU s. Each of the
+five stops met in this run and its trials fell within 0.65 ns after the
+start of a clock edge, two of them as the clock crossed mid-rail, where the
+44 flops switch together, and none at a replayed comparator edge. The node named in the message (hi or clk) is where Newton
+gave up, not the cause. Runs without a comb took 6 to 24 Newton iterations
+a time point and runs with one 3 to 3.5, so the failures that stop a run
+also set much of its CPU time.
+
+The supply ramp was a second cost. Its 1 ns comb took 2,355 time points and
+224 CPU s for the first 2 us, and without the comb the ramp stopped at 73
+ns. The FSM alone has a DC operating point in reset, so the logic run now
+starts from it with the supplies on, and the ramp and its comb are gone.
+The reset then lasts 2.5 periods instead of 9.5. tools/power.py reads the
+window that the analog run prints and writes the replayed edges from tfrom,
+the logic run's own window start, so the averaged 50 periods are the same
+in both runs.
+
+Each setting below was run at tt on the comparator trace of the check of
+commit 694d890 (schematic, scratch copies of the deck of commit 1db78d9, on
+a machine loaded with 7 to 11 runs). All start from the operating point
+with trap and reltol 1e-3. A run that finished covered the first nine
+periods of the window, and its power is averaged over them. The first two
+rows ran for the whole bench and stopped.
+
+===========================================================  ======  ======  ==========  ============
+Setting                                                      CPU s   Points  Iterations  Power (uW)
+===========================================================  ======  ======  ==========  ============
+9.5 period reset, largest step 20 ns, itl4 = 10              278     1,123   12,046      stop 13.2 us
+9.5 period reset, largest step 200 ns, itl4 = 10             381     1,069   17,270      stop 19.6 us
+9.5 period reset, 200 ns, itl4 = 40                          188     715     4,096       1.4985
+as above, gear                                               245     883     5,481       1.6384
+as above with trap, comparator levels set from the start     188     664     3,493       1.4101
+2.5 period reset, 200 ns, itl4 = 40                          131     415     2,752       1.3713
+as above, reltol 3e-3 and vntol 1e-4                         105     195     4,384       stop 4.0 us
+as above with reltol 1e-3, clock 0.3 ns later                83      141     3,398       stop 2.4 us
+as above, clock in place, comb of 16 corners an edge         246     1,872   5,544       1.4514
+as above, clock 0.3 ns later                                 238     1,814   5,277       1.4509
+as above, comb of 7 corners an edge                          171     1,148   3,688       1.4341
+as above, comb of 3 corners an edge                          141     804     2,849       1.4747
+===========================================================  ======  ======  ==========  ============
+
+Without a comb the three runs that finished, which should give the same
+figure, spread over 0.13 uW, and gear gave 0.14 uW more than the same run
+with trap. With a comb the four runs agree within 0.041 uW, and the two
+clock phases of the dense comb within 0.001 uW. The comb of 3 corners an edge is adopted, with corners 0.25 ns
+before, at and 0.25 ns after the middle of every clock edge, together with
+itl4 = 40, a largest step of 200 ns and reltol 1e-3. It is a PWL source that
+repeats every period inside the deck, so it needs no build step.
+
+The adopted setting was judged by a stop census of 60 short runs, 20 at
+each of tt, ss_cold and ff_hot through the kit's corner libraries and the
+corner's supply. Each run covers the operating point, the 2.5 period reset
+and the first 2 periods of the conversion (3.6 us), with the bench clock
+delayed by 0.07, 0.23, 0.41, 0.58 or 0.86 ns. The replayed trace is one of
+the two recorded by the signoff runs of the power bench at commits 694d890
+and cda6477 (vin = +0.3 V, code 819), or the decisions of an ideal
+conversion of -0.2 V or +0.45 V placed 0.8 ns after the falling clock edge
+as recorded. Each trace is moved by whole periods so that its first
+decision edge falls in the run. The census is
+given in the following table (schematic, scratch runs of commit ea273c7).
+
+=========  ====  =====  ============  ===========
+Corner     Runs  Stops  Median CPU s  Total CPU s
+=========  ====  =====  ============  ===========
+tt         20    0      80            1,604
+ss_cold    20    0      95            1,915
+ff_hot     20    0      78            1,524
+all        60    0      83            5,043
+=========  ====  =====  ============  ===========
+
+None of the 60 runs stopped. They took 57 to 111 CPU s each and 3.7 Newton
+iterations a time point. The census crosses the end of reset and the first
+decision edges, but not periods 7, 14 and 15 of the conversion, where the
+whole runs without a comb had stopped, because a run that long costs about
+230 CPU s. The bench run at tt below crossed them without a stop.
+
+The power bench at tt (`signoff sim signoff/cricyc.toml power --corner tt
+--samples 0 -j 1`, commit ea273c7, schematic) took 1,558 CPU s in all. The
+analog run gave analog_uw = 25.7509 and code 819 in about 725 CPU s. The
+logic run finished without a stop in 833 CPU s and printed logic_uw =
+1.947, but it read code 817, so power.py printed no total and the row
+stays unmeasured. The code is 2 lower, so the sum S is 4 lower than the
+recorded decisions give, while the replayed edges fall at the recorded
+times within the same periods. The cause lies in the FSM run on
+transistors and is not found yet. No earlier logic run reached the read-out,
+so it is not known whether the setting changed the code. The transfer
+enables (f_rp, f_rn, f_rz) show each decision as the FSM took it and are the
+next probe. The logic run also misses its aim of 200 CPU s by
+a factor of four. A run with the comb costs about 45 ms a Newton iteration
+and 35 time points a clock edge, and 101 edges are simulated.
