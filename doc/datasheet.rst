@@ -1,0 +1,72 @@
+=================
+cricyc datasheet
+=================
+
+1 Description
+=============
+
+cricyc is a 10-bit, 25 kS/s cyclic ADC hard macro for IHP SG13G2, made for
+the sensor channels of a wearable patch. One fully differential OTA with
+three capacitors per side (C1, C2 and CD, about 1 pF each) runs the
+ratio-independent algorithm at 1.5 bits per cycle. In each cycle the same
+capacitor carries the charge twice, so the residue 2x - D Vref does not
+depend on C1/C2, and the OTA's inputs and outputs are cross-connected once
+per cycle, so its offset cancels. Two comparators at +Vref/4 and -Vref/4
+give the decision D of -1, 0 or +1, and the redundancy tolerates comparator
+offsets up to Vref/4. A synthesised FSM runs the 50-period schedule and
+forms the code (1024 + S) >> 1 from the ten decisions.
+
+2 Pins
+======
+
+The pins of the macro (subcircuit adc in spice/adc.sp) are given in the
+following table.
+
+============  =========  ======================================================
+Pin           Direction  Function
+============  =========  ======================================================
+vdd, vss      supply     1.14 to 1.32 V, analog and logic
+ibias         input      bias current, 1 uA into the macro
+vinp, vinn    input      differential input, 1.0 Vpp full scale around vcm
+vrefp, vrefn  input      references, vcm + Vref/2 and vcm - Vref/2
+vcm           input      common mode, 0.6 V
+clk           input      1.25 MHz clock, the FSM acts on the rising edge
+rst_n         input      asynchronous reset, low returns every switch to sampling
+en            input      conversions run back to back while en is high
+code0..code9  output     code, code9 the most significant bit
+done          output     high for the period in which a new code is registered
+============  =========  ======================================================
+
+3 Operating conditions
+======================
+
+The conditions under which the figures of section 5 hold are given in the
+following table. The benches drive the references, vcm and the inputs
+through 500 ohm and 1 kohm, and the clock with 1 ns edges through 100 ohm.
+
+=====================  =================  ====================================
+Condition              Value              Note
+=====================  =================  ====================================
+Supply                 1.14 to 1.32 V     1.20 V typical
+Temperature            -20 to 85 C        27 C typical
+Clock                  1.25 MHz           800 ns period, 50 periods per code
+Vref                   0.5 V              vrefp - vrefn
+Full scale             1.0 Vpp            differential
+vcm                    0.6 V
+ibias                  1 uA
+=====================  =================  ====================================
+
+4 Conversion and timing
+=======================
+
+A conversion takes 50 periods. The input is sampled in periods 0 to 9 and
+held in period 10, the first decision D1 is taken in period 11, and nine
+cycles of four periods each (transfer, restore, residue and store) follow
+in periods 13 to 48. At the rising edge that starts period 49 the FSM
+registers the code and raises done for one period. The code then holds
+until the next conversion's period 49, 40 us later. A conversion starts at
+the first rising edge after rst_n rises with en high.
+
+The code is floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023, so
+vin = 0 gives 512, every code is 1 LSB (0.977 mV) wide, and an input beyond
+full scale gives 0 or 1023.
