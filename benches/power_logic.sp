@@ -19,10 +19,6 @@ power_logic: FSM power on transistors
 .csparam vddv   = {vdd}
 .csparam tstart = {tstart}
 .csparam tconv  = {tconv}
-<<<<<<< HEAD
-.include $ROOT/build/limit_ramp_500ns.inc
-=======
->>>>>>> power
 .include $ROOT/build/fsm_cells.sp
 .include comparators.inc
 
