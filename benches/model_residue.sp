@@ -11,7 +11,8 @@ model_residue: held cycles for the model's residue and settling parameters
 .param vin   = 0.2
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
-.include $ROOT/build/comb_ramp_200ns.inc
+.include $ROOT/build/limit_ramp_500ns.inc
+.include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_residue.inc
 
 Vinp vinp_s 0 {vcm + vin/2}
