@@ -28,7 +28,7 @@ PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*4 stor
 PLAN_unity_loop := sample*8 hold compare store transfer:0 restore*4
 PLAN_cmfb_loop  := sample*2 residue*8 restore*8 sample*10
 
-.PHONY: all build convert test check crossings clean
+.PHONY: all build convert test check crossings plots clean
 
 all: build
 
@@ -92,6 +92,11 @@ flow:
 
 fsm-check:
 	tb/fsm_check.sh
+
+# Datasheet curves from a finished check, outside CI
+RUN      ?= build/signoff/cricyc
+plots:
+	$(PYTHON) tools/plots.py $(RUN) --source "$(SOURCE)"
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v

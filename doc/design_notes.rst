@@ -710,6 +710,14 @@ input of its own, so both thresholds are searched in the same trials, with
 two window checks and six halvings (2.2 mV final interval) from the 0.2 us
 ramp, 57 CPU s a sample at tt.
 
+The comparator deck has no delay stage, because its phases are bench
+sources, so it now runs without the clock edge comb, with the 100 MHz ramp
+tone of 5.1 and a largest step of 20 ns instead of 5 ns. A census of 30
+mismatch samples (seeds 41 to 70, tt, 240 trials) had no stop, at 43 to
+47 CPU s a sample against 103 to 115 CPU s for seeds 41 to 44 on the old
+settings, which gave the same thresholds on all four seeds (scratch copies
+of a signoff deck of commit 1db78d9, schematic, on a loaded machine).
+
 5.7 Logic run of the power bench
 --------------------------------
 
@@ -803,17 +811,13 @@ times within the same periods. The cause lies in the FSM run on
 transistors and is not found yet. No earlier logic run reached the read-out,
 so it is not known whether the setting changed the code. The transfer
 enables (f_rp, f_rn, f_rz) show each decision as the FSM took it and are the
-next probe. The logic run also misses its aim of 200 CPU s by
+next probe. A zero-delay simulation of the same Yosys netlist in Icarus
+(the kit's Verilog cell models with their timing blocks removed), fed with
+the nine recorded comparator edges of the tt run 2 ns late as in the replay,
+registers code 819, so the netlist's function is right and the difference
+arises in the run on transistors (scratch run, 2026-12-21). The logic run also misses its aim of 200 CPU s by
 a factor of four. A run with the comb costs about 45 ms a Newton iteration
 and 35 time points a clock edge, and 101 edges are simulated.
-
-The comparator deck has no delay stage, because its phases are bench
-sources, so it now runs without the clock edge comb, with the 100 MHz ramp
-tone of 5.1 and a largest step of 20 ns instead of 5 ns. A census of 30
-mismatch samples (seeds 41 to 70, tt, 240 trials) had no stop, at 43 to
-47 CPU s a sample against 103 to 115 CPU s for seeds 41 to 44 on the old
-settings, which gave the same thresholds on all four seeds (scratch copies
-of a signoff deck of commit 1db78d9, schematic, on a loaded machine).
 
 6 Logic and flow
 ================
