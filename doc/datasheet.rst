@@ -70,3 +70,52 @@ the first rising edge after rst_n rises with en high.
 The code is floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023, so
 vin = 0 gives 512, every code is 1 LSB (0.977 mV) wide, and an input beyond
 full scale gives 0 or 1023.
+
+5 Performance
+=============
+
+The figures below come from the sign-off check of README.md section 2:
+transistor rows from `.ci/run` on commit b497399, on the schematic with
+estimated wire loads, and model rows from the reruns of commit dfc6aa9.
+Rows still open are listed in signoff/pending with their reasons. The
+performance is given in the following table.
+
+=============================================  ============  ===========  ===========  ===========  ==========
+Parameter                                      Limit         tt           ss_cold      ff_hot       Source
+=============================================  ============  ===========  ===========  ===========  ==========
+Conversion error, conv2 inputs (LSB)           2             1            1            1            schematic
+Conversion error, conv4 inputs (LSB)           2             0                                      schematic
+OTA gain (dB)                                  66 min        94.3         97.3         87.6         schematic
+Hold-step phase margin (deg)                   60 min        73.0         76.3         82.2         schematic
+Unity-feedback phase margin (deg)              45 min        95.9         97.7         106.5        schematic
+Common-mode loop phase margin (deg)            45 min        70.1         71.9         71.2         schematic
+Hold settling to 0.25 mV (ns)                  350           208.5        231.9        221.9        schematic
+Residue offset, 3 sigma of 30 samples (LSB)    2             0.56                                   schematic
+Output common mode after start-up (mV)         20            4.6          10.5         4.6          schematic
+Residue gain error (%)                         0.1           -0.080       -0.047       -0.118       schematic
+Comparator threshold, 3 sigma (mV)             60            23.5                                   schematic
+Power, analog run (uW)                         60            25.75                                  schematic
+SNDR without noise (dB)                        56 min        61.4      61.6      60.9      model
+DNL (LSB)                                      0.5           0.20       0.17       0.28       model
+Model against transistor codes (LSB)           1             0       0       0       model
+=============================================  ============  ===========  ===========  ===========  ==========
+
+The residue gain error misses its 0.1% at ff_hot, and the power row has no
+total yet, because the logic run of the FSM reads another code than the
+analog run (25.75 uW of analog power plus 1.95 uW of logic at tt). The
+model's SNDR leaves out kT/C and the sampled OTA noise, which the budget
+puts at about 270 uV rms, or about 58 dB. The drawn core is not part of
+these figures.
+
+6 Curves
+========
+
+The curves below are drawn by tools/plots.py (`make plots`) from the
+hold-loop run of `.ci/run` on commit b497399 and from the model bench's
+rerun on commit dfc6aa9, all at tt.
+
+.. image:: plot_hold_loop.png
+
+.. image:: plot_spectrum.png
+
+.. image:: plot_dnl.png

@@ -1033,3 +1033,32 @@ redundancy, and three codes moved by 1 LSB. The last decision has no cycle
 after it to correct it, so its threshold sets the final transition. The
 test now bounds the change to 1 LSB, and a second test moves a threshold
 beyond the redundancy and expects errors of more than 8 LSB.
+
+7.3 Deck left on a removed file
+-------------------------------
+
+benches/model_residue.sp was written beside the ramp comb and still
+included build/comb_ramp_200ns.inc after that file gave way to the ramp
+tone of 5.1, and it lacked the edge comb that the other held-step benches
+now include themselves. In the `.ci/run` of commit b497399 the model and
+agree benches therefore stopped at once at every corner, and the model_dnl
+fault could not be counted. The deck now includes the ramp tone and the
+edge comb (commit ba4d2dd). Both benches were run again at the three
+corners in a clean clone of commit dfc6aa9 (`signoff sim
+signoff/cricyc.toml model agree --samples 0`), and the fault in a patched
+clean clone (`signoff sim signoff/cricyc.toml model --samples 0`). They
+gave the figures below (model with schematic block parameters, no noise).
+
+=======================  ===========  ===========  ===========  ======================
+Figure                   tt           ss_cold      ff_hot       ff_hot with model_dnl
+=======================  ===========  ===========  ===========  ======================
+gain_error_pct           -0.07954     -0.04734     -0.11799     -0.24639
+sndr_db                  61.412       61.601       60.891       58.975
+sfdr_db                  72.543       76.976       69.102       62.994
+dnl_lsb                  0.2025       0.1736       0.2755       0.5947
+inl_lsb                  0.2543       0.1928       0.3862       0.7978
+agree.code_diff_lsb      0       0       0
+=======================  ===========  ===========  ===========  ======================
+
+With the fault dnl_lsb was 0.464, 0.5801 and 0.5947 at tt, ss_cold and
+ff_hot, so the fault passes the 0.5 LSB row at two corners and is caught.

@@ -222,13 +222,13 @@ covers it. Results come from `make check` on commit 694d890
        comb, reltol 3e-4, xtrtol 7 in XSPICE decks, shorter held plans,
        both comparator thresholds in one search, and the power run split
        into an analog and a logic run (doc/design_notes.rst 5).
-     - The phase driver's delay stages lost their regenerative loop (doc/design_notes.rst 3.7), and the 0.5 ns comb with a ramp comb to 0.5 us replaced the 1 ns comb. Only the power bench's logic run stopped in the check, against 17 of 56 runs before, and 1 of 60 runs stopped in the census (doc/design_notes.rst 5.2). The check took 413 CPU minutes, over 180 (README section 4). Open in signoff/pending (run_stops, check_cpu, power).
+     - The phase driver's delay stages lost their regenerative loop (doc/design_notes.rst 3.7), the 0.5 ns comb with a ramp comb replaced the 1 ns comb, and a 100 MHz tone replaced the ramp comb of every bench but startup (5.1). Every ngspice run of the .ci/run of commit b497399 finished, against 17 of 56 stopped before, and 1 of 60 whole offset runs stopped in the last census (5.2). That check took 29,586 CPU s (493 CPU minutes), over 180 (README section 4). Open in signoff/pending (run_stops, check_cpu, power).
    * - F7
      - The comparator bias diodes drew 1 uA each at all times.
      - low
      - The diode sits on the comparator's own enable switches, so it draws
        only while phr or phc is closed.
-     - Comparator idle current 1.3 nA at tt and 20.6 nA at ff_hot instead of 1 uA (block runs). cmp_threshold: 23.5 mV at 3 sigma over 30 of 30 samples (limit 60). power: the analog run gave 25.75 uW at tt, but the logic run stopped at 19.2 us, so the row has no figure yet (signoff/pending).
+     - Comparator idle current 1.3 nA at tt and 20.6 nA at ff_hot instead of 1 uA (block runs). cmp_threshold: 23.5 mV at 3 sigma over 30 of 30 samples (limit 60). power: the analog run gave 25.75 uW at tt and the logic run 1.947 uW, but the logic run read code 817 against 819, so the row has no total yet (.ci/run of commit b497399, signoff/pending).
    * - F8
      - startup read the output common mode at one point.
      - low
