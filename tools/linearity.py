@@ -21,6 +21,8 @@ import sys
 
 import numpy
 
+import codes
+
 # Fewer samples a code leave the widths too coarse to judge 0.1 LSB.
 FEWEST_PER_CODE = 8
 
@@ -30,26 +32,7 @@ class LinearityError(Exception):
 
 
 def read_codes(path, bits):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise LinearityError(f"cannot read {path}: {error.strerror}")
-    codes = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text:
-            continue
-        try:
-            code = int(text)
-        except ValueError:
-            raise LinearityError(f"{path}:{number}: '{text}' is not an integer code")
-        if not 0 <= code < 2 ** bits:
-            raise LinearityError(f"{path}:{number}: code {code} is outside 0 to {2 ** bits - 1}")
-        codes.append(code)
-    if not codes:
-        raise LinearityError(f"{path}: no codes")
-    return numpy.array(codes, dtype=int)
+    return codes.read_codes(path, bits, LinearityError)
 
 
 def measure(codes, bits):
@@ -83,9 +66,9 @@ def main(arguments):
     parser.add_argument("--bits", type=int, default=10)
     options = parser.parse_args(arguments)
 
-    codes = read_codes(options.codes, options.bits)
-    figures = measure(codes, options.bits)
-    print(f"linearity: {len(codes)} samples of a ramp, {2 ** options.bits - 2} inner codes")
+    record = read_codes(options.codes, options.bits)
+    figures = measure(record, options.bits)
+    print(f"linearity: {len(record)} samples of a ramp, {2 ** options.bits - 2} inner codes")
     for name in ("dnl_lsb", "dnl_min_lsb", "dnl_max_lsb", "inl_lsb"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"missing_codes = {figures['missing_codes']}")

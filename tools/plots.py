@@ -18,6 +18,7 @@ import sys
 
 import numpy
 
+import codes
 import loopgain
 
 FULL_SCALE = 1.0
@@ -74,16 +75,12 @@ def hold_loop(folder, path, source):
 
 
 def read_codes(path):
-    try:
-        with open(require(path)) as handle:
-            return [int(word) for word in handle.read().split()]
-    except ValueError as error:
-        raise PlotError(f"{path}: {error}")
+    return codes.read_codes(require(path), 10, PlotError)
 
 
 def model_spectrum(folder, path, source):
-    codes = numpy.array(read_codes(os.path.join(folder, "sine_codes.txt")), dtype=float)
-    values = codes - codes.mean()
+    record = read_codes(os.path.join(folder, "sine_codes.txt")).astype(float)
+    values = record - record.mean()
     power = numpy.abs(numpy.fft.rfft(values)) ** 2
     power[0] = 0
     peak = power.max()
@@ -100,8 +97,8 @@ def model_spectrum(folder, path, source):
 
 
 def model_dnl(folder, path, source):
-    codes = read_codes(os.path.join(folder, "ramp_codes.txt"))
-    counts = numpy.bincount(codes, minlength=1024).astype(float)
+    record = read_codes(os.path.join(folder, "ramp_codes.txt"))
+    counts = numpy.bincount(record, minlength=1024).astype(float)
     inner = counts[1:-1]
     if inner.min() <= 0:
         raise PlotError("the ramp record misses codes")
@@ -113,7 +110,7 @@ def model_dnl(folder, path, source):
     axes.set_xlim(0, 1023)
     axes.set_xlabel("Code")
     axes.set_ylabel("DNL (LSB)")
-    axes.set_title(f"Model DNL at tt, ramp histogram of {len(codes)} conversions", fontsize=9)
+    axes.set_title(f"Model DNL at tt, ramp histogram of {len(record)} conversions", fontsize=9)
     save(pyplot, fig, path, source)
 
 

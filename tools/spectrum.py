@@ -21,6 +21,8 @@ import sys
 
 import numpy
 
+import codes
+
 SHORTEST = 64
 
 # A coherent tone leaves the bins beside it at the noise floor, far below this.
@@ -32,26 +34,7 @@ class SpectrumError(Exception):
 
 
 def read_codes(path, bits):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise SpectrumError(f"cannot read {path}: {error.strerror}")
-    codes = []
-    for number, line in enumerate(lines, 1):
-        text = line.strip()
-        if not text:
-            continue
-        try:
-            code = int(text)
-        except ValueError:
-            raise SpectrumError(f"{path}:{number}: '{text}' is not an integer code")
-        if not 0 <= code < 2 ** bits:
-            raise SpectrumError(f"{path}:{number}: code {code} is outside 0 to {2 ** bits - 1}")
-        codes.append(code)
-    if not codes:
-        raise SpectrumError(f"{path}: no codes")
-    return numpy.array(codes, dtype=float)
+    return codes.read_codes(path, bits, SpectrumError).astype(float)
 
 
 def measure(codes, bits):
@@ -103,9 +86,9 @@ def main(arguments):
     parser.add_argument("--bits", type=int, default=10)
     options = parser.parse_args(arguments)
 
-    codes = read_codes(options.codes, options.bits)
-    figures = measure(codes, options.bits)
-    print(f"spectrum: {len(codes)} samples, coherent, no window")
+    record = read_codes(options.codes, options.bits)
+    figures = measure(record, options.bits)
+    print(f"spectrum: {len(record)} samples, coherent, no window")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
     print(f"sfdr_db = {figures['sfdr_db']:.3f}")
     print(f"enob = {figures['enob']:.3f}")
