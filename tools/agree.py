@@ -19,7 +19,7 @@ import sys
 
 import model
 import residue
-from deck import DeckError, assemble
+from deck import DeckError, assemble, simulate
 
 CONVERSION = re.compile(r"^conversion (\d+) vin (\S+) code (\S+) ideal (\S+)\s*$", re.MULTILINE)
 INPUTS = 2
@@ -53,7 +53,7 @@ def main():
     root = os.getcwd()
     try:
         folder, header, netlist, vref = model.environment()
-        log = model.run_deck(folder, "conv2",
+        log = simulate(folder, "conv2",
                              assemble(os.path.join(root, "benches/conv2.sp"), root,
                                       [header, netlist, model.stdcells()]))
         converted = transistor_codes(log)

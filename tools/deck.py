@@ -11,6 +11,7 @@ the same here, with the simulator settings of signoff/cricyc.toml.
 
 import os
 import re
+import subprocess
 import tomllib
 
 CONFIG = os.path.join("signoff", "cricyc.toml")
@@ -68,3 +69,18 @@ def assemble(body_path, root, includes):
     options, _ = settings(root)
     lines = [body[0]] + [f".include {path}" for path in includes] + [options]
     return "\n".join(lines + body[1:]) + "\n"
+
+
+def simulate(folder, name, text):
+    """Write NAME.sp into folder, run ngspice on it and return its log."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        output = handle.read()
+    if status != 0 or failed(output):
+        raise DeckError(f"the {name} run failed; see {log}")
+    return output

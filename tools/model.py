@@ -27,7 +27,7 @@ import subprocess
 import sys
 
 import residue
-from deck import DeckError, assemble, failed
+from deck import DeckError, assemble, simulate
 
 FULL_SCALE = 1.0
 LSB = FULL_SCALE / 1024
@@ -54,21 +54,6 @@ class ModelError(Exception):
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)
             if NUMBER.fullmatch(value)}
-
-
-def run_deck(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        output = handle.read()
-    if status != 0 or failed(output):
-        raise ModelError(f"the {name} run failed; see {log}")
-    return output
 
 
 # Block parameters --------------------------------------------------------------
@@ -114,12 +99,12 @@ def settling(rows):
 
 def block_parameters(folder, root, header, netlist, cells):
     """Model parameters from the two block decks of this corner."""
-    run_deck(folder, "residue", assemble(os.path.join(root, "benches/model_residue.sp"),
+    simulate(folder, "residue", assemble(os.path.join(root, "benches/model_residue.sp"),
                                          root, [header, netlist, cells]))
     gain_error, offsets, _ = residue.fit(residue.read_cycles(os.path.join(folder, "residue.txt")))
     tau, strobe_error = settling(read_settle(os.path.join(folder, "settle.txt")))
 
-    found = figures(run_deck(folder, "threshold",
+    found = figures(simulate(folder, "threshold",
                              assemble(os.path.join(root, "benches/cmp_threshold.sp"),
                                       root, [header, netlist])))
     for name in ("threshold_hi_mv", "threshold_lo_mv"):

@@ -19,10 +19,9 @@ from the project's root.
 
 import os
 import re
-import subprocess
 import sys
 
-from deck import DeckError, assemble, failed
+from deck import DeckError, assemble, simulate
 
 EDGE = 1e-9
 DELAY = 2e-9
@@ -49,21 +48,6 @@ def window(text):
     if not 0 < start < end:
         raise PowerError(f"the analog run's window {start:g} to {end:g} is empty")
     return start, end
-
-
-def run(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        output = handle.read()
-    if status != 0 or failed(output):
-        raise PowerError(f"the {name} run failed; see {log}")
-    return output
 
 
 def transitions(path, threshold):
@@ -138,9 +122,9 @@ def main():
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     try:
-        output = run(folder, "analog",
-                     assemble(os.path.join(root, "benches/power_analog.sp"), root,
-                              [header, netlist, cells]))
+        output = simulate(folder, "analog",
+                          assemble(os.path.join(root, "benches/power_analog.sp"), root,
+                                   [header, netlist, cells]))
         analog = figures(output)
         start, _ = window(output)
         for name in ("analog_uw", "code", "done"):
@@ -153,9 +137,9 @@ def main():
             handle.write("* comparator outputs of the analog run, written by tools/power.py\n")
             handle.write(pwl_source("hi", "hi", hi, vdd, start))
             handle.write(pwl_source("lo", "lo", lo, vdd, start))
-        logic = figures(run(folder, "logic",
-                            assemble(os.path.join(root, "benches/power_logic.sp"), root,
-                                     [header, cells])))
+        logic = figures(simulate(folder, "logic",
+                                 assemble(os.path.join(root, "benches/power_logic.sp"), root,
+                                          [header, cells])))
         for name in ("logic_uw", "logic_code"):
             if name not in logic:
                 raise PowerError(f"the logic run printed no {name}")
