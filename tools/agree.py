@@ -54,8 +54,8 @@ def main():
     try:
         folder, header, netlist, vref = model.environment()
         log = simulate(folder, "conv2",
-                             assemble(os.path.join(root, "benches/conv2.sp"), root,
-                                      [header, netlist, model.stdcells()]))
+                       assemble(os.path.join(root, "benches/conv2.sp"), root,
+                                [header, netlist, model.stdcells()]))
         converted = transistor_codes(log)
         parameters = model.block_parameters(folder, root, header, netlist, model.stdcells())
         binary = model.compile_model(folder, root)
