@@ -11,10 +11,9 @@ The run folder is build/convert. It holds the deck, the log and the
 import argparse
 import os
 import re
-import subprocess
 import sys
 
-from deck import DeckError, expand, failed, settings
+from deck import DeckError, expand, failed, settings, simulate
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -98,15 +97,11 @@ def main(argv=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(init)
-    with open(os.path.join(folder, "convert.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "convert.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "convert.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    with open(os.path.join(folder, "convert.log")) as log:
-        text = log.read()
-    result = read_result(text)
-    if status != 0 or result is None:
+    try:
+        result = read_result(simulate(folder, "convert", text))
+    except DeckError:
+        result = None
+    if result is None:
         print(f"convert: the simulation failed; see {folder}/convert.log", file=sys.stderr)
         return 1
     code, ideal = result
