@@ -22,7 +22,8 @@ PLAN_residue    := sample*6 hold compare store \
                    transfer:+1 restore residue store transfer:+1 restore residue store \
                    transfer:-1 restore residue store transfer:0 restore residue store \
                    transfer:-1 restore residue
-PLAN_offset     := sample*6 hold compare store transfer:0 restore residue
+PLAN_offset     := sample*6 hold compare store transfer:0 restore residue \
+                   store transfer:+1 restore residue
 PLAN_ota_ac     := sample*6 hold*2 sample*3 hold*2
 PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*4 store*4
 PLAN_unity_loop := sample*8 hold compare store transfer:0 restore*4

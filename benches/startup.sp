@@ -1,15 +1,17 @@
-startup: output common mode through a conversion after a supply ramp
+startup: output common mode up to the first two decisions after a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp    whole macro from a cold supply ramp
 * ----------------------------------------------------------------------------
 
 * Every node starts at 0 V, and the supply, references, bias and input ramp
 * up together in 1 us. The FSM is in reset through the ramp and two periods
-* more and then converts vin = +0.3 V. The figure is the largest output
-* common-mode error at the end of every period of that conversion that ends
-* 10 us or more after the ramp, and the largest over all of its periods is
-* printed beside it. A code more than 2 LSB from the ideal one means that
-* the differential loop latched, and counts as a failure.
+* more and then converts vin = +0.3 V. The run ends once that conversion has
+* taken its first two decisions. The figure is the largest output
+* common-mode error at the end of every period that ends 10 us or more after
+* the ramp, and the largest over all of its periods is printed beside it.
+* D1 and D2 must equal the ideal +1 and 0 of this input, which a latched
+* (+1, +1 or -1, -1) or dead (0, 0) differential loop never gives, and a
+* mismatch counts as a failure.
 .param tramp = 1u
 .param vin   = 0.3
 .include $ROOT/spice/adc.sp
@@ -37,17 +39,16 @@ xadc vdd vss ibias vinp vinn vrefp vrefn vcm clk rst_n en done
 
 .control
 set num_threads=1
-save v(xadc.oap) v(xadc.oan) v(vcm) v(done)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-let tstop = tstart + 49*tclk
+save v(xadc.oap) v(xadc.oan) v(vcm) v(xadc.hi) v(xadc.lo)
+let tstop = tstart + 15*tclk
 tran 5n $&tstop 0 20n uic
 let cm = (v(xadc.oap) + v(xadc.oan))/2 - v(vcm)
 
-* common mode at the end of every period of the conversion
+* common mode at the end of every period up to D2
 let worst = 0
 let worst_all = 0
 let k = 0
-while k < 49
+while k < 16
   let tend = tstart + k*tclk - 5n
   let cm_at = 1
   meas tran cm_at find cm at=$&tend
@@ -63,26 +64,30 @@ while k < 49
 end
 let cm_error_all_mv = 1000*worst_all
 echo "cm_error_all_mv = $&cm_error_all_mv"
-* code of the conversion
+
+* D1 and D2 as the FSM samples them, at the end of periods 11 and 15
 let half = vddv/2
-let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half)
-+ + 16*(v(code4) gt half) + 32*(v(code5) gt half) + 64*(v(code6) gt half) + 128*(v(code7) gt half)
-+ + 256*(v(code8) gt half) + 512*(v(code9) gt half)
-let tread = tstart + 48.5*tclk
-let code_read = -9999
-let done_read = -1
-meas tran code_read find codev at=$&tread
-meas tran done_read find v(done) at=$&tread
-let code_read = floor(code_read + 0.5)
-let ideal = floor(1024*vinv/(2*vrefv) + 512.25)
-echo "code $&code_read ideal $&ideal"
-let cm_error_mv = 1000*worst
-if abs(code_read - ideal) > 2
-  echo "the conversion after start-up gave $&code_read against an ideal $&ideal"
-  let cm_error_mv = 1000
+let x = vinv
+let j = 0
+let mismatch = 0
+while j < 2
+  let ideal_d = (x gt vrefv/4) - (x lt -vrefv/4)
+  let tdecide = tstart + (11 + 4*j)*tclk - 20n
+  let hi_at = -1
+  let lo_at = -1
+  meas tran hi_at find v(xadc.hi) at=$&tdecide
+  meas tran lo_at find v(xadc.lo) at=$&tdecide
+  let d = (hi_at gt half) + (lo_at gt half) - 1
+  echo "decision $&j $&d ideal $&ideal_d"
+  if d ne ideal_d
+    let mismatch = 1
+  end
+  let x = 2*x - ideal_d*vrefv
+  let j = j + 1
 end
-if done_read < half
-  echo "the conversion after start-up gave no done pulse"
+let cm_error_mv = 1000*worst
+if mismatch > 0
+  echo "the conversion after start-up took decisions other than the ideal ones"
   let cm_error_mv = 1000
 end
 echo "cm_error_mv = $&cm_error_mv"

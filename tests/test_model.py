@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model.py    known answers for the model, its parameters and agree
+# test_model.py    known answers for the model, its parameters and conv2
 # ----------------------------------------------------------------------------
 
 import math
@@ -11,7 +11,7 @@ import unittest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
-import agree  # noqa: E402
+import conv2  # noqa: E402
 import model  # noqa: E402
 
 LSB = 1.0 / 1024
@@ -144,29 +144,45 @@ class Model(unittest.TestCase):
                               model.plusargs(model.ideal_parameters(), 0.5))
 
 
-class Agree(unittest.TestCase):
+class Conv2(unittest.TestCase):
 
     LOG = ("conversion 0 vin 0.1255 code 640 ideal 640\n"
            "conversion 0 decisions 1 0 1\n"
-           "conversion 1 vin -0.47 code 31 ideal 30\n")
+           "conversion 1 vin -0.47 code 31 ideal 30\n"
+           "error_lsb = 1\n")
 
     def test_codes_of_a_conversion_log(self):
-        self.assertEqual(agree.transistor_codes(self.LOG), [(0.1255, 640), (-0.47, 31)])
+        self.assertEqual(conv2.conversions(self.LOG), [(0.1255, 640, 640), (-0.47, 31, 30)])
 
     def test_missing_or_garbled_conversions_fail(self):
         for text in ("", self.LOG.splitlines()[0] + "\n",
                      self.LOG.replace("code 31", "code 31.5"),
-                     self.LOG.replace("code 31", "code 1024")):
+                     self.LOG.replace("code 31", "code 1024"),
+                     self.LOG.replace("ideal 30", "ideal -1")):
             with self.assertRaises(model.ModelError, msg=text):
-                agree.transistor_codes(text)
+                conv2.conversions(text)
+
+    def test_error_of_the_deck(self):
+        converted = conv2.conversions(self.LOG)
+        self.assertEqual(conv2.error_lsb(self.LOG, converted), 1)
+        self.assertEqual(conv2.error_lsb(self.LOG.replace("error_lsb = 1", "error_lsb = 9999"),
+                                         converted), 9999)
+
+    def test_error_below_a_code_error_or_missing_fails(self):
+        converted = conv2.conversions(self.LOG)
+        for text in (self.LOG.replace("error_lsb = 1", "error_lsb = 0"),
+                     self.LOG.replace("error_lsb = 1\n", ""),
+                     self.LOG.replace("error_lsb = 1", "error_lsb = x"),
+                     self.LOG + "error_lsb = 1\n"):
+            with self.assertRaises(model.ModelError, msg=text):
+                conv2.error_lsb(text, converted)
 
     def test_larger_difference_in_both_orders(self):
-        self.assertEqual(agree.difference([640, 31], [641, 28]), 3)
-        self.assertEqual(agree.difference([640, 31], [637, 30]), 3)
-        self.assertEqual(agree.difference([31, 640], [28, 641]), 3)
+        self.assertEqual(conv2.difference([640, 31], [641, 28]), 3)
+        self.assertEqual(conv2.difference([640, 31], [637, 30]), 3)
+        self.assertEqual(conv2.difference([31, 640], [28, 641]), 3)
         with self.assertRaises(model.ModelError):
-            agree.difference([640], [640, 30])
-
+            conv2.difference([640], [640, 30])
 
 if __name__ == "__main__":
     unittest.main()

@@ -41,6 +41,11 @@ class StepgenTest(unittest.TestCase):
         self.assertEqual(points["a"][-1][1], 0)
         self.assertEqual(points["b"][-1][1], 1)
 
+    def test_first_period_of_each_occurrence(self):
+        found = dict(stepgen.first_periods(stepgen.parse("sample*3 hold residue hold*2 residue")))
+        self.assertEqual(found, {"first_sample_1": 0, "first_hold_1": 3, "first_residue_1": 4,
+                                 "first_hold_2": 5, "first_residue_2": 7})
+
     def test_no_step_shorts_a_reference(self):
         for name in stepgen.STEPS:
             for decision in ("+1", "-1", "0") if name == "transfer" else ("",):

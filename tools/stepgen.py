@@ -82,6 +82,16 @@ def waveforms(steps, tclk):
     return points, period
 
 
+def first_periods(steps):
+    """(first_STEP_N, period) for the Nth occurrence of each step, N from 1."""
+    seen, first, found = {}, 0, []
+    for name, _, periods in steps:
+        seen[name] = seen.get(name, 0) + 1
+        found.append((f"first_{name}_{seen[name]}", first))
+        first += periods
+    return found
+
+
 def write(steps, tclk, out, title):
     points, periods = waveforms(steps, tclk)
     out.write("* " + "-" * 76 + "\n")
@@ -95,7 +105,10 @@ def write(steps, tclk, out, title):
     for name, decision, periods_of in steps:
         out.write(f"* period {first:3d} from {(first + 0.5) * tclk * 1e6 if first else 0.0:8.3f} us: {name}{' ' + decision if decision else ''}\n")
         first += periods_of
-    out.write(f".csparam plan_periods = {periods}\n\n")
+    out.write(f".csparam plan_periods = {periods}\n")
+    for name, first in first_periods(steps):
+        out.write(f".csparam {name} = {first}\n")
+    out.write("\n")
     for g in GROUPS:
         pairs = " ".join(f"{t * 1e9:.3f}n {{{lvl}*vdd}}" for t, lvl in points[g])
         out.write(f"Ven_{g} f_{g} 0 pwl({pairs})\n")
