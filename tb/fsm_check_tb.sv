@@ -25,6 +25,62 @@ module fsm_check_tb;
     localparam int SW_NRM  = 13;
     localparam int SW_CRS  = 14;
 
+    // Groups in the order of the enable bits
+    const string GROUP_NAMES[19] = '{
+        "a", "b", "rp", "rn", "rz", "x", "c1cm", "u", "c2cm", "c2y",
+        "cdy", "cdcm", "cdx", "nrm", "crs", "cx", "phr", "phc", "cmp"};
+
+    // Steps in which each group is closed, bit s-1 for step s
+    // The reference groups are closed in step 5 when Dk selects them.
+    const logic [7:0] CLOSED_IN[19] = '{
+        8'b0000_0001,   // a     1
+        8'b1110_1110,   // b     2 3 4 6 7 8
+        8'b0001_0000,   // rp    5, Dk = +1
+        8'b0001_0000,   // rn    5, Dk = -1
+        8'b0001_0000,   // rz    5, Dk = 0
+        8'b1101_1111,   // x     1 2 3 4 5 7 8
+        8'b0010_0000,   // c1cm  6
+        8'b0000_0001,   // u     1
+        8'b1100_1111,   // c2cm  1 2 3 4 7 8
+        8'b0001_0000,   // c2y   5
+        8'b1010_1000,   // cdy   4 6 8
+        8'b1000_1000,   // cdcm  4 8
+        8'b0010_0000,   // cdx   6
+        8'b1101_1111,   // nrm   all but 6
+        8'b0010_0000,   // crs   6
+        8'b0010_0001,   // cx    1 6
+        8'b0010_0010,   // phr   2 6
+        8'b0100_0100,   // phc   3 7
+        8'b0100_0100    // cmp   3 7
+    };
+
+    const string STEP_NAMES[8] = '{
+        "sample", "hold", "compare", "store", "transfer", "restore", "residue", "store"};
+
+    // Step of a period of the plan, 1 to 8
+    // The plan gives period 49 (output) no step of its own, and the sample
+    // step is expected there.
+    function automatic integer step_of(input integer period);
+        if (period <= 9 || period == PERIODS - 1) return 1;
+        if (period == 10)                         return 2;
+        if (period == 11)                         return 3;
+        if (period == 12)                         return 4;
+        return 5 + (period - 13) % 4;
+    endfunction
+
+    // Expected enables of a period, from the table above
+    function automatic logic [18:0] expected_enables(input integer period, input integer decision);
+        logic [18:0] closed;
+        integer      step;
+        step = step_of(period);
+        for (int group = 0; group < 19; group++)
+            closed[group] = CLOSED_IN[group][step - 1];
+        closed[SW_RP] = closed[SW_RP] && decision > 0;
+        closed[SW_RN] = closed[SW_RN] && decision < 0;
+        closed[SW_RZ] = closed[SW_RZ] && decision == 0;
+        return closed;
+    endfunction
+
     // Closed pairs that short vin, a reference, vcm, the summing node or the
     // OTA output to another of them
     function automatic string short_of(input logic [18:0] sw);
@@ -60,7 +116,15 @@ module fsm_check_tb;
     integer failures = 0;
     integer converted = 0;
     integer shorts = 0;
+    integer code_misses = 0;
+    integer enable_misses = 0;
+    integer decision_misses = 0;
+    integer periods_compared = 0;
     integer periods_since_done = 0;
+
+    // Schedule of the plan, counted from the release of rst_n
+    integer period = 0;
+    integer decision = 0;
 
     function automatic integer ideal_code(input real v);
         real level;
@@ -111,8 +175,9 @@ module fsm_check_tb;
         if (done && converted < inputs.size()) begin
             periods_since_done = 0;
             if (code !== 10'(ideal_code(inputs[converted]))) begin
-                failures = failures + 1;
-                if (failures <= 20)
+                failures    = failures + 1;
+                code_misses = code_misses + 1;
+                if (code_misses <= 20)
                     $display("fsm_check: vin %.7f V gave code %0d, ideal %0d",
                              inputs[converted], code, ideal_code(inputs[converted]));
             end
@@ -120,7 +185,15 @@ module fsm_check_tb;
             if (converted < inputs.size())
                 vin = inputs[converted];
             else begin
-                $display("fsm_check: %0d conversions, %0d switch shorts", converted, shorts);
+                $display("fsm_check: %0d conversions, %0d code misses, %0d switch shorts",
+                         converted, code_misses, shorts);
+                $display("fsm_check: %0d periods compared, %0d enable mismatches, %0d comparator pairs with no decision",
+                         periods_compared, enable_misses, decision_misses);
+                if (periods_compared != PERIODS * converted) begin
+                    $display("fsm_check: %0d periods compared for %0d conversions",
+                             periods_compared, converted);
+                    failures = failures + 1;
+                end
                 $display("failures = %0d", failures);
                 $finish;
             end
@@ -139,6 +212,48 @@ module fsm_check_tb;
             failures = failures + 1;
             if (shorts <= 20)
                 $display("fsm_check: %s at %0t ns", short_of(dut.sw), $time);
+        end
+    end
+
+    // Every enable against the plan
+    task automatic compare_enables;
+        logic [18:0] expected;
+        expected = expected_enables(period, decision);
+        periods_compared = periods_compared + 1;
+        for (int group = 0; group < 19; group++)
+            if (dut.sw[group] !== expected[group]) begin
+                failures      = failures + 1;
+                enable_misses = enable_misses + 1;
+                if (enable_misses <= 10)
+                    $display("fsm_check: period %0d (%s), %s is %b, plan %b, vin %.7f V",
+                             period, STEP_NAMES[step_of(period) - 1], GROUP_NAMES[group],
+                             dut.sw[group], expected[group], inputs[converted]);
+            end
+    endtask
+
+    // Period 0 of the first conversion starts at the release.
+    always @(posedge rst_n) begin
+        #1;
+        compare_enables();
+    end
+
+    // Decisions are read from the comparators at the end of steps 3 and 7.
+    // An unknown output, or hi without lo, has no decision in the plan and fails.
+    always @(posedge clk) begin
+        if (rst_n) begin
+            if (step_of(period) == 3 || step_of(period) == 7) begin
+                decision = (dut.hi && dut.lo) ? 1 : (!dut.hi && !dut.lo) ? -1 : 0;
+                if ($isunknown({dut.hi, dut.lo}) || (dut.hi && !dut.lo)) begin
+                    failures        = failures + 1;
+                    decision_misses = decision_misses + 1;
+                    if (decision_misses <= 5)
+                        $display("fsm_check: comparators hi %b, lo %b at the end of period %0d",
+                                 dut.hi, dut.lo, period);
+                end
+            end
+            period = (period == PERIODS - 1) ? 0 : period + 1;
+            #1;
+            compare_enables();
         end
     end
 
