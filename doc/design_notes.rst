@@ -822,12 +822,14 @@ and 35 time points a clock edge, and 101 edges are simulated.
 6 Logic and flow
 ================
 
-The FSM (rtl/cyclic_fsm.sv) is checked in Icarus by a reset bench and is
-taken through the kit's stock OpenROAD flow by flow/flow.py. Both are
-command benches without corners in signoff/cricyc.toml (fsm_reset and
-flow). The RTL met both unchanged. The figures of this section come from
+The FSM (rtl/cyclic_fsm.sv) is checked in Icarus by a reset bench and a
+self-checking bench, and is taken through the kit's stock OpenROAD flow by
+flow/flow.py. All three are command benches without corners in
+signoff/cricyc.toml (fsm_reset, fsm_check and flow). The RTL met them
+unchanged. The figures of 6.1 and 6.3 come from
 `signoff sim signoff/cricyc.toml fsm_reset` and `signoff sim
-signoff/cricyc.toml flow` at commit 2b1b9f3. The slack is that of the
+signoff/cricyc.toml flow` at commit 2b1b9f3, and 6.2 names its own runs.
+The slack is that of the
 routed FSM with parasitics extracted by OpenRCX.
 
 6.1 Reset bench
@@ -860,7 +862,58 @@ period counter not reset                  73972
 code not reset                            1060
 ========================================  ===============
 
-6.2 Flow
+6.2 Self-checking bench
+-----------------------
+
+tb/fsm_check_tb.sv places the FSM inside the ideal model (section 7) and
+converts 1,217 inputs: 0, both full scales, 1.05 full scale both ways, each
+side of +-Vref/4 by 1 uV and 0.3 LSB, and a sweep of 1,200 points from
+-0.53 to +0.53 V. Every code is compared with floor(1024 vin / 1.0 V +
+512.25), clamped to 0 and 1023. The model reads only the enables that move
+its charges (A, B, RP, RN, C2Y, CDCM, CRS, PHR, PHC and CMP), so the bench
+also compares all 19 enables with the step plan of the architecture in
+every period of every conversion. It counts the periods itself from the
+release of rst_n, and holds its own table of the steps in which each group
+is closed. The table is that of the switch groups, with CX in steps 1 and 6,
+PHR in steps 2 and 6, and PHC and CMP in steps 3 and 7. In a transfer step
+the expected reference group (RP, RN or RZ) is the one that the comparator
+outputs chose at the end of the preceding step 3 or step 7. The plan gives
+the output period (49) no step of its own, and the bench expects the sample
+step there, which is what the FSM drives.
+
+Every enable that differs from the plan counts as one failure, and the
+first ten are printed with the period, the group and the input. Every step
+is also checked for a closed pair that joins two of vin, vrefp, vrefn, vcm,
+the summing node and the OTA output. A comparator pair that is unknown, or
+gives hi without lo, has no decision in the plan and fails. A run that
+compares other than 50 periods a conversion fails as well.
+
+`signoff sim signoff/cricyc.toml fsm_check` at commit 177710f gave
+failures = 0, with 60,850 periods and 1,156,150 enables compared. A run of
+tb/fsm_check.sh at that commit took 6.4 CPU s (user and system). The two logic faults were applied with
+patch -p1 to copies of the same commit and tb/fsm_check.sh was run in each.
+Two further slips were tried in copies that were not committed. The results
+are given in the following table.
+
+========================================  ===========  =================  ========
+Copy of rtl/cyclic_fsm.sv                 code misses  enable mismatches  failures
+========================================  ===========  =================  ========
+as committed                              0            0                  0
+fault fsm_weight (D1 weighted 256)        928          0                  928
+fault fsm_restore (C1CM, CDX open in 6)   0            21,906             21,906
+RP and RN exchanged in step 5             1,139        20,746             21,885
+period 49 left out of the sample step     0            7,302              7,302
+========================================  ===========  =================  ========
+
+The fault fsm_restore leaves C1CM and CDX open in the nine restore steps of
+every conversion, which gives 2 x 9 x 1,217 mismatches. With it the model
+still gives the ideal code for every input, and the bench of commit
+b473673, which compared codes and shorts only, gave 0 failures on the same
+patched copy. With period 49 taken out of the sample condition of step_of,
+the FSM drives a transfer step there. Six groups then differ in each
+conversion while every code stays right.
+
+6.3 Flow
 --------
 
 flow/flow.py clears build/flow, runs the stock flow in $FLOW_HOME on
@@ -916,7 +969,7 @@ Of the 188 s that the flow's steps take, detailed routing takes 118 s and
 global routing 28 s. Two runs gave the same figures. Every path other than
 those to the switch enables keeps more than 398 ns of setup slack.
 
-6.3 Figure printed under the bench's name
+6.4 Figure printed under the bench's name
 -----------------------------------------
 
 The reset bench first printed fsm_reset.unknown_outputs, and signoff found
@@ -924,7 +977,7 @@ no figure, because it adds the bench's name itself. Both benches now print
 bare names (unknown_outputs, route_violations, setup_slack_ns and
 hold_slack_ns).
 
-6.4 Empty antenna report
+6.5 Empty antenna report
 ------------------------
 
 The first flow run routed clean, but the bench stopped on
@@ -994,14 +1047,8 @@ transistors and then with the model at the parameters of its own block runs.
 commit 7b9edff (schematic) gave codes 640 and 31 from both, a code_diff_lsb
 of 0, in 1,903 CPU s, most of it the conversions on transistors.
 
-tb/fsm_check_tb.sv converts 1,217 inputs with the ideal model (0, both
-full scales, 1.05 full scale both ways, each side of +-Vref/4 by 1 uV and
-0.3 LSB, and a sweep of 1,200 points from -0.53 to +0.53 V). Every code is
-compared with floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023, and
-every step's enables are checked for a closed pair that joins two of vin,
-vrefp, vrefn, vcm, the summing node and the OTA output. It gave no failure
-in 4.3 CPU s. The fault fsm_weight starts the index of D1 at 1, and gave
-928 failures in a patched copy.
+The self-checking FSM bench converts 1,217 inputs with the ideal model and
+compares every enable with the step plan (6.2).
 
 The fault model_dnl gives the output PMOS of the OTA the minimum length of
 0.13 um in place of 1 um. In a patched copy at tt it moved the figures as
