@@ -819,6 +819,84 @@ arises in the run on transistors (scratch run, 2026-12-21). The logic run also m
 a factor of four. A run with the comb costs about 45 ms a Newton iteration
 and 35 time points a clock edge, and 101 edges are simulated.
 
+5.8 Each conversion once
+------------------------
+
+The agreement bench converted conv2's two inputs on transistors a second
+time at every corner, about a fifth of the check. conv2 is now the command
+bench tools/conv2.py. It runs benches/conv2.sp on transistors with the
+co-simulated FSM, prints error_lsb from that run, then runs the model's
+two block decks at the same corner and converts the same inputs with the
+model, and prints code_diff_lsb. A failure of either part exits non-zero,
+and an error_lsb below the error of a printed code fails as an unread
+record. At tt (`signoff sim signoff/cricyc.toml conv2 --corner tt`,
+schematic, commit 6b6f091 without KLU) it converted +0.1255 and -0.4700 V
+to 640 and 31 against the ideal 640 and 30, as before, and the model
+converted them to the same codes (code_diff_lsb = 0) in 1,168 CPU s for the
+whole bench.
+
+5.9 Start-up ends after the second decision
+-------------------------------------------
+
+startup ran the whole first conversion after the ramp (52.5 periods),
+although its figure needs only the periods that end 10 us after the ramp.
+It now ends at the end of period 15 of that conversion, when the FSM has
+taken D1 and D2. At vin = +0.3 V the ideal decisions are +1 and 0, which
+neither a latched loop (+1, +1 or -1, -1) nor a dead one (0, 0) gives, so a
+mismatch sets the figure to 1,000 mV. The old and new decks were run side by
+side at tt (schematic, old deck of commit b473673, both without KLU) on one
+machine that other runs shared. The output common mode at the end of each
+of the first 16 periods was the same in both to seven digits. The figure
+fell from 4.637 to 4.433 mV, because its largest period (period 36 at
+4.637 mV) now lies past the end of the run. The CPU time fell from 504 to
+230 s. With tests/faults/cmfb_sign.patch applied the new deck read D1 = D2 = 0
+with the common mode 600 mV from vcm, and printed cm_error_mv = 1000 (tt,
+185 CPU s).
+
+5.10 Offset run proves its own state
+------------------------------------
+
+With the CMFB sign error planted, both outputs of the offset bench
+collapsed together and y7 - y2 read about 0.05 LSB, better than the
+working circuit. The bench now saves the output common mode and runs one
+more cycle at D = +1 after the measured one (plan sample*6 hold compare
+store transfer:0 restore residue store transfer:+1 restore residue). The run
+sets vos_lsb to 1,000 when the common mode at the hold or residue read
+point is more than 20 mV from vcm, or when the D = +1 cycle ends more than
+5 mV from 2 y7 - Vref, the reference read at the end of its transfer step.
+tools/stepgen.py now writes the first period of each step of a plan
+(first_hold_1 and so on), so the read points follow the plan.
+
+The runs below were made at tt on the schematic, on one machine that other
+runs shared, with the old deck of commit b473673 and the new one of commit
+6b6f091.
+
+=====================================  ============  ============  ==========  ============
+Run                                    vos_lsb       cm_error_mv   check (mV)  CPU s
+=====================================  ============  ============  ==========  ============
+old deck, sample 1                     -0.143877
+old deck, sample 2                     -0.015498
+new deck with KLU, sample 1            -0.143850     2.26          0.159       141 a sample
+new deck with KLU, sample 2            -0.015536     2.22          0.179
+new deck, nominal, no mismatch         0.000004      8.68          0.234       139
+new deck, nominal, cmfb_sign patch     1000          600.03        499.96      133
+=====================================  ============  ============  ==========  ============
+
+The extra cycle and KLU moved vos_lsb by at most 4e-5 LSB. Four sampling
+periods in place of six moved samples 1 and 2 by -0.008 and +0.022 LSB, so
+the 30-sample figure could move by more than 0.02 LSB, and the six periods
+stay. That run was stopped after two samples.
+
+5.11 KLU in transient decks
+---------------------------
+
+The [spice] options now select KLU (`klu`), which reaches every deck of
+signoff and of the command benches through tools/deck.py. The settle
+bench at tt (schematic, commit b473673 with and without the option, run
+side by side) gave t_settle_ns = 208.52 with KLU against 208.53 without,
+and 194.5 against 214.1 CPU s. KLU breaks .noise analyses, so a .noise deck
+must select Sparse with `.option sparse` before its analysis.
+
 6 Logic and flow
 ================
 
