@@ -9,8 +9,10 @@ offset: input-referred residue offset after polarity reversal
 *
 * A broken loop also reads a small y7 - y2, because both outputs collapse
 * to the same level. The run therefore fails unless the output common mode
-* is within 20 mV of vcm at both read points and one more cycle at D = +1
-* lands within 5 mV of 2 y7 - Vref, about 1% of its 0.5 V swing.
+* is within 50 mV of vcm at both read points and one more cycle at D = +1
+* lands within 5 mV of 2 y7 - Vref, about 1% of its 0.5 V swing. Under
+* mismatch the working circuit's common mode still reads up to 23 mV off at
+* tt and 35 mV at ss_cold at these points, and a collapsed loop 600 mV.
 .param tramp = 0.2u
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
@@ -59,7 +61,7 @@ end
 let gain_error_mv = 1000*(ycheck - (2*y7 - vr))
 echo "cm_error_mv = $&cm_mv"
 echo "check_error_mv = $&gain_error_mv"
-if cm_mv > 20
+if cm_mv > 50
   echo "the output common mode is $&cm_mv mV from vcm at a read point"
   let vos = 1000
 end
