@@ -57,7 +57,7 @@ build/fsm_cells.sp: build/fsm_cells.json tools/netlist2spice.py
 # Time step limiters of the benches (tools/combgen.py)
 build/comb_edge.inc: tools/combgen.py Makefile
 	mkdir -p build
-	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 1e-9 -o $@
+	$(PYTHON) tools/combgen.py edge --first 1e-9 --last 14e-9 --step 0.5e-9 -o $@
 
 build/limit_ramp_500ns.inc: tools/combgen.py Makefile
 	mkdir -p build
