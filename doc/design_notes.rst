@@ -819,6 +819,71 @@ arises in the run on transistors (scratch run, 2026-12-21). The logic run also m
 a factor of four. A run with the comb costs about 45 ms a Newton iteration
 and 35 time points a clock edge, and 101 edges are simulated.
 
+5.8 Edge comb every 1 ns
+------------------------
+
+A comb with a corner every 1 ns from 1 to 14 ns after each clock edge, in
+place of every 0.5 ns, had cut the Newton iterations of offset runs by 7 to
+13% without a stop in 17 short runs. It was judged by a census of whole
+offset runs (16 periods, 13.2 us) on commit e98a447, which differs from
+d6e5a08 only in the comb's step. Each corner ran 20 mismatch samples with
+`signoff sim signoff/cricyc.toml offset --corner CORNER --samples 20 --seed
+S -j 3`, with S = 1, 2 and 3 at tt, ss_cold and ff_hot, so the samples are
+10001 to 10020, 20001 to 20020 and 30001 to 30020, none of which the
+check's own samples 1 to 30 use. The census is given in the following table
+(schematic, scratch runs, 2026-12-21). CPU seconds (user plus system) were
+read for each ngspice process from /proc once a second. At ss_cold and
+ff_hot their sums lie within 15 s of /usr/bin/time of the signoff call.
+
+=========  ====  =====  ========================================  ============
+Corner     Runs  Stops  Stop times (us)                           Median CPU s
+=========  ====  =====  ========================================  ============
+tt         20    5      5.2095, 6.8035, 9.2042, 10.8036, 11.6094  115
+ss_cold    20    4      8.4132, 9.2052, 11.6114, 12.4044          99
+ff_hot     20    5      7.6032, 7.6086, 7.6094, 8.4086, 11.6087   120
+all        60    14                                               109
+=========  ====  =====  ========================================  ============
+
+The medians are those of the finished runs (10 of the 15 at tt, where the
+first six samples were not timed). Every stop was "timestep too small" at
+node vcm, 3.2 to 13.2 ns after a rising clock edge between 5.2 and 12.4 us. The
+0.5 ns comb on the same 20 samples at tt (commit d6e5a08, same command)
+stopped none, at a median of 157 CPU s under a different load. The 1 ns
+comb is therefore rejected and the 0.5 ns comb stays (commit d3d05ec).
+
+The two commits then ran the same samples at the same time, each with
+-j 1, so one run of each was in progress throughout. The results are given
+in the following table. Where vos_lsb reads 1000 the bench's state check
+failed (cm_error_mv above 20), and (y7 - y2)/LSB from the printed y2 and
+y7 is given in parentheses.
+
+===============  ======  =======  ===============  ===================  ===========  ==============
+Corner, sample   Comb    Commit   CPU s            vos_lsb              cm_error_mv  check_error_mv
+===============  ======  =======  ===============  ===================  ===========  ==============
+tt, 10001        0.5 ns  d6e5a08  127.3            -0.114363            17.1019      0.18528
+tt, 10001        1 ns    e98a447  125.1            -0.114697            17.102       0.182329
+tt, 10002        0.5 ns  d6e5a08  126.5            -0.378011            8.024        -0.12421
+tt, 10002        1 ns    e98a447  127.4            -0.378607            8.04129      -0.119869
+tt, 10003        0.5 ns  d6e5a08  140.5            -0.573489            17.3342      -0.275716
+tt, 10003        1 ns    e98a447  98.4 to a stop   stop at 9.2042 us    none         none
+ss_cold, 20001   0.5 ns  d6e5a08  156.5            1000 (-0.0298)       32.742       0.0779828
+ss_cold, 20001   1 ns    e98a447  131.6            1000 (-0.0364)       32.741       0.0688984
+ss_cold, 20002   0.5 ns  d6e5a08  146.1            1000 (0.0716)        26.2361      0.142756
+ss_cold, 20002   1 ns    e98a447  126.5            1000 (0.0735)        26.2007      0.144552
+===============  ======  =======  ===============  ===================  ===========  ==============
+
+The 1 ns comb moved the offset by at most 6e-4 LSB at tt and 6.6e-3 LSB at
+ss_cold, and took the same CPU time at tt and 15% less at ss_cold. Its
+runs repeated the census runs of the same samples to every printed digit,
+the stop of sample 10003 included. The machine (AMD EPYC, 8 cores) was
+shared with other simulations at a load average of 5 to 10 throughout.
+
+Note that the census also read the state check of the offset bench, and
+the 0.5 ns comb fails it as well where it was run. Of the finished runs,
+13 of 16 at ss_cold printed cm_error_mv of 21.2 to 34.9, 2 at ff_hot
+printed 20.1 and 33.4, and sample 10013 at tt printed 23.1 (23.1 with the
+0.5 ns comb as well).
+
 6 Logic and flow
 ================
 
