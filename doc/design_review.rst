@@ -237,3 +237,65 @@ covers it. Results come from `make check` on commit 694d890
        10 us after the ramp, and a code more than 2 LSB from the ideal one
        fails the run.
      - startup: 4.6, 10.5 and 4.6 mV at tt, ss_cold and ff_hot from 10 us after the ramp, code 819 against 819 at every corner. The planted CMFB sign error gave code 512 and 600 mV at every corner, and signoff counts it as caught.
+
+4 Findings of the review of the landed design
+=============================================
+
+The design landed at commit b473673 was read and partly run again against
+the specification, in three parts: the netlists and benches, the model and
+the logic, and the CPU time of the check. Its findings G1, G6, G8 and G9
+are kept below with the fix and the run that covers each. G2 to G5 (the
+residue error, step 6 settling, the output stage's bias and one opening out
+of order) and G7 (the model's tests) belong to the drawn core and the model
+and are not built yet. Results come from the CI check named in each row,
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - G1
+     - With the CMFB sign error planted, both outputs of the offset bench
+       collapsed to about 30 uV, and y7 - y2 read 0.015 and 0.050 LSB,
+       better than the working circuit.
+     - high
+     - The offset bench runs one more cycle at D = +1 and fails unless the
+       output common mode at both read points is within 50 mV of vcm and
+       that cycle ends within 5 mV of 2 y7 - Vref (doc/design_notes.rst
+       5.10, 5.12).
+     - offset with tests/faults/cmfb_sign.patch at tt: common mode 600 mV
+       off, the check cycle 500 mV off, vos_lsb = 1000, so the row fails.
+       RESULT_G1
+   * - G6
+     - The power bench's logic run read code 817 against 819 without
+       stopping: a flop fell between clock edges in one long step while a
+       replayed comparator edge ramped.
+     - medium
+     - RESULT_G6_FIX
+     - RESULT_G6
+   * - G8
+     - fsm_check converted 1,217 inputs with no failure when C1CM and CDX
+       were removed from the restore step, because the model ignores them.
+     - low to medium
+     - fsm_check compares all 19 enables with its own step table in every
+       period of every conversion, and tests/faults/fsm_restore.patch
+       plants that slip (doc/design_notes.rst 6.2).
+     - fsm_check: 0 failures over 1,217 inputs and 60,850 periods.
+       fsm_restore gives 21,906 failures and fsm_weight 928. RESULT_G8
+   * - G9
+     - The check repeated work: conv2 twice at every corner, the loop
+       benches' history twice, startup 52.5 periods for a figure read
+       after 18.5.
+     - medium, for CI time
+     - conv2 also runs the model and prints code_diff_lsb, and the agree
+       bench is gone. The loop benches read their voltage and current
+       windows in one transient. startup ends after D2. KLU in every
+       transient deck. Four sampling periods in the offset bench and a
+       1 ns comb were tried and rejected (doc/design_notes.rst 5.8 to
+       5.12, RESULT_G9_NOTES).
+     - RESULT_G9
