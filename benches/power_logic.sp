@@ -10,7 +10,8 @@ power_logic: FSM power on transistors
 * drives in the macro. The window holds the same 50 periods as the analog
 * run's, from one period before the end of reset, but the run starts from
 * an operating point in reset and resets for only 2.5 periods. The replayed
-* comparator edges are placed from tfrom.
+* comparator edges and the comb over them (Vcomb_replay) are placed from
+* tfrom. The enables are written for the checks of tools/power.py.
 .param tclk   = 800n
 .param tstart = {2.5*tclk}
 .param tconv  = {50*tclk}
@@ -31,7 +32,10 @@ power_logic: FSM power on transistors
 * The 44 flops switch together as the clock crosses mid-rail, and a long
 * step into that crossing ends in a Newton failure that ngspice never
 * recovers from. Corners 0.25 ns before, at and 0.25 ns after the middle of
-* every clock edge keep the steps there short.
+* every clock edge keep the steps there short. comparators.inc holds the
+* same three corners around the middle of every replayed comparator edge,
+* because a long step there once left a flop of the sum in the wrong state
+* with no stop.
 Vcomb_logic comb_logic 0 pwl(0 0 0.25n 1m 399.75n 0 400n 1m 400.25n 0 799.75n 1m 800n 0) r=0
 Rcomb_logic comb_logic 0 1G
 
@@ -89,8 +93,12 @@ Cdone  done  0 5f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vdd) i(vdd) v(clk_s) i(vclk) v(rst_s) i(vrst) v(hi_s) i(vhi) v(lo_s) i(vlo) v(done)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(f_a) v(f_b) v(f_rp) v(f_rn) v(f_rz) v(f_x) v(f_c1cm) v(f_u) v(f_c2cm) v(f_c2y)
++ v(f_cdy) v(f_cdcm) v(f_cdx) v(f_nrm) v(f_crs) v(f_cx) v(f_phr) v(f_phc) v(f_cmp)
 let tstop = tstart + tconv - tclk
 tran 5n $&tstop 0 200n
 
@@ -105,8 +113,34 @@ let codev = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8
 + + 256*(v(code8) gt half) + 512*(v(code9) gt half)
 let tread = tstart + 48.5*tclk
 let code_read = -1
+let done_read = -1
 meas tran code_read find codev at=$&tread
+meas tran done_read find v(done) at=$&tread
 echo "logic_code = $&code_read"
+echo "logic_done = $&done_read"
+echo "window = $&from $&to"
 echo "logic_uw = $&logic_uw"
+rusage traniter tranpoints
+
+let a    = v(f_a)
+let b    = v(f_b)
+let rp   = v(f_rp)
+let rn   = v(f_rn)
+let rz   = v(f_rz)
+let x    = v(f_x)
+let c1cm = v(f_c1cm)
+let u    = v(f_u)
+let c2cm = v(f_c2cm)
+let c2y  = v(f_c2y)
+let cdy  = v(f_cdy)
+let cdcm = v(f_cdcm)
+let cdx  = v(f_cdx)
+let nrm  = v(f_nrm)
+let crs  = v(f_crs)
+let cx   = v(f_cx)
+let phr  = v(f_phr)
+let phc  = v(f_phc)
+let cmp  = v(f_cmp)
+wrdata logic_enables.txt a b rp rn rz x c1cm u c2cm c2y cdy cdcm cdx nrm crs cx phr phc cmp
 .endc
 .end

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_power.py    deck assembly and comparator replay of the power bench
+# test_power.py    deck assembly, replay and checks of the power bench
 # ----------------------------------------------------------------------------
 
 import os
@@ -85,6 +85,14 @@ class Transitions(unittest.TestCase):
             with self.assertRaises(power.PowerError):
                 power.transitions(os.path.join(folder, "none.txt"), 0.6)
 
+    def test_comb_corners_around_each_replayed_edge(self):
+        hi = [(0.0, False), (1.0e-6, True)]
+        lo = [(0.0, True), (1.0e-6, False), (0.2e-6, True)]
+        text = power.comb_source((hi, lo), 0.5e-6)
+        self.assertIn("pwl(0 0 {tfrom + 5.0225e-07} 1m {tfrom + 5.025e-07} 0 "
+                      "{tfrom + 5.0275e-07} 1m)", text)
+        self.assertIn("Rcomb_replay comb_replay 0 1G", text)
+
     def test_garbled_rows_fail(self):
         for text in ("time hi lo\n0 0 x\n", "time hi\n0 0\n", "time hi lo\n0 0 0\n1 0\n",
                      "time hi lo\n1 0 0\n0.5 0 0\n", "time hi lo\n"):
@@ -92,6 +100,128 @@ class Transitions(unittest.TestCase):
                 path = write(folder, "c.txt", text)
                 with self.assertRaises(power.PowerError, msg=text):
                     power.transitions(path, 0.6)
+
+
+VDD = 1.2
+NAMES = power.ENABLES
+
+
+def states_of(ds):
+    """Enables of an ideal conversion, one tuple a period."""
+    steps = {}
+    for p in range(power.PERIODS):
+        steps[p] = set()
+    for k, p in enumerate(power.TRANSFERS):
+        steps[p] = {power.SELECT[ds[k]], "x", "c2y", "nrm"}
+    return [tuple(name in steps[p] for name in NAMES) for p in range(power.PERIODS)]
+
+
+def comparator_rows(ds, start=0.0, period=1.0):
+    """A table of hi and lo that holds each decision over its period."""
+    rows = [(start, 0.0, VDD)]
+    for p, d in zip(power.TAKES, ds):
+        hi, lo = {+1: (VDD, VDD), 0: (0.0, VDD), -1: (0.0, 0.0)}[d]
+        rows.append((start + (p + 0.5) * period, hi, lo))
+        rows.append((start + (p + 1.0) * period, hi, lo))
+    rows.append((start + power.PERIODS * period, 0.0, VDD))
+    return rows
+
+
+# Decisions of the analog run at tt, vin = +0.3 V, code 819
+D819 = [+1, 0, +1, 0, -1, 0, +1, 0, -1, 0]
+
+
+class Levels(unittest.TestCase):
+
+    def test_levels_between_rows(self):
+        rows = [(0.0, 0.0, 1.2), (1.0, 1.2, 1.2), (2.0, 1.2, 0.0)]
+        self.assertEqual(power.levels(rows, [0.0, 0.9, 1.05, 2.0], VDD, "t"),
+                         [(False, True), (True, True), (True, True), (True, False)])
+
+    def test_level_between_the_rails_fails(self):
+        rows = [(0.0, 0.0), (1.0, 1.2)]
+        with self.assertRaises(power.PowerError):
+            power.levels(rows, [0.5], VDD, "t")
+        self.assertEqual(power.levels(rows, [0.1, 0.9], VDD, "t"), [(False,), (True,)])
+
+    def test_time_outside_the_data_fails(self):
+        rows = [(1.0, 0.0), (2.0, 0.0)]
+        for time in (0.5, 2.5):
+            with self.assertRaises(power.PowerError, msg=time):
+                power.levels(rows, [time], VDD, "t")
+
+    def test_table_reads_named_columns(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "e.txt", "time a b\n0 0 1.2\n1e-9 1.2 0\n")
+            self.assertEqual(power.table(path, ("a", "b")), [(0.0, 0.0, 1.2), (1e-9, 1.2, 0.0)])
+            with self.assertRaises(power.PowerError):
+                power.table(path, ("a", "c"))
+
+
+class Decisions(unittest.TestCase):
+
+    def test_code_of_known_decisions(self):
+        self.assertEqual(power.code_of([+1] * 10), 1023)
+        self.assertEqual(power.code_of([-1] * 10), 0)
+        self.assertEqual(power.code_of([0] * 10), 512)
+        self.assertEqual(power.code_of([+1] + [0] * 9), 768)
+        self.assertEqual(power.code_of([-1] + [0] * 9), 256)
+        self.assertEqual(power.code_of([0] * 9 + [-1]), 511)
+        self.assertEqual(power.code_of([0] * 9 + [+1]), 512)
+        self.assertEqual(power.code_of(D819), 819)
+
+    def test_decisions_read_from_the_comparators(self):
+        rows = comparator_rows(D819, start=2.0)
+        self.assertEqual(power.decisions(rows, 2.0, 2.0 + power.PERIODS, VDD), D819)
+
+    def test_hi_without_lo_fails(self):
+        rows = comparator_rows([+1] * 10)
+        rows[3] = (rows[3][0], VDD, 0.0)
+        rows[4] = (rows[4][0], VDD, 0.0)
+        with self.assertRaises(power.PowerError):
+            power.decisions(rows, 0.0, power.PERIODS, VDD)
+
+    def test_run_with_its_own_decisions_passes(self):
+        power.check_run("logic", states_of(D819), D819, 819)
+
+    def test_transfer_that_selects_another_decision_fails(self):
+        for recorded, taken in ((+1, -1), (-1, +1), (0, +1), (+1, 0)):
+            ds = [recorded] * 10
+            states = states_of([taken] * 10)
+            with self.assertRaises(power.PowerError, msg=(recorded, taken)):
+                power.check_run("logic", states, ds, power.code_of(ds))
+
+    def test_transfer_with_two_or_no_references_fails(self):
+        states = states_of(D819)
+        both = list(states[power.TRANSFERS[1]])
+        both[NAMES.index("rp")] = True
+        states[power.TRANSFERS[1]] = tuple(both)
+        with self.assertRaises(power.PowerError):
+            power.check_run("logic", states, D819, 819)
+        states = states_of(D819)
+        states[power.TRANSFERS[0]] = tuple(False for _ in NAMES)
+        with self.assertRaises(power.PowerError):
+            power.check_run("logic", states, D819, 819)
+
+    def test_code_that_the_decisions_do_not_give_fails(self):
+        for code in (817, 818, 820):
+            with self.assertRaises(power.PowerError, msg=code):
+                power.check_run("logic", states_of(D819), D819, code)
+
+    def test_enables_compared_in_both_orders(self):
+        analog = states_of(D819)
+        power.compare_states(analog, states_of(D819))
+        other = list(D819)
+        other[2] = -other[2]
+        for first, second in ((analog, states_of(other)), (states_of(other), analog)):
+            with self.assertRaises(power.PowerError):
+                power.compare_states(first, second)
+        late = list(analog)
+        late[20] = tuple(not v for v in late[20])
+        with self.assertRaises(power.PowerError):
+            power.compare_states(analog, late)
+        with self.assertRaises(power.PowerError):
+            power.compare_states(analog, analog[:-1])
 
 
 class Window(unittest.TestCase):
