@@ -1,13 +1,16 @@
 # ----------------------------------------------------------------------------
-# test_power.py    deck assembly, replay and checks of the power bench
+# test_power.py    deck assembly, replay, checks and split of the power bench
 # ----------------------------------------------------------------------------
 
 import os
+import subprocess
 import sys
 import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import re  # noqa: E402
+
 import deck  # noqa: E402
 import power  # noqa: E402
 
@@ -222,6 +225,105 @@ class Decisions(unittest.TestCase):
             power.compare_states(analog, late)
         with self.assertRaises(power.PowerError):
             power.compare_states(analog, analog[:-1])
+
+
+# Figures of an analog run whose pins and sources balance at 28.5 uW
+ANALOG = {"analog_uw": 28.5,
+          "source_vdd_uw": 24.5, "source_vcm_uw": 0.5, "source_vrefp_uw": 1.5,
+          "source_vrefn_uw": -0.5, "source_clk_uw": 0.3, "source_vinp_uw": 1.2,
+          "source_vinn_uw": 1.0, "source_rst_uw": 0.0,
+          "pin_bias_uw": 1.2, "pin_hi_uw": 2.0, "pin_lo_uw": 1.5, "pin_phasegen_uw": 3.0,
+          "pin_buffers_uw": 0.8, "pin_ota_uw": 16.0, "pin_cmfb_uw": 0.01,
+          "pin_scnet_uw": -0.01, "pin_cmpbias1_uw": 1.1, "pin_cmpbias2_uw": 1.0,
+          "pin_cmref_uw": 1.2}
+
+
+class Split(unittest.TestCase):
+
+    def test_parts_of_a_known_run(self):
+        parts, total, error = power.split(ANALOG, 2.0)
+        self.assertAlmostEqual(total, 30.5)
+        self.assertAlmostEqual(error, 0.0)
+        self.assertAlmostEqual(parts["ota_uw"], 16.0 + 1.2 - 1.1 - 1.0 - 1.2)
+        self.assertAlmostEqual(parts["cmfb_uw"], 1.21)
+        self.assertAlmostEqual(parts["comparators_uw"], 5.6)
+        self.assertAlmostEqual(parts["phasegen_uw"], 3.3)
+        self.assertAlmostEqual(parts["references_uw"], 1.5)
+        self.assertAlmostEqual(parts["inputs_uw"], 2.2)
+        self.assertAlmostEqual(parts["logic_uw"], 2.0)
+
+    def test_parts_that_do_not_add_up_fail(self):
+        for name, value in (("pin_hi_uw", 2.02), ("pin_ota_uw", 8.0),
+                            ("source_vcm_uw", 1.0), ("analog_uw", 28.4)):
+            analog = dict(ANALOG, **{name: value})
+            with self.assertRaises(power.PowerError, msg=name):
+                power.split(analog, 2.0)
+
+    def test_missing_figure_fails(self):
+        analog = dict(ANALOG)
+        del analog["pin_buffers_uw"]
+        with self.assertRaises(power.PowerError):
+            power.split(analog, 2.0)
+
+
+SENSED = """title
+.subckt leaf vdd out
+R1 vdd out 1k
+R2 out 0 1k
+.ends leaf
+.subckt pair vdd a b
+xone vdd a leaf
+xtwo vdd
++ b leaf
+.ends pair
+Vdd vdd 0 1
+Rb vdd ib 3k
+xtop vdd a b pair
+xb ib 0 leaf
+.control
+xnot a sentence
+.endc
+.end
+"""
+
+SENSORS = ((None, ("xb",), "ib", "bias"), ("pair", ("xone",), "vdd", "one"),
+           ("pair", ("xt*",), "vdd", "two"))
+
+
+class Sensors(unittest.TestCase):
+
+    def test_sources_in_series_with_the_named_pins(self):
+        text = power.place_sensors(SENSED, SENSORS)
+        lines = text.splitlines()
+        self.assertIn("xone vdd_one a leaf", lines)
+        self.assertIn("xtwo vdd_two b leaf", lines)
+        self.assertIn("xb ib_bias 0 leaf", lines)
+        self.assertIn("xtop vdd a b pair", lines)
+        self.assertIn("xnot a sentence", lines)
+        self.assertLess(lines.index("Vsense_two vdd vdd_two 0"), lines.index(".ends pair"))
+        self.assertLess(lines.index("Vsense_bias ib ib_bias 0"), lines.index(".end"))
+        self.assertEqual(text.count("Vsense_"), 3)
+
+    def test_sensed_currents_in_ngspice(self):
+        body = power.place_sensors(SENSED, SENSORS).replace(
+            ".control\nxnot a sentence\n",
+            ".control\nop\nprint i(vdd) i(v.xtop.vsense_one) i(v.xtop.vsense_two) i(vsense_bias)\n")
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "case.sp", body)
+            result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=folder,
+                                    capture_output=True, text=True)
+        found = dict(re.findall(r"^(\S+) = (\S+)$", result.stdout, re.MULTILINE))
+        self.assertAlmostEqual(float(found["i(v.xtop.vsense_one)"]), 0.5e-3)
+        self.assertAlmostEqual(float(found["i(v.xtop.vsense_two)"]), 0.5e-3)
+        self.assertAlmostEqual(float(found["i(vsense_bias)"]), 0.25e-3)
+        self.assertAlmostEqual(float(found["i(vdd)"]), -1.25e-3)
+
+    def test_missing_instance_or_node_fails(self):
+        for sensors in (((None, ("xc",), "ib", "bias"),),
+                        (("pair", ("xone",), "vcc", "one"),),
+                        (("leaf", ("xone",), "vdd", "one"),)):
+            with self.assertRaises(power.PowerError, msg=sensors):
+                power.place_sensors(SENSED, sensors)
 
 
 class Window(unittest.TestCase):

@@ -6,11 +6,14 @@
 
 benches/power_analog.sp runs the whole macro on transistors with the FSM
 co-simulated and averages what every bench source delivers over one
-conversion. benches/power_logic.sp then runs the FSM alone as kit cells on
-transistors, with the comparator outputs that the first run recorded, and
-averages its power over a window of the same periods. Device evaluation
-sets the run time, so the 3,000 transistors of the logic stay out of the
-analog run's time points.
+conversion, and the power that each block draws from vdd. For that split
+this script places a 0 V source in series with each block's supply pin in
+its own copy of the netlist, as ngspice's .probe does at the top level.
+benches/power_logic.sp then runs the FSM alone as kit cells on transistors,
+with the comparator outputs that the first run recorded, and averages its
+power over a window of the same periods. Device evaluation sets the run
+time, so the 3,000 transistors of the logic stay out of the analog run's
+time points.
 
 The logic run must take the decisions of the analog run. Its 19 enables
 are compared with the analog run's in every period of the window, the
@@ -23,6 +26,7 @@ from the project's root.
 """
 
 import bisect
+import fnmatch
 import os
 import re
 import sys
@@ -45,6 +49,39 @@ SELECT = {+1: "rp", -1: "rn", 0: "rz"}
 
 # A level more than this fraction of vdd away from both rails is no level
 LEVEL = 0.2
+
+# Supply sensors: scope (None for the top level), instances, node, name
+SENSORS = (
+    (None, ("xadc",), "ibias", "bias"),
+    ("adc_analog", ("xhi",), "vdd", "hi"),
+    ("adc_analog", ("xlo",), "vdd", "lo"),
+    ("adc_analog", ("xphase",), "vdd", "phasegen"),
+    ("adc_analog", ("xbuf_*",), "vdd", "buffers"),
+    ("core", ("xota",), "vdd", "ota"),
+    ("core", ("xcmfb",), "vdd", "cmfb"),
+    ("core", ("xnet",), "vdd", "scnet"),
+    ("ota", ("xmc1",), "vdd", "cmpbias1"),
+    ("ota", ("xmc2",), "vdd", "cmpbias2"),
+    ("ota", ("xmc3",), "vdd", "cmref"),
+)
+
+# Parts of the total, from the analog run's pins and sources
+# The OTA's mirror branches XMC1 and XMC2 bias the comparators and XMC3 sets
+# the CMFB's reference, so their power is counted with those blocks. The
+# clock source drives only the phase driver in the analog run. References
+# and inputs feed no single block and stay parts of their own.
+PARTS = {
+    "ota_uw":         {"pin_ota": 1, "pin_bias": 1, "pin_cmpbias1": -1,
+                       "pin_cmpbias2": -1, "pin_cmref": -1},
+    "cmfb_uw":        {"pin_cmfb": 1, "pin_cmref": 1},
+    "scnet_uw":       {"pin_scnet": 1},
+    "comparators_uw": {"pin_hi": 1, "pin_lo": 1, "pin_cmpbias1": 1, "pin_cmpbias2": 1},
+    "phasegen_uw":    {"pin_phasegen": 1, "source_clk": 1},
+    "buffers_uw":     {"pin_buffers": 1},
+    "references_uw":  {"source_vcm": 1, "source_vrefp": 1, "source_vrefn": 1},
+    "inputs_uw":      {"source_vinp": 1, "source_vinn": 1, "source_rst": 1},
+}
+SPLIT_BOUND_UW = 0.01
 
 
 class PowerError(Exception):
@@ -248,6 +285,87 @@ def comb_source(edge_lists, start):
             f"Rcomb_replay comb_replay 0 1G\n")
 
 
+# Supply sensors ----------------------------------------------------------------
+
+def logical_lines(text):
+    """Deck lines with continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def place_sensors(text, sensors=SENSORS):
+    """The deck with a 0 V source in series with each sensed instance's node.
+
+    Each sensed node of an instance becomes NODE_NAME, and one source
+    Vsense_NAME NODE NODE_NAME 0 per sensor joins it to the node in the same
+    scope, so the source's current is the current into those instances."""
+    lines = logical_lines(text)
+    scope = None
+    control = False
+    hits = {name: 0 for _, _, _, name in sensors}
+    out = []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif control:
+            pass
+        elif keyword == ".subckt":
+            if scope is not None:
+                raise PowerError(f"nested .subckt {words[1]} in {scope}")
+            scope = words[1].lower()
+        elif keyword == ".ends":
+            out += [f"Vsense_{name} {node} {node}_{name} 0"
+                    for s, _, node, name in sensors if s == scope and hits[name]]
+            scope = None
+        elif keyword == ".end" and scope is None:
+            out += [f"Vsense_{name} {node} {node}_{name} 0"
+                    for s, _, node, name in sensors if s is None and hits[name]]
+        elif keyword[:1] == "x":
+            for s, patterns, node, name in sensors:
+                if s == scope and any(fnmatch.fnmatchcase(keyword, p) for p in patterns):
+                    line = rename_node(words, node, f"{node}_{name}")
+                    hits[name] += 1
+        out.append(line)
+    missing = [name for name, count in hits.items() if count == 0]
+    if missing:
+        raise PowerError(f"no instance found for the supply sensors {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def rename_node(words, node, new):
+    """An instance line with every connection to node renamed."""
+    count = next((k for k, w in enumerate(words) if "=" in w), len(words))
+    nodes = words[1:count - 1]
+    if node not in [n.lower() for n in nodes]:
+        raise PowerError(f"instance {words[0]} has no node {node}")
+    renamed = [new if n.lower() == node else n for n in nodes]
+    return " ".join([words[0], *renamed, *words[count - 1:]])
+
+
+def split(analog, logic_uw):
+    """Parts of the total and the total itself, in uW."""
+    parts = {}
+    for part, terms in PARTS.items():
+        try:
+            parts[part] = sum(sign * analog[f"{name}_uw"] for name, sign in terms.items())
+        except KeyError as error:
+            raise PowerError(f"the analog run printed no {error.args[0]}")
+    parts["logic_uw"] = logic_uw
+    total = analog["analog_uw"] + logic_uw
+    error = sum(parts.values()) - total
+    if abs(error) > SPLIT_BOUND_UW:
+        raise PowerError(f"the parts add up to {sum(parts.values()):.4f} uW, "
+                         f"the sources deliver {total:.4f} uW")
+    return parts, total, error
+
+
 # Runs --------------------------------------------------------------------------
 
 def require(found, names, run):
@@ -269,9 +387,15 @@ def main():
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     try:
-        output = simulate(folder, "analog",
-                          assemble(os.path.join(root, "benches/power_analog.sp"), root,
-                                   [header, netlist, cells]))
+        # Analog run with the supply sensors in its own netlist
+        try:
+            with open(netlist) as handle:
+                blocks = handle.read()
+        except OSError as error:
+            raise PowerError(f"cannot read {netlist}: {error}")
+        text = assemble(os.path.join(root, "benches/power_analog.sp"), root, [header, cells])
+        title, rest = text.split("\n", 1)
+        output = simulate(folder, "analog", place_sensors(f"{title}\n{blocks}\n{rest}"))
         analog = figures(output)
         start, end = window(output)
         require(analog, ("analog_uw", "code", "done"), "analog")
@@ -304,14 +428,17 @@ def main():
                               period_times(logic_start, logic_end), vdd, "logic enables")
         compare_states(analog_states, logic_states)
         check_run("logic", logic_states, ds, logic["logic_code"])
+        parts, total, error = split(analog, logic["logic_uw"])
     except (PowerError, DeckError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     print(f"code = {analog['code']:g}")
     print(f"D1 to D10 of both runs: {signed(ds)}")
     print(f"analog_uw = {analog['analog_uw']:.3f}")
-    print(f"logic_uw = {logic['logic_uw']:.3f}")
-    print(f"total_uw = {analog['analog_uw'] + logic['logic_uw']:.3f}")
+    for part, value in parts.items():
+        print(f"{part} = {value:.3f}")
+    print(f"split_error_uw = {error:.5f}")
+    print(f"total_uw = {total:.3f}")
     return 0
 
 
