@@ -217,7 +217,7 @@ def check_run(name, states, ds, code):
         if selected(states[p]) != ds[k]:
             on = [n for n in SELECT.values() if states[p][ENABLES.index(n)]] or ["none"]
             raise PowerError(f"the {name} run's transfer in period {p} selected "
-                             f"{'+'.join(on)} where D{k + 1} = {ds[k]:+d} needs {SELECT[ds[k]]}")
+                             f"{'+'.join(on)} where D{k + 1} = {signed(ds[k:k + 1])} needs {SELECT[ds[k]]}")
     if round(code) != code_of(ds):
         raise PowerError(f"the {name} run gave code {code:g}, the decisions "
                          f"{signed(ds)} give {code_of(ds)}")
