@@ -76,7 +76,8 @@ full scale gives 0 or 1023.
 
 The figures below come from the sign-off check of README.md section 2:
 transistor rows from `.ci/run` on commit b497399, on the schematic with
-estimated wire loads, and model rows from the reruns of commit dfc6aa9.
+estimated wire loads, model rows from the reruns of commit dfc6aa9, and
+the power row from `signoff sim` of the power bench on commit 5ea5295.
 Rows still open are listed in signoff/pending with their reasons. The
 performance is given in the following table.
 
@@ -94,16 +95,16 @@ Residue offset, 3 sigma of 30 samples (LSB)    2             0.56               
 Output common mode after start-up (mV)         20            4.6          10.5         4.6          schematic
 Residue gain error (%)                         0.1           -0.080       -0.047       -0.118       schematic
 Comparator threshold, 3 sigma (mV)             60            23.5                                   schematic
-Power, analog run (uW)                         60            25.75                                  schematic
+Total power (uW)                               60            27.69                                  schematic
 SNDR without noise (dB)                        56 min        61.4      61.6      60.9      model
 DNL (LSB)                                      0.5           0.20       0.17       0.28       model
 Model against transistor codes (LSB)           1             0       0       0       model
 =============================================  ============  ===========  ===========  ===========  ==========
 
-The residue gain error misses its 0.1% at ff_hot, and the power row has no
-total yet, because the logic run of the FSM reads another code than the
-analog run (25.75 uW of analog power plus 1.95 uW of logic at tt). The
-model's SNDR leaves out kT/C and the sampled OTA noise, which the budget
+The residue gain error misses its 0.1% at ff_hot. Of the 27.69 uW at tt,
+the OTA with its bias takes 21.52 uW, the comparators 2.07 uW, the FSM
+1.94 uW, the CMFB with its reference 1.20 uW and the phase driver 0.90 uW.
+The model's SNDR leaves out kT/C and the sampled OTA noise, which the budget
 puts at about 270 uV rms, or about 58 dB. The drawn core is not part of
 these figures.
 

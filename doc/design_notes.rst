@@ -803,21 +803,179 @@ whole runs without a comb had stopped, because a run that long costs about
 The power bench at tt (`signoff sim signoff/cricyc.toml power --corner tt
 --samples 0 -j 1`, commit ea273c7, schematic) took 1,558 CPU s in all. The
 analog run gave analog_uw = 25.7509 and code 819 in about 725 CPU s. The
-logic run finished without a stop in 833 CPU s and printed logic_uw =
-1.947, but it read code 817, so power.py printed no total and the row
-stays unmeasured. The code is 2 lower, so the sum S is 4 lower than the
-recorded decisions give, while the replayed edges fall at the recorded
-times within the same periods. The cause lies in the FSM run on
-transistors and is not found yet. No earlier logic run reached the read-out,
-so it is not known whether the setting changed the code. The transfer
-enables (f_rp, f_rn, f_rz) show each decision as the FSM took it and are the
-next probe. A zero-delay simulation of the same Yosys netlist in Icarus
-(the kit's Verilog cell models with their timing blocks removed), fed with
-the nine recorded comparator edges of the tt run 2 ns late as in the replay,
-registers code 819, so the netlist's function is right and the difference
-arises in the run on transistors (scratch run, 2026-12-21). The logic run also misses its aim of 200 CPU s by
-a factor of four. A run with the comb costs about 45 ms a Newton iteration
-and 35 time points a clock edge, and 101 edges are simulated.
+logic run finished without a stop in 833 CPU s and printed logic_uw = 1.947,
+but it read code 817, so power.py printed no total and the row stays
+unmeasured. The code is 2 lower, so the sum S is 4 lower than the recorded
+decisions give, while the replayed edges fall at the recorded times within
+the same periods. The cause lay in the FSM run on transistors and is given
+in 5.8. No earlier logic run reached the read-out, so it is not known
+whether the setting changed the code. A zero-delay simulation of the same
+Yosys netlist in Icarus (the kit's Verilog cell models with their timing
+blocks removed), fed with the nine recorded comparator edges of the tt run
+2 ns late as in the replay, registers code 819, so the netlist's function is
+right and the difference arises in the run on transistors (scratch run,
+2026-12-21). The logic run also misses its aim of 200 CPU s by a factor of
+four. A run with the comb costs about 45 ms a Newton iteration and 35 time
+points a clock edge, and 101 edges are simulated.
+
+5.8 Flop upset at a replayed comparator edge
+--------------------------------------------
+
+The logic run of 5.7 read code 817 where the analog run gave 819. Probes
+of that run showed a flop of the sum (bit 2) fall from 1.20 to 0.10 V
+within one accepted step of 0.4 ns between clock edges, while a replayed
+comparator edge ramped. The comb of 5.7 bounds the step only around the
+clock edges, and at reltol 1e-3 a long step across the 1 ns ramp of a
+replayed edge let Newton settle the flop on its wrong side. The run did not
+stop, and the census of 5.7 counted stops only, so it could not see the
+wrong state. A copy of the deck with a step limiter over the replayed edges
+as well gave code 819 on the same trace (scratch run on the deck and
+trace of 5.7).
+
+tools/power.py now writes a second comb into comparators.inc
+(Vcomb_replay), with corners 0.25 ns before, at and 0.25 ns after the
+middle of every replayed edge, the same three corners as at the clock
+edges. With the two corners of the ramp itself, no step across a replayed
+edge is longer than 0.25 ns.
+
+The bench also checks the state that the logic run reaches. Both runs write
+the FSM's 19 enables. A quarter period after the rising edge of each of the
+50 periods of the window, every enable must lie within 20% of vdd of a
+rail, and the logic run's enables must equal the analog run's. The
+decisions D1 to D10 are read from the recorded comparator outputs a quarter
+period before the rising edge that samples them. In both runs the enables
+rp, rn and rz of each transfer step must select D1 to D9, and the code must
+be (1024 + S) >> 1 of all ten decisions. D10 selects no reference, so it is
+checked through the code alone, where a D10 of 0 and one of +1 give the same
+code. Any difference, a missing or garbled file, a missing done pulse or a
+level between the rails ends tools/power.py with a message and a non-zero
+exit.
+
+The logic decks before and after the change were run side by side on this
+machine (AMD EPYC, 8 cores, loaded with about 7 runs), on the comparator
+trace of the analog run of commit 5ea5295 at tt (vin = +0.3 V, code 819,
+schematic, scratch runs). The results are given in the following table.
+The old deck's CPU time comes from /usr/bin/time, the new deck's from its
+wall time on one busy core, and its points and iterations are those of the
+identical logic run of the bench below.
+
+=================================  =====  ======  ==========  ==================================
+Logic deck                         CPU s  Points  Iterations  Result
+=================================  =====  ======  ==========  ==================================
+commit b473673, clock comb only    530    4,073   38,366      stop at 39.20 us, node hi
+commit 5ea5295, both combs         545    4,417   19,296      code 819, every enable as recorded
+=================================  =====  ======  ==========  ==================================
+
+The old deck stopped with "timestep too small" as the replayed lo edge of
+period 47 ramped (39.2030 to 39.2040 us), on a trace other than the one of
+5.7, which it had finished with a wrong code. Both failures fall on a
+replayed edge. The new deck took half the Newton iterations for 8% more
+time points (the old deck's counts run to its stop), so the comb costs no
+CPU time.
+
+The changed logic run was judged by a census of 45 short runs, 15 at each of
+tt, ss_cold and ff_hot through the kit's corner libraries and the corner's
+supply. Each run covers the operating point, the 2.5 period reset and the
+first 2 periods of the conversion (3.6 us). The clock, the reset and the
+clock comb are delayed by 0.07, 0.23, 0.41, 0.58 or 0.86 ns, and the
+replayed edges are not, so they fall 1.9 to 3.2 ns after the falling clock
+edge, except the edge that the analog run recorded in its reset, which falls
+about 0.1 us after it. The replayed trace is the analog run's above, or the
+decisions of an ideal conversion of -0.2 V or +0.45 V placed 0.8 ns after
+the falling clock edge, moved by whole periods so that one chosen edge falls
+in period 1 or 2 of the window. The 45 runs place each of the 28 edges of
+the three traces at least once. Each run checks its own state, a quarter
+period after each rising edge and 0.05 us before its end: every flop's
+output and every enable must lie within 20% of vdd of a rail, the period
+counter must read 0, 0, 1, 2 and 2, and every other flop and enable must
+hold its reset level. That check reads the Yosys netlist's internal nets and
+belongs to the census script, not to the bench. The census is given in the
+following table (schematic, scratch runs of commit 5ea5295).
+
+=========  ====  =====  ============  ============  ===========
+Corner     Runs  Stops  Wrong states  Median CPU s  Total CPU s
+=========  ====  =====  ============  ============  ===========
+tt         15    0      0             60            908
+ss_cold    15    0      0             66            981
+ff_hot     15    0      0             59            902
+all        45    0      0             61            2,791
+=========  ====  =====  ============  ============  ===========
+
+None of the 45 runs stopped or left a wrong state. They took 45 to 81 CPU s
+each and 3.6 Newton iterations a time point. The same 45 runs without the
+replay comb also gave no stop and no wrong state, in 2,674 CPU s, so a
+census of short runs with one replayed edge each does not tell the two
+settings apart. The case for the comb rests on the whole runs, where the
+deck without it failed on both traces that it met, once with a wrong code
+and once with a stop. Two further whole logic runs with the bench's checks
+(the transfer enables and the code against the decisions, and for the
+recorded trace every enable against the analog run's) finished with the
+right decisions, with 9 and 8 replayed edges in their windows: ss_cold on
+the tt trace gave code 819 and logic_uw = 1.526 in 867 CPU s, and ff_hot on
+the ideal conversion of +0.45 V gave code 973, its ideal code, and
+logic_uw = 6.288 in 609 CPU s (scratch runs of commit 5ea5295, schematic).
+
+The power bench at tt (`signoff sim signoff/cricyc.toml power --corner
+tt`, commit 5ea5295, schematic) met the row. It printed code 819, the
+decisions +1, 0, +1, 0, -1, 0, +1, 0, -1, 0 in both runs, analog_uw =
+25.751, logic_uw = 1.944 and total_uw = 27.694 (limit 60 uW, stretch
+35 uW). It took 979 CPU s (user and system time from /usr/bin/time), about
+426 s for the analog run and 550 s for the logic run, on the same machine
+loaded with about 7 runs. The bench of 5.7 took 1,558 CPU s on another
+load, so the two are not side by side.
+
+5.9 Power of each block
+-----------------------
+
+The analog run reports what each block draws from vdd. tools/power.py
+places a 0 V source in series with each sensed pin in its own copy of the
+netlist, and the files under spice/ are not changed. ngspice's .probe adds
+the same sources, but only to instances at the top level of the deck. The
+sensed pins are the vdd pins of the OTA, the CMFB and the switch network
+in the core, of both comparators, of the phase driver and of the 19 enable
+buffers together, the bias input of the macro, and the sources of the
+OTA's mirror branches XMC1 and XMC2 (the comparators' bias) and XMC3 (the
+CMFB's reference). The power of a part is v(vdd) times the current of its
+sources, averaged over the window of 5.7. The mirror branches are counted
+with the blocks that they feed, and the clock source, whose only load in
+the analog run is the phase driver, with the phase driver. The references
+and the input sources feed several blocks and stay parts of their own. The
+split goes by supply pin, so the gate charge that the phase driver puts on
+the switches counts with the phase driver, and the charge that the CMFB
+moves counts with the OTA's output stage and the references. The parts
+must add up to total_uw within 0.01 uW, or the bench fails. A vdd branch
+that no sensor covers, or a sensor with the wrong sign, shows there, but a
+mirror branch moved between two parts does not.
+
+The split of the bench run above is given in the following table (commit
+5ea5295, tt, schematic).
+
+==================  ================  ==========  ==================================================
+Part                Figure            Power (uW)  Made of
+==================  ================  ==========  ==================================================
+OTA with its bias   ota_uw            21.524      vdd pin 22.472 and bias input 1.211, less the
+                                                  mirror branches XMC1, XMC2 and XMC3
+CMFB                cmfb_uw           1.203       XMC3 1.203, vdd pin (switch bulks) 0.000004
+Switch network      scnet_uw          0.000       vdd pin (switch bulks) 0.000009
+Comparators         comparators_uw    2.067       vdd pins 0.555 and 0.556, XMC1 and XMC2 0.478 each
+Phase driver        phasegen_uw       0.895       vdd pin 0.894, clock source 0.001
+Enable buffers      buffers_uw        0.052       19 sg13g2_buf_1 of adc_analog
+References          references_uw     0.009       vcm, vrefp and vrefn sources, not attributed
+Inputs              inputs_uw         0.001       vinp, vinn and rst_n sources, not attributed
+Logic               logic_uw          1.944       logic run
+Total               total_uw          27.694      every bench source of both runs
+==================  ================  ==========  ==================================================
+
+The parts add up to the total within 0.00005 uW (split_error_uw), and the
+vdd source delivered 25.7401 uW against 25.7401 uW at the sensed pins. The
+OTA takes 78% of the total. The references deliver almost no net energy,
+because vrefn and vcm take back most of what vrefp gives. With the sensors
+in place the analog total moved from 25.7509 uW (5.7, commit ea273c7) to
+25.7506 uW. The sensors need the hierarchy of the schematic netlist. An
+extracted core without the instances xota, xcmfb and xnet, or without
+XMC1 to XMC3 in the OTA, stops the bench with "no instance found for the
+supply sensors", so the split must follow the drawn core when it enters
+the check.
 
 6 Logic and flow
 ================

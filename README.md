@@ -70,7 +70,7 @@ so. The results are given in the following table.
 | hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.5 | 231.9 | 221.9 | schematic |
 | residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.56 | | | schematic |
 | startup (output common mode from 10 us after the ramp) | 20 mV | 4.6 | 10.5 | 4.6 | schematic |
-| power (analog run and logic run) | 60 uW | no total (the logic run read code 817, the analog run 819) | | | schematic |
+| power (analog run and logic run) | 60 uW | 27.69 | | | schematic, signoff sim of commit 5ea5295 |
 | sndr (model, no noise yet) | 56 dB min | 61.4 | 61.6 | 60.9 | model, rerun |
 | dnl (model, no noise yet) | 0.5 LSB | 0.20 | 0.17 | 0.28 | model, rerun |
 | model_agreement (agree, conv2's inputs) | 1 LSB | 0 | 0 | 0 | model and schematic, rerun |
@@ -83,11 +83,14 @@ so. The results are given in the following table.
 No ngspice run of the check stopped. conv2 converted +0.1255 and -0.4700 V
 to 640 and 31 at every corner (ideal 640 and 30), and conv4 converted
 -0.4900, +0.1245, +0.1255 and +0.3000 V to 10, 639, 640 and 819, exactly
-the ideal codes. The power bench's analog run gave 25.75 uW at tt with code
-819, and its logic run, which now finishes, gave 1.947 uW but read code 817,
-so the bench prints no total (doc/design_notes.rst 5.7). The model runs
-without its noise, because the .noise decks are not built, so its SNDR is
-an upper bound (signoff/pending, model_noise). The planted faults are
+the ideal codes. In that check the power bench's logic run read code 817
+against the analog run's 819, so it printed no total. With its step now
+bounded over the replayed comparator edges and its decisions checked
+against the analog run's, `signoff sim signoff/cricyc.toml power --corner
+tt` on commit 5ea5295 gave 27.69 uW at tt, 25.75 uW of it in the analog run,
+1.94 uW in the logic and 21.52 uW in the OTA (doc/design_notes.rst 5.8 and
+5.9). The model runs without its noise, because the .noise decks are not
+built, so its SNDR is an upper bound (signoff/pending, model_noise). The planted faults are
 caught as follows: the CMFB sign error drives the code to 512 at every
 corner, which fails startup, and the misweighted decision gives 928
 failures in fsm_check. In the reruns the short second-stage length of the
