@@ -977,8 +977,8 @@ XMC1 to XMC3 in the OTA, stops the bench with "no instance found for the
 supply sensors", so the split must follow the drawn core when it enters
 the check.
 
-5.8 Each conversion once
-------------------------
+5.10 Each conversion once
+-------------------------
 
 The agreement bench converted conv2's two inputs on transistors a second
 time at every corner, about a fifth of the check. conv2 is now the command
@@ -993,8 +993,8 @@ to 640 and 31 against the ideal 640 and 30, as before, and the model
 converted them to the same codes (code_diff_lsb = 0) in 1,168 CPU s for the
 whole bench.
 
-5.9 Start-up ends after the second decision
--------------------------------------------
+5.11 Start-up ends after the second decision
+--------------------------------------------
 
 startup ran the whole first conversion after the ramp (52.5 periods),
 although its figure needs only the periods that end 10 us after the ramp.
@@ -1011,7 +1011,7 @@ fell from 4.637 to 4.433 mV, because its largest period (period 36 at
 with the common mode 600 mV from vcm, and printed cm_error_mv = 1000 (tt,
 185 CPU s).
 
-5.10 Offset run proves its own state
+5.12 Offset run proves its own state
 ------------------------------------
 
 With the CMFB sign error planted, both outputs of the offset bench
@@ -1020,7 +1020,7 @@ working circuit. The bench now saves the output common mode and runs one
 more cycle at D = +1 after the measured one (plan sample*6 hold compare
 store transfer:0 restore residue store transfer:+1 restore residue). The run
 sets vos_lsb to 1,000 when the common mode at the hold or residue read
-point is more than 50 mV from vcm (5.12 gives the spread that sets this
+point is more than 50 mV from vcm (5.14 gives the spread that sets this
 bound), or when the D = +1 cycle ends more than
 5 mV from 2 y7 - Vref, the reference read at the end of its transfer step.
 tools/stepgen.py now writes the first period of each step of a plan
@@ -1046,7 +1046,7 @@ periods in place of six moved samples 1 and 2 by -0.008 and +0.022 LSB, so
 the 30-sample figure could move by more than 0.02 LSB, and the six periods
 stay. That run was stopped after two samples.
 
-5.11 KLU in transient decks
+5.13 KLU in transient decks
 ---------------------------
 
 The [spice] options now select KLU (`klu`), which reaches every deck of
@@ -1056,7 +1056,7 @@ side by side) gave t_settle_ns = 208.52 with KLU against 208.53 without,
 and 194.5 against 214.1 CPU s. KLU breaks .noise analyses, so a .noise deck
 must select Sparse with `.option sparse` before its analysis.
 
-5.12 Edge comb every 1 ns
+5.14 Edge comb every 1 ns
 -------------------------
 
 A comb with a corner every 1 ns from 1 to 14 ns after each clock edge, in
@@ -1125,7 +1125,7 @@ and a sigma of 5.9 mV, and it read 1 to 6 mV lower at the residue read
 point, so it is still settling from the supply ramp there and carries a
 mismatch offset besides. The bound is now 50 mV, about 7 sigma above the
 tt mean and 15 mV above the worst ss_cold run, while a collapsed loop reads
-600 mV (5.10).
+600 mV (5.12).
 
 6 Logic and flow
 ================

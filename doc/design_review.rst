@@ -267,7 +267,7 @@ on the schematic.
      - The offset bench runs one more cycle at D = +1 and fails unless the
        output common mode at both read points is within 50 mV of vcm and
        that cycle ends within 5 mV of 2 y7 - Vref (doc/design_notes.rst
-       5.10, 5.12).
+       5.12, 5.14).
      - offset with tests/faults/cmfb_sign.patch at tt: common mode 600 mV
        off, the check cycle 500 mV off, vos_lsb = 1000, so the row fails.
        RESULT_G1
@@ -296,6 +296,6 @@ on the schematic.
        bench is gone. The loop benches read their voltage and current
        windows in one transient. startup ends after D2. KLU in every
        transient deck. Four sampling periods in the offset bench and a
-       1 ns comb were tried and rejected (doc/design_notes.rst 5.8 to
-       5.12, RESULT_G9_NOTES).
+       1 ns comb were tried and rejected (doc/design_notes.rst 5.10 to
+       5.14, RESULT_G9_NOTES).
      - RESULT_G9
