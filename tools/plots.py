@@ -52,17 +52,16 @@ def save(pyplot, fig, path, source):
 
 def hold_loop(folder, path, source):
     setup = loopgain.read_setup(require(os.path.join(folder, "loop_setup.txt")))
-    run_v = loopgain.read_data(require(os.path.join(folder, "loop_v.txt")))
-    run_i = loopgain.read_data(require(os.path.join(folder, "loop_i.txt")))
+    rows = loopgain.read_data(require(os.path.join(folder, "loop.txt")))
     pyplot, fig, axes = figure()
     phase_axes = axes.twinx()
-    for name, start, stop, origin, tones in setup["windows"]:
-        points = loopgain.loop_gain(run_v, run_i, setup, start, stop, tones, origin)
+    for window in setup["windows"]:
+        points = loopgain.loop_gain(rows, setup, window)
         crossing, margin = loopgain.margin(points)
         frequencies = [f / 1e6 for f, _ in points]
         gains = [20 * math.log10(abs(t)) for _, t in points]
         phases = numpy.unwrap([cmath.phase(t) for _, t in points])
-        axes.semilogx(frequencies, gains, "o-", label=f"{name}: |T|, {margin:.1f} deg at "
+        axes.semilogx(frequencies, gains, "o-", label=f"{window.name}: |T|, {margin:.1f} deg at "
                       f"{crossing / 1e6:.2f} MHz")
         phase_axes.semilogx(frequencies, numpy.degrees(phases), "x--")
     axes.axhline(0, color="0.6", linewidth=0.8)
