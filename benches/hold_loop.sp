@@ -4,12 +4,13 @@ hold_loop: OTA loop phase margin in the hold steps
 * ----------------------------------------------------------------------------
 
 * Step 7 holds C1 in feedback with C2 at the summing node. Step 8 adds CD
-* as load, so both are probed and the lower margin is reported.
-.param tramp = 0.2u
-.param nsign = -1
-.param ton   = 10.8u
-.param tstop = 17.2u
-.param vin   = 0.1
+* as load, so both are probed and the lower margin is reported. Each is held
+* for seven periods, step 7 from 10.8 us and step 8 from 16.4 us.
+.param tramp     = 0.2u
+.param nsign     = -1
+.param first_on  = 10.8u
+.param second_on = 16.4u
+.param vin       = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
@@ -28,7 +29,7 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 
 .include $ROOT/benches/loop_run.inc
 .control
-echo "window hold7 12.0e-6 13.6e-6" >> loop_setup.txt
-echo "window hold8 15.2e-6 16.8e-6" >> loop_setup.txt
+echo "window hold7 $&first_vstart $&first_ionv $&first_onv $&first_istart $&first_offv $&first_ionv" >> loop_setup.txt
+echo "window hold8 $&second_vstart $&second_ionv $&second_onv $&second_istart $&tstopv $&second_ionv" >> loop_setup.txt
 .endc
 .end

@@ -4,14 +4,17 @@
 
 * The probe sits between the OTA outputs (oap, oan) and the network side
 * (onp, onn). Eight tones at odd multiples of 625 kHz, so that each fits a
-* whole number of cycles in a 1.6 us window of two clock periods and stays
-* clear of the clock's harmonics, are injected at once. vscale and
-* iscale select the voltage or the current run; nsign is -1 for the
+* whole number of cycles in a 1.6 us span of two clock periods and stays
+* clear of the clock's harmonics, are injected at once. nsign is -1 for the
 * differential loop and +1 for the common-mode loop.
-.param vscale = 1
-.param iscale = 0
+*
+* The deck measures two steps over seven periods each, from first_on and
+* second_on. In each, the voltage tones play for 2.8 us and then the current
+* tones for 2.8 us, each set from zero phase and read over its last 1.6 us.
 .param vtone  = 0.5m
 .param itone  = 20n
+.param settle = 1.2u
+.param span   = 1.6u
 .param tone1 = 0.625Meg
 .param tone2 = 1.875Meg
 .param tone3 = 3.125Meg
@@ -20,6 +23,10 @@
 .param tone6 = 6.875Meg
 .param tone7 = 9.375Meg
 .param tone8 = 11.875Meg
+.param first_ion  = {first_on + settle + span}
+.param first_off  = {first_ion + settle + span}
+.param second_ion = {second_on + settle + span}
+.param tstop      = {second_ion + settle + span}
 .csparam tone1v = {tone1}
 .csparam tone2v = {tone2}
 .csparam tone3v = {tone3}
@@ -30,40 +37,39 @@
 .csparam tone8v = {tone8}
 .csparam vtonev = {vtone}
 .csparam itonev = {itone}
-.csparam tonv   = {ton}
+.csparam settlev     = {settle}
+.csparam first_onv   = {first_on}
+.csparam first_ionv  = {first_ion}
+.csparam first_offv  = {first_off}
+.csparam second_onv  = {second_on}
+.csparam second_ionv = {second_ion}
+.csparam tstopv      = {tstop}
+
+.func tones(t) {sin(2*pi*tone1*t) + sin(2*pi*tone2*t) + sin(2*pi*tone3*t) + sin(2*pi*tone4*t)
++ + sin(2*pi*tone5*t) + sin(2*pi*tone6*t) + sin(2*pi*tone7*t) + sin(2*pi*tone8*t)}
+
+* Gates
+Vgate_v1 gate_v1 0 pwl(0 0 {first_on} 0 {first_on + 1n} 1 {first_ion} 1 {first_ion + 1n} 0)
+Vgate_i1 gate_i1 0 pwl(0 0 {first_ion} 0 {first_ion + 1n} 1 {first_off} 1 {first_off + 1n} 0)
+Vgate_v2 gate_v2 0 pwl(0 0 {second_on} 0 {second_on + 1n} 1 {second_ion} 1 {second_ion + 1n} 0)
+Vgate_i2 gate_i2 0 pwl(0 0 {second_ion} 0 {second_ion + 1n} 1)
+Rgate_v1 gate_v1 0 1G
+Rgate_i1 gate_i1 0 1G
+Rgate_v2 gate_v2 0 1G
+Rgate_i2 gate_i2 0 1G
+
+* Unit tones
+Btones_v tones_v 0 V = v(gate_v1)*tones(time - first_on) + v(gate_v2)*tones(time - second_on)
+Btones_i tones_i 0 V = v(gate_i1)*tones(time - first_ion) + v(gate_i2)*tones(time - second_ion)
+Rtones_v tones_v 0 1G
+Rtones_i tones_i 0 1G
 
 * Voltage probes, onp = oap + v, onn = oan + nsign v
-Vprobe_p1 probe_p1 oap dc 0 sin(0 {1*vscale*vtone} {tone1} {ton})
-Vprobe_p2 probe_p2 probe_p1 dc 0 sin(0 {1*vscale*vtone} {tone2} {ton})
-Vprobe_p3 probe_p3 probe_p2 dc 0 sin(0 {1*vscale*vtone} {tone3} {ton})
-Vprobe_p4 probe_p4 probe_p3 dc 0 sin(0 {1*vscale*vtone} {tone4} {ton})
-Vprobe_p5 probe_p5 probe_p4 dc 0 sin(0 {1*vscale*vtone} {tone5} {ton})
-Vprobe_p6 probe_p6 probe_p5 dc 0 sin(0 {1*vscale*vtone} {tone6} {ton})
-Vprobe_p7 probe_p7 probe_p6 dc 0 sin(0 {1*vscale*vtone} {tone7} {ton})
-Vprobe_p8 onp probe_p7 dc 0 sin(0 {1*vscale*vtone} {tone8} {ton})
-Vprobe_n1 probe_n1 oan dc 0 sin(0 {nsign*vscale*vtone} {tone1} {ton})
-Vprobe_n2 probe_n2 probe_n1 dc 0 sin(0 {nsign*vscale*vtone} {tone2} {ton})
-Vprobe_n3 probe_n3 probe_n2 dc 0 sin(0 {nsign*vscale*vtone} {tone3} {ton})
-Vprobe_n4 probe_n4 probe_n3 dc 0 sin(0 {nsign*vscale*vtone} {tone4} {ton})
-Vprobe_n5 probe_n5 probe_n4 dc 0 sin(0 {nsign*vscale*vtone} {tone5} {ton})
-Vprobe_n6 probe_n6 probe_n5 dc 0 sin(0 {nsign*vscale*vtone} {tone6} {ton})
-Vprobe_n7 probe_n7 probe_n6 dc 0 sin(0 {nsign*vscale*vtone} {tone7} {ton})
-Vprobe_n8 onn probe_n7 dc 0 sin(0 {nsign*vscale*vtone} {tone8} {ton})
+Vprobe_p probe_p oap 0
+Vprobe_n probe_n oan 0
+Btone_p  onp     probe_p V = vtone*v(tones_v)
+Btone_n  onn     probe_n V = nsign*vtone*v(tones_v)
 
 * Current probes into the OTA side
-Iprobe_p1 0 oap dc 0 sin(0 {1*iscale*itone} {tone1} {ton})
-Iprobe_p2 0 oap dc 0 sin(0 {1*iscale*itone} {tone2} {ton})
-Iprobe_p3 0 oap dc 0 sin(0 {1*iscale*itone} {tone3} {ton})
-Iprobe_p4 0 oap dc 0 sin(0 {1*iscale*itone} {tone4} {ton})
-Iprobe_p5 0 oap dc 0 sin(0 {1*iscale*itone} {tone5} {ton})
-Iprobe_p6 0 oap dc 0 sin(0 {1*iscale*itone} {tone6} {ton})
-Iprobe_p7 0 oap dc 0 sin(0 {1*iscale*itone} {tone7} {ton})
-Iprobe_p8 0 oap dc 0 sin(0 {1*iscale*itone} {tone8} {ton})
-Iprobe_n1 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone1} {ton})
-Iprobe_n2 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone2} {ton})
-Iprobe_n3 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone3} {ton})
-Iprobe_n4 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone4} {ton})
-Iprobe_n5 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone5} {ton})
-Iprobe_n6 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone6} {ton})
-Iprobe_n7 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone7} {ton})
-Iprobe_n8 0 oan dc 0 sin(0 {nsign*iscale*itone} {tone8} {ton})
+Btone_ip 0 oap I = itone*v(tones_i)
+Btone_in 0 oan I = nsign*itone*v(tones_i)

@@ -5,11 +5,15 @@ unity_loop: OTA loop phase margin in the unity-feedback steps
 
 * Step 1 ties the OTA in unity feedback and step 6 holds CD in feedback,
 * crossed, both with the extra Miller capacitance; the lower margin counts.
-.param tramp = 0.2u
-.param nsign = -1
-.param ton   = 3.6u
-.param tstop = 13.2u
-.param vin   = 0.1
+* Step 1 is read from 6.8 us, because its loop gain at the highest tones
+* still turns by about 1.5 degrees every 0.4 us at 5 us after power-up and
+* holds still from 7 us.
+* Step 6 follows from 15.6 us and is held for seven periods.
+.param tramp     = 0.2u
+.param nsign     = -1
+.param first_on  = 6.8u
+.param second_on = 15.6u
+.param vin       = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
@@ -28,7 +32,7 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 
 .include $ROOT/benches/loop_run.inc
 .control
-echo "window unity1 4.8e-6 6.4e-6" >> loop_setup.txt
-echo "window unity6 11.2e-6 12.8e-6" >> loop_setup.txt
+echo "window unity1 $&first_vstart $&first_ionv $&first_onv $&first_istart $&first_offv $&first_ionv" >> loop_setup.txt
+echo "window unity6 $&second_vstart $&second_ionv $&second_onv $&second_istart $&tstopv $&second_ionv" >> loop_setup.txt
 .endc
 .end
