@@ -3,38 +3,46 @@
 * ----------------------------------------------------------------------------
 
 * The CMFB refreshes once a clock period, so every tone reappears at its
-* clock images and each held step gets its own tones. They play from the
-* step's first edge to its end, each starting at zero phase. vscale and
-* iscale select the voltage or the current run.
-.param vscale = 1
-.param iscale = 0
+* clock images and each held step gets its own tones. In each step the
+* voltage tones play from the step's first edge to stepN_ion and the current
+* tones from there to the step's end, each set starting at zero phase.
 .param vtone  = 2m
 .param itone  = 160n
 .csparam vtonev = {vtone}
 .csparam itonev = {itone}
 
+.func tones7(t) {sin(2*pi*step7_tone1*t) + sin(2*pi*step7_tone2*t)}
+.func tones6(t) {sin(2*pi*step6_tone1*t) + sin(2*pi*step6_tone2*t)}
+.func tones1(t) {sin(2*pi*step1_tone1*t) + sin(2*pi*step1_tone2*t) + sin(2*pi*step1_tone3*t)}
+
 * Gates
-Vgate7 gate7 0 pwl(0 0 {step7_on} 0 {step7_on + 1n} 1 {step6_on} 1 {step6_on + 1n} 0)
-Vgate6 gate6 0 pwl(0 0 {step6_on} 0 {step6_on + 1n} 1 {step1_on} 1 {step1_on + 1n} 0)
-Vgate1 gate1 0 pwl(0 0 {step1_on} 0 {step1_on + 1n} 1)
-Rgate7 gate7 0 1G
-Rgate6 gate6 0 1G
-Rgate1 gate1 0 1G
+Vgate7v gate7v 0 pwl(0 0 {step7_on} 0 {step7_on + 1n} 1 {step7_ion} 1 {step7_ion + 1n} 0)
+Vgate7i gate7i 0 pwl(0 0 {step7_ion} 0 {step7_ion + 1n} 1 {step6_on} 1 {step6_on + 1n} 0)
+Vgate6v gate6v 0 pwl(0 0 {step6_on} 0 {step6_on + 1n} 1 {step6_ion} 1 {step6_ion + 1n} 0)
+Vgate6i gate6i 0 pwl(0 0 {step6_ion} 0 {step6_ion + 1n} 1 {step1_on} 1 {step1_on + 1n} 0)
+Vgate1v gate1v 0 pwl(0 0 {step1_on} 0 {step1_on + 1n} 1 {step1_ion} 1 {step1_ion + 1n} 0)
+Vgate1i gate1i 0 pwl(0 0 {step1_ion} 0 {step1_ion + 1n} 1)
+Rgate7v gate7v 0 1G
+Rgate7i gate7i 0 1G
+Rgate6v gate6v 0 1G
+Rgate6i gate6i 0 1G
+Rgate1v gate1v 0 1G
+Rgate1i gate1i 0 1G
 
 * Unit tones
-Btones tones 0 V =
-+ v(gate7)*(sin(2*pi*step7_tone1*(time - step7_on)) + sin(2*pi*step7_tone2*(time - step7_on)))
-+ + v(gate6)*(sin(2*pi*step6_tone1*(time - step6_on)) + sin(2*pi*step6_tone2*(time - step6_on)))
-+ + v(gate1)*(sin(2*pi*step1_tone1*(time - step1_on)) + sin(2*pi*step1_tone2*(time - step1_on))
-+ + sin(2*pi*step1_tone3*(time - step1_on)))
-Rtones tones 0 1G
+Btones_v tones_v 0 V = v(gate7v)*tones7(time - step7_on) + v(gate6v)*tones6(time - step6_on)
++ + v(gate1v)*tones1(time - step1_on)
+Btones_i tones_i 0 V = v(gate7i)*tones7(time - step7_ion) + v(gate6i)*tones6(time - step6_ion)
++ + v(gate1i)*tones1(time - step1_ion)
+Rtones_v tones_v 0 1G
+Rtones_i tones_i 0 1G
 
 * Voltage probes, onp = oap + v and onn = oan + v
 Vprobe_p probe_p oap 0
 Vprobe_n probe_n oan 0
-Btone_p  onp     probe_p V = vscale*vtone*v(tones)
-Btone_n  onn     probe_n V = vscale*vtone*v(tones)
+Btone_p  onp     probe_p V = vtone*v(tones_v)
+Btone_n  onn     probe_n V = vtone*v(tones_v)
 
 * Current probes into the OTA side
-Btone_ip 0 oap I = iscale*itone*v(tones)
-Btone_in 0 oan I = iscale*itone*v(tones)
+Btone_ip 0 oap I = itone*v(tones_i)
+Btone_in 0 oan I = itone*v(tones_i)

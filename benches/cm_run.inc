@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cm_run.inc    voltage and current runs of the common-mode loop
+* cm_run.inc    one transient of the common-mode loop, voltage then current
 * ----------------------------------------------------------------------------
 
 * The deck sets tstop, includes cm_probe.inc, and names its windows with
@@ -17,20 +17,10 @@ let va  = v(oap) + v(oan)
 let vb  = v(onp) + v(onn)
 let iab = -i(vprobe_p) - i(vprobe_n)
 let cmout = (v(oap) + v(oan))/2
-let tlast = tstopv - tclk
-meas tran out_cm_v avg cmout from=$&tlast to=$&tstopv
+let tcm = step1_ionv - tclk
+meas tran out_cm_v avg cmout from=$&tcm to=$&step1_ionv
 linearize va vb iab
-wrdata loop_v.txt va vb iab
-
-alterparam vscale = 0
-alterparam iscale = 1
-reset
-tran 2n $&tstopv 0 5n uic
-let va  = v(oap) + v(oan)
-let vb  = v(onp) + v(onn)
-let iab = -i(vprobe_p) - i(vprobe_n)
-linearize va vb iab
-wrdata loop_i.txt va vb iab
+wrdata loop.txt va vb iab
 
 echo "vtone $&vtonev" > loop_setup.txt
 echo "itone $&itonev" >> loop_setup.txt

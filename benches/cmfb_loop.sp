@@ -17,25 +17,31 @@ cmfb_loop: common-mode loop phase margin
 *
 * A change of step moves the output common mode by about 10 mV, and the
 * refresh removes a third to a half of it each period, so every window
-* starts three periods after its step and its tones. Step 7 comes first
-* because its crossover, near 3 MHz, is least disturbed by the OTA bias
-* that is still settling after power-up.
+* starts three periods after its step and its tones. Each step holds a
+* voltage window and then a current window, whose tones start when the
+* voltage window ends and whose three periods of settling also clear the
+* cut of the voltage tones. Step 7 comes first because its crossover, near
+* 3 MHz, is least disturbed by the OTA bias that is still settling after
+* power-up.
 .param tramp = 0.2u
 .param vin   = 0.1
-.param tstop = 22.8u
+.param tstop = 43.6u
 
-* Step 7, residue from 2.0 us, tones at 9 and 17 fs/5
+* Step 7, residue from 2.0 us, tones at 9 and 17 fs/5, current from 8.4 us
 .param step7_on    = 2.0u
+.param step7_ion   = 8.4u
 .param step7_tone1 = 2.25Meg
 .param step7_tone2 = 4.25Meg
 
-* Step 6, restore from 8.4 us, tones at 3 and 6 fs/5
-.param step6_on    = 8.4u
+* Step 6, restore from 14.8 us, tones at 3 and 6 fs/5, current from 21.2 us
+.param step6_on    = 14.8u
+.param step6_ion   = 21.2u
 .param step6_tone1 = 0.75Meg
 .param step6_tone2 = 1.5Meg
 
-* Step 1, sample from 14.8 us, tones at 3, 5 and 8 fs/7
-.param step1_on    = 14.8u
+* Step 1, sample from 27.6 us, tones at 3, 5 and 8 fs/7, current from 35.6 us
+.param step1_on    = 27.6u
+.param step1_ion   = 35.6u
 .param step1_tone1 = {3*1.25e6/7}
 .param step1_tone2 = {5*1.25e6/7}
 .param step1_tone3 = {8*1.25e6/7}
@@ -43,6 +49,9 @@ cmfb_loop: common-mode loop phase margin
 .csparam step7_onv    = {step7_on}
 .csparam step6_onv    = {step6_on}
 .csparam step1_onv    = {step1_on}
+.csparam step7_ionv   = {step7_ion}
+.csparam step6_ionv   = {step6_ion}
+.csparam step1_ionv   = {step1_ion}
 .csparam step7_tone1v = {step7_tone1}
 .csparam step7_tone2v = {step7_tone2}
 .csparam step6_tone1v = {step6_tone1}
@@ -70,15 +79,15 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 .include $ROOT/benches/cm_run.inc
 
 .control
-* windows of 5, 5 and 7 periods
-let start7 = step7_onv + 3*tclk
-let stop7  = start7 + 5*tclk
-let start6 = step6_onv + 3*tclk
-let stop6  = start6 + 5*tclk
-let start1 = step1_onv + 3*tclk
-let stop1  = start1 + 7*tclk
-echo "window cmfb1 $&start1 $&stop1 $&step1_onv $&step1_tone1v $&step1_tone2v $&step1_tone3v" >> loop_setup.txt
-echo "window cmfb6 $&start6 $&stop6 $&step6_onv $&step6_tone1v $&step6_tone2v" >> loop_setup.txt
-echo "window cmfb7 $&start7 $&stop7 $&step7_onv $&step7_tone1v $&step7_tone2v" >> loop_setup.txt
+* windows of 5, 5 and 7 periods, each span from three periods after its tones
+let vstart7 = step7_onv + 3*tclk
+let istart7 = step7_ionv + 3*tclk
+let vstart6 = step6_onv + 3*tclk
+let istart6 = step6_ionv + 3*tclk
+let vstart1 = step1_onv + 3*tclk
+let istart1 = step1_ionv + 3*tclk
+echo "window cmfb1 $&vstart1 $&step1_ionv $&step1_onv $&istart1 $&tstopv $&step1_ionv $&step1_tone1v $&step1_tone2v $&step1_tone3v" >> loop_setup.txt
+echo "window cmfb6 $&vstart6 $&step6_ionv $&step6_onv $&istart6 $&step1_onv $&step6_ionv $&step6_tone1v $&step6_tone2v" >> loop_setup.txt
+echo "window cmfb7 $&vstart7 $&step7_ionv $&step7_onv $&istart7 $&step6_onv $&step7_ionv $&step7_tone1v $&step7_tone2v" >> loop_setup.txt
 .endc
 .end
