@@ -24,8 +24,8 @@ PLAN_residue    := sample*6 hold compare store \
                    transfer:-1 restore residue
 PLAN_offset     := sample*6 hold compare store transfer:0 restore residue
 PLAN_ota_ac     := sample*6 hold*2 sample*3 hold*2
-PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*7 store*7
-PLAN_unity_loop := sample*15 hold compare store transfer:0 restore*7
+PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*6 store*6
+PLAN_unity_loop := sample*14 hold compare store transfer:0 restore*6
 PLAN_cmfb_loop  := sample*2 residue*16 restore*16 sample*20
 
 .PHONY: all build convert test check crossings plots clean

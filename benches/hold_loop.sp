@@ -5,11 +5,11 @@ hold_loop: OTA loop phase margin in the hold steps
 
 * Step 7 holds C1 in feedback with C2 at the summing node. Step 8 adds CD
 * as load, so both are probed and the lower margin is reported. Each is held
-* for seven periods, step 7 from 10.8 us and step 8 from 16.4 us.
+* for six periods, step 7 from 10.8 us and step 8 from 15.6 us.
 .param tramp     = 0.2u
 .param nsign     = -1
 .param first_on  = 10.8u
-.param second_on = 16.4u
+.param second_on = 15.6u
 .param vin       = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc

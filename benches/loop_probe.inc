@@ -8,13 +8,16 @@
 * clear of the clock's harmonics, are injected at once. nsign is -1 for the
 * differential loop and +1 for the common-mode loop.
 *
-* The deck measures two steps over seven periods each, from first_on and
+* The deck measures two steps over six periods each, from first_on and
 * second_on. In each, the voltage tones play for 2.8 us and then the current
-* tones for 2.8 us, each set from zero phase and read over its last 1.6 us.
-.param vtone  = 0.5m
-.param itone  = 20n
-.param settle = 1.2u
-.param span   = 1.6u
+* tones for 2.0 us, each set from zero phase and read over its last 1.6 us.
+* The voltage span waits out the step change, and the current span only the
+* switch of the tones, which settles within 0.4 us.
+.param vtone   = 0.5m
+.param itone   = 20n
+.param vsettle = 1.2u
+.param isettle = 0.4u
+.param span    = 1.6u
 .param tone1 = 0.625Meg
 .param tone2 = 1.875Meg
 .param tone3 = 3.125Meg
@@ -23,10 +26,10 @@
 .param tone6 = 6.875Meg
 .param tone7 = 9.375Meg
 .param tone8 = 11.875Meg
-.param first_ion  = {first_on + settle + span}
-.param first_off  = {first_ion + settle + span}
-.param second_ion = {second_on + settle + span}
-.param tstop      = {second_ion + settle + span}
+.param first_ion  = {first_on + vsettle + span}
+.param first_off  = {first_ion + isettle + span}
+.param second_ion = {second_on + vsettle + span}
+.param tstop      = {second_ion + isettle + span}
 .csparam tone1v = {tone1}
 .csparam tone2v = {tone2}
 .csparam tone3v = {tone3}
@@ -37,7 +40,8 @@
 .csparam tone8v = {tone8}
 .csparam vtonev = {vtone}
 .csparam itonev = {itone}
-.csparam settlev     = {settle}
+.csparam vsettlev    = {vsettle}
+.csparam isettlev    = {isettle}
 .csparam first_onv   = {first_on}
 .csparam first_ionv  = {first_ion}
 .csparam first_offv  = {first_off}

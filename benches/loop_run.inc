@@ -23,10 +23,10 @@ linearize va vb iab
 wrdata loop.txt va vb iab
 
 * Spans of the two windows
-let first_vstart  = first_onv + settlev
-let first_istart  = first_ionv + settlev
-let second_vstart = second_onv + settlev
-let second_istart = second_ionv + settlev
+let first_vstart  = first_onv + vsettlev
+let first_istart  = first_ionv + isettlev
+let second_vstart = second_onv + vsettlev
+let second_istart = second_ionv + isettlev
 
 echo "tones $&tone1v $&tone2v $&tone3v $&tone4v $&tone5v $&tone6v $&tone7v $&tone8v" > loop_setup.txt
 echo "vtone $&vtonev" >> loop_setup.txt

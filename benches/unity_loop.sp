@@ -8,11 +8,11 @@ unity_loop: OTA loop phase margin in the unity-feedback steps
 * Step 1 is read from 6.8 us, because its loop gain at the highest tones
 * still turns by about 1.5 degrees every 0.4 us at 5 us after power-up and
 * holds still from 7 us.
-* Step 6 follows from 15.6 us and is held for seven periods.
+* Step 6 follows from 14.8 us and is held for six periods.
 .param tramp     = 0.2u
 .param nsign     = -1
 .param first_on  = 6.8u
-.param second_on = 15.6u
+.param second_on = 14.8u
 .param vin       = 0.1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
