@@ -26,7 +26,7 @@ PLAN_offset     := sample*6 hold compare store transfer:0 restore residue
 PLAN_ota_ac     := sample*6 hold*2 sample*3 hold*2
 PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*6 store*6
 PLAN_unity_loop := sample*14 hold compare store transfer:0 restore*6
-PLAN_cmfb_loop  := sample*2 residue*16 restore*16 sample*20
+PLAN_cmfb_loop  := sample*2 residue*8 restore*8 sample*20 residue*8 restore*8
 
 .PHONY: all build convert test check crossings plots clean
 

@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------------
 
 * The CMFB refreshes once a clock period, so every tone reappears at its
-* clock images and each held step gets its own tones. In each step the
-* voltage tones play from the step's first edge to stepN_ion and the current
-* tones from there to the step's end, each set starting at zero phase.
+* clock images and each held step gets its own tones. The voltage tones play
+* through steps 7, 6 and 1, and the current tones through a longer step 1
+* and then steps 7 and 6 once more, each from its own start and zero phase.
 .param vtone  = 2m
 .param itone  = 160n
 .csparam vtonev = {vtone}
@@ -16,17 +16,17 @@
 .func tones1(t) {sin(2*pi*step1_tone1*t) + sin(2*pi*step1_tone2*t) + sin(2*pi*step1_tone3*t)}
 
 * Gates
-Vgate7v gate7v 0 pwl(0 0 {step7_on} 0 {step7_on + 1n} 1 {step7_ion} 1 {step7_ion + 1n} 0)
-Vgate7i gate7i 0 pwl(0 0 {step7_ion} 0 {step7_ion + 1n} 1 {step6_on} 1 {step6_on + 1n} 0)
-Vgate6v gate6v 0 pwl(0 0 {step6_on} 0 {step6_on + 1n} 1 {step6_ion} 1 {step6_ion + 1n} 0)
-Vgate6i gate6i 0 pwl(0 0 {step6_ion} 0 {step6_ion + 1n} 1 {step1_on} 1 {step1_on + 1n} 0)
+Vgate7v gate7v 0 pwl(0 0 {step7_on} 0 {step7_on + 1n} 1 {step6_on} 1 {step6_on + 1n} 0)
+Vgate6v gate6v 0 pwl(0 0 {step6_on} 0 {step6_on + 1n} 1 {step1_on} 1 {step1_on + 1n} 0)
 Vgate1v gate1v 0 pwl(0 0 {step1_on} 0 {step1_on + 1n} 1 {step1_ion} 1 {step1_ion + 1n} 0)
-Vgate1i gate1i 0 pwl(0 0 {step1_ion} 0 {step1_ion + 1n} 1)
+Vgate1i gate1i 0 pwl(0 0 {step1_ion} 0 {step1_ion + 1n} 1 {step7_ion} 1 {step7_ion + 1n} 0)
+Vgate7i gate7i 0 pwl(0 0 {step7_ion} 0 {step7_ion + 1n} 1 {step6_ion} 1 {step6_ion + 1n} 0)
+Vgate6i gate6i 0 pwl(0 0 {step6_ion} 0 {step6_ion + 1n} 1)
 Rgate7v gate7v 0 1G
-Rgate7i gate7i 0 1G
 Rgate6v gate6v 0 1G
-Rgate6i gate6i 0 1G
 Rgate1v gate1v 0 1G
+Rgate7i gate7i 0 1G
+Rgate6i gate6i 0 1G
 Rgate1i gate1i 0 1G
 
 * Unit tones

@@ -17,31 +17,32 @@ cmfb_loop: common-mode loop phase margin
 *
 * A change of step moves the output common mode by about 10 mV, and the
 * refresh removes a third to a half of it each period, so every window
-* starts three periods after its step and its tones. Each step holds a
-* voltage window and then a current window, whose tones start when the
-* voltage window ends and whose three periods of settling also clear the
-* cut of the voltage tones. Step 7 comes first because its crossover, near
-* 3 MHz, is least disturbed by the OTA bias that is still settling after
-* power-up.
+* starts three periods after its step and its tones. The loop still settles
+* there, and step 1 reads differently at 17 and at 30 us after power-up, so
+* each current window comes as soon after its voltage window as the plan
+* allows. Step 1 is held on with the current tones, and steps 7 and 6 are
+* held a second time, their windows again three periods after the change.
+* Step 7 comes first because its crossover, near 3 MHz, is least disturbed
+* by the OTA bias that is still settling after power-up.
 .param tramp = 0.2u
 .param vin   = 0.1
 .param tstop = 43.6u
 
-* Step 7, residue from 2.0 us, tones at 9 and 17 fs/5, current from 8.4 us
+* Step 7, residue from 2.0 and 30.8 us, tones at 9 and 17 fs/5
 .param step7_on    = 2.0u
-.param step7_ion   = 8.4u
+.param step7_ion   = 30.8u
 .param step7_tone1 = 2.25Meg
 .param step7_tone2 = 4.25Meg
 
-* Step 6, restore from 14.8 us, tones at 3 and 6 fs/5, current from 21.2 us
-.param step6_on    = 14.8u
-.param step6_ion   = 21.2u
+* Step 6, restore from 8.4 and 37.2 us, tones at 3 and 6 fs/5
+.param step6_on    = 8.4u
+.param step6_ion   = 37.2u
 .param step6_tone1 = 0.75Meg
 .param step6_tone2 = 1.5Meg
 
-* Step 1, sample from 27.6 us, tones at 3, 5 and 8 fs/7, current from 35.6 us
-.param step1_on    = 27.6u
-.param step1_ion   = 35.6u
+* Step 1, sample from 14.8 us, current tones from 22.8 us, tones at 3, 5 and 8 fs/7
+.param step1_on    = 14.8u
+.param step1_ion   = 22.8u
 .param step1_tone1 = {3*1.25e6/7}
 .param step1_tone2 = {5*1.25e6/7}
 .param step1_tone3 = {8*1.25e6/7}
@@ -86,8 +87,8 @@ let vstart6 = step6_onv + 3*tclk
 let istart6 = step6_ionv + 3*tclk
 let vstart1 = step1_onv + 3*tclk
 let istart1 = step1_ionv + 3*tclk
-echo "window cmfb1 $&vstart1 $&step1_ionv $&step1_onv $&istart1 $&tstopv $&step1_ionv $&step1_tone1v $&step1_tone2v $&step1_tone3v" >> loop_setup.txt
-echo "window cmfb6 $&vstart6 $&step6_ionv $&step6_onv $&istart6 $&step1_onv $&step6_ionv $&step6_tone1v $&step6_tone2v" >> loop_setup.txt
-echo "window cmfb7 $&vstart7 $&step7_ionv $&step7_onv $&istart7 $&step6_onv $&step7_ionv $&step7_tone1v $&step7_tone2v" >> loop_setup.txt
+echo "window cmfb1 $&vstart1 $&step1_ionv $&step1_onv $&istart1 $&step7_ionv $&step1_ionv $&step1_tone1v $&step1_tone2v $&step1_tone3v" >> loop_setup.txt
+echo "window cmfb6 $&vstart6 $&step1_onv $&step6_onv $&istart6 $&tstopv $&step6_ionv $&step6_tone1v $&step6_tone2v" >> loop_setup.txt
+echo "window cmfb7 $&vstart7 $&step6_onv $&step7_onv $&istart7 $&step6_ionv $&step7_ionv $&step7_tone1v $&step7_tone2v" >> loop_setup.txt
 .endc
 .end
