@@ -819,6 +819,131 @@ arises in the run on transistors (scratch run, 2026-12-21). The logic run also m
 a factor of four. A run with the comb costs about 45 ms a Newton iteration
 and 35 time points a clock edge, and 101 edges are simulated.
 
+5.8 Loop benches in one transient
+---------------------------------
+
+The three loop benches ran their deck twice, once with the voltage tones of
+Tian's probe and, after a reset, once with the current tones, so the supply
+ramp, the sampling and the held steps before the tones were simulated twice.
+Each bench now runs one transient. Every measured step is read under the
+voltage tones and under the current tones, each set from zero phase while
+the other is off, and each read after a settling time of its own. The run
+writes one loop.txt, and each window line of loop_setup.txt names a voltage
+span and a current span with the time at which its tones started.
+tools/loopgain.py reads each span on its own, with the clocked fit of 5.5
+for the common-mode loop, and refuses spans that overlap, that start before
+their tones or that the run does not hold. The plans are given in the
+following table.
+
+==========  ======================================  ==============================================
+Bench       Before (two runs)                       Now (one run)
+==========  ======================================  ==============================================
+hold_loop   steps 7 and 8 held four periods each,   steps 7 and 8 held six periods each, voltage
+            twice 17.2 us                           span 1.2 us and current span 0.4 us after
+                                                    their tones, 20.4 us
+unity_loop  step 1 read from 3.6 us, step 6 held    step 1 read from 6.8 us, step 6 held six
+            four periods, twice 13.2 us             periods, 19.6 us
+cmfb_loop   steps 7, 6 and 1 held 8, 8 and 10       the same with the voltage tones, then step 1
+            periods, twice 22.8 us                  held ten periods more and steps 7 and 6 held
+                                                    again with the current tones, 43.6 us
+==========  ======================================  ==============================================
+
+The current span of a differential loop waits only for the switch of the
+tones, not for a change of step. In runs with 1.2 us of settling for both
+spans (decks of commit a8f2a30), current spans that started 0.4, 0.8 and
+1.2 us after their tones gave margins within 0.03 degrees of each other in
+hold_loop and unity_loop at tt and ss_cold, and within 0.25 degrees in
+hold_loop at ff_hot.
+
+Some windows of the old benches were read while the loop still settled
+after power-up, so their figures depend on when the window falls, and a
+bench whose voltage and current spans fall at different times cannot
+reproduce them. At tt, sliding the old unity_loop window of step 1 in steps
+of 0.4 us gave 97.74, 97.76, 95.88 and 95.91 degrees for windows from 4.0,
+4.4, 4.8 and 5.2 us, and the phase of the voltage-run loop gain at 11.875
+MHz still turned by 1.5 to 1.7 degrees every 0.4 us. With its voltage span
+at 4.8 us and its current span at 7.6 us the one-run bench gave 93.73
+degrees (scratch run). Step 1 is now read from 6.8 us, where that phase moved by 0.14
+degrees from 7.2 to 8.0 us. A copy of the old two-run bench with its step 1
+window moved to the same time (commit b473673 with ton at 6.8 us, scratch
+runs) gave 94.38, 96.03 and 105.95 degrees at tt, ss_cold and ff_hot,
+within 0.4 degrees of the new bench, so unity1 now reads the old
+measurement after the loop has settled.
+
+The common-mode loop settles for longer. At tt the current response of
+step 1 at 0.54 MHz was 11.35 nA at 17.2 us after power-up and 9.89 nA at
+38.0 us, after the same steps. With the voltage and current spans of each
+step one after the other in one hold (commit a8f2a30), steps 1 and 6 read
+77.00 and 79.54 degrees at tt against 74.95 and 77.40 from the old bench,
+and 1.1 and 1.9 degrees of the differences came from the voltage spans,
+which then fell 12.8 and 6.4 us later than before. The voltage spans are
+therefore kept at their old times, and each current span comes as soon
+after its voltage span as the plan allows. Step 1 is held on with the
+current tones, and steps 7 and 6 are held a second time, their current
+spans again three periods after the change. This saves only the 2 us
+before step 7. The old two-run bench itself moves by up to 3 degrees when its
+whole plan starts 6.4 us later (commit b473673 with sample*10 before step 7,
+scratch runs), as given in the following table, each cell with the figure
+as built first.
+
+========  ==============  ==============  ==============
+Window    tt              ss_cold         ff_hot
+========  ==============  ==============  ==============
+cmfb7     70.14, 69.62    71.91, 71.46    71.17, 71.89
+cmfb6     77.40, 79.45    83.24, 81.19    79.73, 78.49
+cmfb1     74.95, 77.92    83.12, 80.88    79.53, 77.83
+========  ==============  ==============  ==============
+
+Each bench was run with `signoff sim signoff/cricyc.toml BENCH --corner
+CORNER` from copies of commit b473673 (old decks) and commit 7d3a441 (new
+decks), the old and the new run of each bench and corner started together,
+on the schematic, on 2026-12-21 and 22. The machine (8 cores, AMD EPYC as
+/proc/cpuinfo names it) was shared by other runs, zero to four other
+ngspice processes when sampled every minute. No run stopped. The phase
+margins are given in the following table, each cell with the old figure
+first.
+
+=====================  ==================  ==================  ==================
+Window                 tt                  ss_cold             ff_hot
+=====================  ==================  ==================  ==================
+hold_loop step 7       85.02, 85.12        88.65, 88.80        91.71, 91.62
+hold_loop step 8       73.02, 73.30        76.28, 76.43        82.16, 82.31
+unity_loop step 1      95.88, 94.23        97.66, 95.66        106.46, 105.76
+unity_loop step 6      103.12, 103.11      110.87, 110.89      109.56, 109.52
+cmfb_loop step 7       70.14, 70.12        71.91, 72.88        71.17, 70.05
+cmfb_loop step 6       77.40, 77.39        83.24, 83.36        79.73, 79.68
+cmfb_loop step 1       74.95, 75.54        83.12, 82.72        79.53, 79.14
+hold_loop pm_deg       73.02, 73.30        76.28, 76.43        82.16, 82.31
+unity_loop pm_deg      95.88, 94.23        97.66, 95.66        106.46, 105.76
+cmfb_loop pm_deg       70.14, 70.12        71.91, 72.88        71.17, 70.05
+=====================  ==================  ==================  ==================
+
+All windows agree within 1 degree except three. The old bench read unity1
+at tt and ss_cold (-1.65 and -2.00 degrees) before the loop had settled,
+and the current span of cmfb7 now falls after the power-up transient,
+which moves it by -1.12 degrees at ff_hot and +0.97 degrees at ss_cold.
+The row figures (pm_deg, the lowest window) moved by at most 0.28 degrees
+for hold_loop, by -0.02, +0.97 and -1.12 degrees for cmfb_loop and by
+-1.65, -2.00 and -0.70 degrees for unity_loop, and all stay at least 13
+degrees above their limits. out_cm_v of unity_loop is still read 3 us after
+the first tones start, now at 9.8 us instead of 6.6 us, so at ss_cold it
+reads 609.97 mV against 618.98 mV.
+
+The CPU times (user and system, /usr/bin/time around `signoff sim`) are
+given in the following table, each cell with the old figure first.
+
+===========  ==============  ==============  ==============  ==============
+Bench        tt (s)          ss_cold (s)     ff_hot (s)      Total saved
+===========  ==============  ==============  ==============  ==============
+hold_loop    436, 263        374, 236        343, 205        39%
+unity_loop   311, 238        269, 187        262, 187        27%
+cmfb_loop    480, 441        407, 371        438, 401        9%
+===========  ==============  ==============  ==============  ==============
+
+Over the three corners the benches took 2,529 CPU s against 3,321 s, 24%
+less. cmfb_loop saves the least, because it simulates 43.6 us against
+twice 22.8 us before.
+
 6 Logic and flow
 ================
 
