@@ -1127,8 +1127,8 @@ mismatch offset besides. The bound is now 50 mV, about 7 sigma above the
 tt mean and 15 mV above the worst ss_cold run, while a collapsed loop reads
 600 mV (5.12).
 
-5.8 Loop benches in one transient
----------------------------------
+5.15 Loop benches in one transient
+----------------------------------
 
 The three loop benches ran their deck twice, once with the voltage tones of
 Tian's probe and, after a reset, once with the current tones, so the supply

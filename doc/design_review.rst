@@ -276,8 +276,15 @@ on the schematic.
        stopping: a flop fell between clock edges in one long step while a
        replayed comparator edge ramped.
      - medium
-     - RESULT_G6_FIX
-     - RESULT_G6
+     - The logic run bounds its step over every replayed comparator edge
+       with corners 0.25 ns before, at and after its middle, as over the
+       clock edges. tools/power.py compares the logic run's 19 enables in
+       every period, the reference enables of the nine transfers and the
+       code with the analog run's, and fails on any difference
+       (doc/design_notes.rst 5.8, 5.9).
+     - power at tt: RESULT_POWER. On the same recorded trace the old
+       logic deck stopped on the replayed D10 edge at 39.20 us, and the
+       new one finished with code 819 and every enable equal.
    * - G8
      - fsm_check converted 1,217 inputs with no failure when C1CM and CDX
        were removed from the restore step, because the model ignores them.
