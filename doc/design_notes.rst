@@ -1435,15 +1435,15 @@ The model bench (tools/model.py) takes its parameters from two block decks
 at the corner, and tools/agree.py takes the same ones. The parameters are
 given in the following table.
 
-=======================  ======================================  ===================================
-Parameter                Block run                               Taken as
-=======================  ======================================  ===================================
-g, o_-1, o_0, o_+1       benches/model_residue.sp, 7 cycles      least-squares fit of tools/residue.py
-settling time constant   the same run, y 100 and 200 ns after    slowest cycle with a step over 50 mV
+=======================  ========================================  =====================================
+Parameter                Block run                                 Taken as
+=======================  ========================================  =====================================
+g, o\_-1, o\_0, o\_+1    benches/model_residue.sp, 7 cycles        least-squares fit of tools/residue.py
+settling time constant   the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
                          the rising edge of step 7
-thresholds               benches/cmp_threshold.sp, 8 trials     nominal sample, 2.2 mV resolution
-noise                    not built                               zero
-=======================  ======================================  ===================================
+thresholds               benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
+noise                    not built                                 zero
+=======================  ========================================  =====================================
 
 The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
 a ramp of 72,000 samples from -0.51 to +0.51 V, about 69 samples a code.
