@@ -34,14 +34,18 @@ class RunTest(unittest.TestCase):
 
     def test_signoff_dir_first_then_folder(self):
         run = "/p/build/signoff/cricyc/spec/conv2/tt"
-        self.assertEqual(cputime.run_of({"SIGNOFF_DIR": run}, "/p"), "cricyc/spec/conv2/tt")
-        self.assertEqual(cputime.run_of({}, run + "/"), "cricyc/spec/conv2/tt")
-        self.assertIsNone(cputime.run_of({}, "/p/build"))
-        self.assertIsNone(cputime.run_of({"SIGNOFF_DIR": ""}, "/tmp"))
+        self.assertEqual(cputime.run_of({"SIGNOFF_DIR": run}, "/p", "/p"), "cricyc/spec/conv2/tt")
+        self.assertEqual(cputime.run_of({}, run + "/", "/p"), "cricyc/spec/conv2/tt")
+        self.assertIsNone(cputime.run_of({}, "/p/build", "/p"))
+        self.assertIsNone(cputime.run_of({"SIGNOFF_DIR": ""}, "/tmp", "/p"))
+
+    def test_another_tree_is_left_out(self):
+        run = "/q/build/signoff/cricyc/spec/conv2/tt"
+        self.assertIsNone(cputime.run_of({"SIGNOFF_DIR": run}, run, "/p"))
 
     def test_fault_copy_is_named(self):
         run = "/var/tmp/signoff-ab12/cmfb_sign/build/signoff/cricyc/spec/startup/tt"
-        self.assertEqual(cputime.run_of({}, run), "copy cmfb_sign/cricyc/spec/startup/tt")
+        self.assertEqual(cputime.run_of({}, run, "/p"), "copy cmfb_sign/cricyc/spec/startup/tt")
 
 
 class TotalsTest(unittest.TestCase):

@@ -6,7 +6,8 @@
 
 'watch' samples /proc once a second while a check runs. A process belongs
 to the run folder named by its SIGNOFF_DIR, or else to the folder that it
-works in, when that lies in a build/signoff tree. Its user and system time
+works in, when that lies in the project's build/signoff tree or in a
+copy that signoff made to plant a fault. Its user and system time
 are read from /proc/PID/stat, the counters that /usr/bin/time reports for
 a child that has ended, and the last reading of each process counts. A process that
 lives less than a second between two readings is missed, and so is the
@@ -45,16 +46,17 @@ def stat_seconds(text):
     return (utime + stime) / TICK
 
 
-def run_of(environ, cwd):
+def run_of(environ, cwd, root):
     """The run folder that a process belongs to, or None.
 
-    Runs of the project itself lie under build/signoff/. signoff plants a
-    fault in a copy of the project under /var/tmp/signoff-*, so the copy's
-    own folder is kept in front of such a run.
+    Runs of the project at root lie under root/build/signoff/. signoff
+    plants a fault in a copy of the project under /var/tmp/signoff-*, so the
+    copy's own folder is kept in front of such a run.
     """
+    own = os.path.join(os.path.abspath(root), "build", "signoff") + "/"
     for place in (environ.get("SIGNOFF_DIR", ""), cwd):
         at = place.find(MARK)
-        if not place or at < 0:
+        if not place or at < 0 or not (place.startswith(own) or place.startswith(COPIES)):
             continue
         run = place[at + len(MARK):].rstrip("/")
         if place.startswith(COPIES):
@@ -69,8 +71,8 @@ def read_environ(data):
     return {key.decode(errors="replace"): value.decode(errors="replace") for key, value in pairs}
 
 
-def sample(seen):
-    """One reading of every process that belongs to a run."""
+def sample(root, seen):
+    """One reading of every process that belongs to a run of root."""
     for name in os.listdir("/proc"):
         if not name.isdigit():
             continue
@@ -84,7 +86,7 @@ def sample(seen):
             start = stat[stat.rfind(")") + 1:].split()[19]
         except (OSError, IndexError):
             continue
-        run = run_of(environ, cwd)
+        run = run_of(environ, cwd, root)
         if run is None:
             continue
         seen[(name, start)] = (run, stat_seconds(stat))
@@ -120,12 +122,12 @@ def totals(path):
     return found
 
 
-def watch(path, period=1.0):
+def watch(root, path, period=1.0):
     seen = {}
     stop = []
     signal.signal(signal.SIGTERM, lambda *_: stop.append(1))
     while not stop:
-        sample(seen)
+        sample(root, seen)
         write(seen, path)
         time.sleep(period)
     write(seen, path)
@@ -135,12 +137,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="action", required=True)
     watching = sub.add_parser("watch")
+    watching.add_argument("--root", default=".", help="the project's root")
     watching.add_argument("-o", "--output", required=True)
     reporting = sub.add_parser("report")
     reporting.add_argument("path")
     args = parser.parse_args(argv)
     if args.action == "watch":
-        watch(args.output)
+        watch(args.root, args.output)
         return 0
     try:
         found = totals(args.path)
