@@ -3,6 +3,10 @@ conv2: whole macro, two DC inputs
 * conv2.sp    whole macro on transistors, two DC inputs
 * ----------------------------------------------------------------------------
 
+* Sparse in place of the check's KLU. With KLU this deck stopped at 76.4 us
+* at ff_hot ('timestep too small', node vcm), and with Sparse the same deck
+* finished at every corner in the check of commit b497399.
+.option sparse
 .param tramp = 0.2u
 .param nconv = 2
 .param vin0  = 0.1255
