@@ -74,31 +74,30 @@ full scale gives 0 or 1023.
 5 Performance
 =============
 
-The figures below come from the sign-off check of README.md section 2:
-transistor rows from `.ci/run` on commit b497399, on the schematic with
-estimated wire loads, model rows from the reruns of commit dfc6aa9, and
-the power row from `signoff sim` of the power bench on commit 5ea5295.
-Rows still open are listed in signoff/pending with their reasons. The
-performance is given in the following table.
+The figures below come from the sign-off check of README.md section 2,
+`.ci/run` on commit 5c12e39, on the schematic with estimated wire loads,
+and the conv2 row at ff_hot from `signoff sim` of that bench on commit
+46608dc. Rows still open are listed in signoff/pending with their reasons.
+The performance is given in the following table.
 
 =============================================  ============  ===========  ===========  ===========  ==========
 Parameter                                      Limit         tt           ss_cold      ff_hot       Source
 =============================================  ============  ===========  ===========  ===========  ==========
 Conversion error, conv2 inputs (LSB)           2             1            1            1            schematic
 Conversion error, conv4 inputs (LSB)           2             0                                      schematic
-OTA gain (dB)                                  66 min        94.3         97.3         87.6         schematic
-Hold-step phase margin (deg)                   60 min        73.0         76.3         82.2         schematic
-Unity-feedback phase margin (deg)              45 min        95.9         97.7         106.5        schematic
-Common-mode loop phase margin (deg)            45 min        70.1         71.9         71.2         schematic
+OTA gain (dB)                                  66 min        94.3         96.7         87.6         schematic
+Hold-step phase margin (deg)                   60 min        73.3         76.4         82.3         schematic
+Unity-feedback phase margin (deg)              45 min        94.2         95.7         105.8        schematic
+Common-mode loop phase margin (deg)            45 min        70.1         72.9         70.4         schematic
 Hold settling to 0.25 mV (ns)                  350           208.5        231.9        221.9        schematic
 Residue offset, 3 sigma of 30 samples (LSB)    2             0.56                                   schematic
-Output common mode after start-up (mV)         20            4.6          10.5         4.6          schematic
+Output common mode after start-up (mV)         20            4.4          10.5         3.3          schematic
 Residue gain error (%)                         0.1           -0.080       -0.047       -0.118       schematic
 Comparator threshold, 3 sigma (mV)             60            23.5                                   schematic
 Total power (uW)                               60            27.69                                  schematic
-SNDR without noise (dB)                        56 min        61.4      61.6      60.9      model
-DNL (LSB)                                      0.5           0.20       0.17       0.28       model
-Model against transistor codes (LSB)           1             0       0       0       model
+SNDR without noise (dB)                        56 min        61.4         61.6         60.9         model
+DNL (LSB)                                      0.5           0.20         0.17         0.28         model
+Model against transistor codes (LSB)           1             0            0            0            model
 =============================================  ============  ===========  ===========  ===========  ==========
 
 The residue gain error misses its 0.1% at ff_hot. Of the 27.69 uW at tt,

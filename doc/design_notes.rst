@@ -1056,6 +1056,18 @@ side by side) gave t_settle_ns = 208.52 with KLU against 208.53 without,
 and 194.5 against 214.1 CPU s. KLU breaks .noise analyses, so a .noise deck
 must select Sparse with `.option sparse` before its analysis.
 
+In the .ci/run of commit 5c12e39 every run finished with KLU except conv2
+at ff_hot, which stopped at 76.4 us ('timestep too small', node vcm) in
+its second conversion. Stops are chaotic, and a change of solver changes
+the step sequence of every run. benches/conv2.sp therefore selects Sparse
+again with its own `.option sparse`, after the [spice] options, and the
+same deck with Sparse finished at every corner in the check of commit
+b497399. `signoff sim signoff/cricyc.toml conv2 --corner ff_hot` on commit
+46608dc gave error_lsb = 1 and code_diff_lsb = 0 in 1,202 CPU s. The power
+bench took 1,818 CPU s in that check against 979 s in a run with Sparse on
+a machine loaded differently, so KLU may slow the logic run of the 3,000
+stdcell transistors, which was not measured side by side.
+
 5.14 Edge comb every 1 ns
 -------------------------
 

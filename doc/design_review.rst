@@ -270,7 +270,9 @@ on the schematic.
        5.12, 5.14).
      - offset with tests/faults/cmfb_sign.patch at tt: common mode 600 mV
        off, the check cycle 500 mV off, vos_lsb = 1000, so the row fails.
-       RESULT_G1
+       The 30 samples of the check gave 0.56 LSB at 3 sigma, as before,
+       with the common mode within 20.8 mV of vcm and the check cycle
+       within 0.45 mV of 2 y7 - Vref (.ci/run of commit 5c12e39).
    * - G6
      - The power bench's logic run read code 817 against 819 without
        stopping: a flop fell between clock edges in one long step while a
@@ -282,7 +284,8 @@ on the schematic.
        every period, the reference enables of the nine transfers and the
        code with the analog run's, and fails on any difference
        (doc/design_notes.rst 5.8, 5.9).
-     - power at tt: RESULT_POWER. On the same recorded trace the old
+     - power at tt: 27.69 uW against 60 (stretch 35), code 819 in both
+       runs (.ci/run of commit 5c12e39). On the same recorded trace the old
        logic deck stopped on the replayed D10 edge at 39.20 us, and the
        new one finished with code 819 and every enable equal.
    * - G8
@@ -293,7 +296,8 @@ on the schematic.
        period of every conversion, and tests/faults/fsm_restore.patch
        plants that slip (doc/design_notes.rst 6.2).
      - fsm_check: 0 failures over 1,217 inputs and 60,850 periods.
-       fsm_restore gives 21,906 failures and fsm_weight 928. RESULT_G8
+       fsm_restore gives 21,906 failures and fsm_weight 928, and signoff
+       counts both as caught (.ci/run of commit 5c12e39).
    * - G9
      - The check repeated work: conv2 twice at every corner, the loop
        benches' history twice, startup 52.5 periods for a figure read
@@ -304,5 +308,14 @@ on the schematic.
        windows in one transient. startup ends after D2. KLU in every
        transient deck. Four sampling periods in the offset bench and a
        1 ns comb were tried and rejected (doc/design_notes.rst 5.10 to
-       5.14, RESULT_G9_NOTES).
-     - RESULT_G9
+       5.14).
+     - make check took 21,373 CPU s (356 CPU minutes) on 8 cores of one
+       AMD EPYC machine in the .ci/run of commit 5c12e39, against 180 CPU
+       minutes, so check_cpu stays in signoff/pending. Side by side on
+       that machine: startup 504 to 230 CPU s at tt, the three loop
+       benches 3,321 to 2,529 CPU s over the corners, settle 9% less with
+       KLU, and conv2's second transistor conversion at each corner gone.
+       The loop margins moved by at most 0.28 degrees in hold_loop, but by
+       up to 2.0 degrees in step 1 of unity_loop and 1.1 degrees in step 7
+       of cmfb_loop, where the old benches read the loop before it had
+       settled from power-up (doc/design_notes.rst 5.15).
