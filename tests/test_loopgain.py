@@ -156,7 +156,7 @@ def edit(path, old, new):
         handle.write(text.replace(old, new, 1))
 
 
-class LoopGainTest(unittest.TestCase):
+class RunFolder(unittest.TestCase):
 
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -166,13 +166,19 @@ class LoopGainTest(unittest.TestCase):
         return {name: (phase_margin, crossing)
                 for name, phase_margin, crossing in loopgain.analyse(self.folder)}
 
-    def test_gain_at_each_tone(self):
-        write_run(self.folder, HELD)
+    def assert_gains(self, cases, tolerance):
         found = gains(self.folder)
-        for name, *_, scale in HELD:
+        for name, *_, scale in cases:
             for frequency, gain in found[name]:
                 expected = scale * true_gain(frequency)
-                self.assertLess(abs(gain / expected - 1), 1e-3, f"{name} at {frequency:g} Hz")
+                self.assertLess(abs(gain / expected - 1), tolerance, f"{name} at {frequency:g} Hz")
+
+
+class LoopGainTest(RunFolder):
+
+    def test_gain_at_each_tone(self):
+        write_run(self.folder, HELD)
+        self.assert_gains(HELD, 1e-3)
 
     def test_margins_of_known_loops(self):
         write_run(self.folder, HELD)
@@ -268,23 +274,11 @@ class LoopGainTest(unittest.TestCase):
             self.assertNotEqual(loopgain.main([self.folder]), 0, new)
 
 
-class ClockedLoopTest(unittest.TestCase):
-
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.setup_path = os.path.join(self.folder, "loop_setup.txt")
-
-    def analyse(self):
-        return {name: (phase_margin, crossing)
-                for name, phase_margin, crossing in loopgain.analyse(self.folder)}
+class ClockedLoopTest(RunFolder):
 
     def test_gain_under_drifting_ripple(self):
         write_run(self.folder, CLOCKED, first=0.0, drift="linear")
-        found = gains(self.folder)
-        for name, *_, scale in CLOCKED:
-            for frequency, gain in found[name]:
-                expected = scale * true_gain(frequency)
-                self.assertLess(abs(gain / expected - 1), 1e-4, f"{name} at {frequency:g} Hz")
+        self.assert_gains(CLOCKED, 1e-4)
 
     def test_margins_of_known_loops(self):
         write_run(self.folder, CLOCKED, first=0.0, drift="linear")
