@@ -1063,7 +1063,10 @@ the step sequence of every run. benches/conv2.sp therefore selects Sparse
 again with its own `.option sparse`, after the [spice] options, and the
 same deck with Sparse finished at every corner in the check of commit
 b497399. `signoff sim signoff/cricyc.toml conv2 --corner ff_hot` on commit
-46608dc gave error_lsb = 1 and code_diff_lsb = 0 in 1,202 CPU s. The power
+46608dc gave error_lsb = 1 and code_diff_lsb = 0 in 1,202 CPU s. On commit 2ce1711 the
+tt and ss_cold runs gave the same figures. The choice rests on these
+finished runs of one deck, which ngspice repeats exactly, and not on a stop
+census, so a change of that deck or its circuit rolls the dice again. The power
 bench took 1,818 CPU s in that check against 979 s in a run with Sparse on
 a machine loaded differently, so KLU may slow the logic run of the 3,000
 stdcell transistors, which was not measured side by side.
