@@ -29,11 +29,11 @@ PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*6 stor
 PLAN_unity_loop := sample*14 hold compare store transfer:0 restore*6
 PLAN_cmfb_loop  := sample*2 residue*8 restore*8 sample*20 residue*8 restore*8
 
-.PHONY: all build convert test check crossings plots clean
+.PHONY: all build convert test check crossings plots clean layout
 
 all: build
 
-build: build/fsm_top.so build/fsm_cells.sp $(COMBS) $(SEQUENCES:%=build/seq/seq_%.inc)
+build: build/fsm_top.so build/fsm_cells.sp $(COMBS) $(SEQUENCES:%=build/seq/seq_%.inc) layout
 
 # FSM for d_cosim; vlnggen names the object after its first .v file
 build/fsm_top.so: $(RTL)
@@ -70,6 +70,22 @@ build/comb_ramp_1us.inc: tools/combgen.py Makefile
 build/seq/seq_%.inc: tools/stepgen.py Makefile
 	mkdir -p build/seq
 	$(PYTHON) tools/stepgen.py "$(PLAN_$*)" --title seq_$*.inc -o $@
+
+# Drawn core and the schematic that it is compared with. The GDS is always
+# drawn again, because a planted fault patches the script in a copy.
+CORE_FILES := spice/ota.sp spice/cmfb.sp spice/scnet.sp spice/core.sp
+
+layout: build/schematic/core.sp
+	mkdir -p build/gds
+	rm -f build/gds/core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r layout/core.py \
+	  -rd output=build/gds/core.gds > build/gds/core.log 2>&1 || { cat build/gds/core.log; exit 1; }
+	test -f build/gds/core.gds || { cat build/gds/core.log; exit 1; }
+	tail -1 build/gds/core.log
+
+build/schematic/core.sp: tools/drawn_schematic.py $(CORE_FILES)
+	mkdir -p build/schematic
+	$(PYTHON) tools/drawn_schematic.py $(CORE_FILES) -o $@
 
 # One conversion of the whole macro at the typical corner
 convert: build
