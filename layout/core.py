@@ -226,24 +226,24 @@ T = [tap(f"tap{k}", "ptap", 10) for k in range(40)]
 N = [tap(f"ntap{k}", "ntap", 10) for k in range(20)]
 
 ROWS = [
-    dict(pairs=[("drp2", "drn2"), ("drp1", "drn1"), ("dcm1", "dcm2")], centre=[]),
-    dict(pairs=[("CXA", "CXB"), ("CCA", "CCB"), ("CAA", "CAB")], centre=["CB", "CBC", "CA"]),
-    dict(pairs=[("RZA", "RZB"), (T[0], T[1]), ("MNA", "MNB"), ("MQA", "MQB"), ("MXAN", "MXBN"), (T[2], T[3]),
+    dict(pairs=[("drp1", "drn1"), ("CCA", "CCB"), ("CAA", "CAB")], centre=["CB", "CBC", "CA"]),
+    dict(pairs=[(T[32], T[33]), ("MRT1", "MRT2"), (T[34], T[35]), ("CXA", "CXB"), ("RZA", "RZB"), (T[0], T[1]), ("MNA", "MNB"), ("MQA", "MQB"), ("MXAN", "MXBN"), (T[2], T[3]),
                 ("MXAP", "MXBP"), ("MPA", "MPB"), ("MLA", "MLB"), (N[0], N[1])],
          centre=["MCD", "MBP", "MC1", N[2], "MC2", "MC3", "MVB", "MSP"]),
-    dict(pairs=[(T[22], T[23]), ("MRA4", "MRB4"), (T[24], T[25]), ("MRA3", "MRB3"), (T[4], T[5]), ("MKA", "MKB"), ("MCA", "MCB"), ("M1A", "M1B")],
+    dict(pairs=[(T[22], T[23]), ("MRA4", "MRB4"), (T[24], T[25]), ("MRA3", "MRB3"), (T[4], T[5]), ("MKA", "MKB"), ("MCA", "MCB")],
          centre=[T[6], "MT", "MB", "MSD", T[21], "MSR", "MCM", "MBN", "MBR", "MBC", "MVT", "MVD", T[7]]),
     dict(pairs=[(T[26], T[27]), ("MRA2", "MRB2"), (T[28], T[29]), ("MRA1", "MRB1"), (T[8], T[9]), ("CSP", "CSN"), ("CRP", "CRN"),
                 ("MP1N", "MN1N"), ("MP2N", "MN2N"), ("MP2C", "MN2C"), ("MP1R", "MN1R"), (T[10], T[11]),
-                ("MP1P", "MN1P"), ("MP2P", "MN2P"), (N[3], N[4])],
-         centre=[T[30], "MRT1", T[12], "MRT2", T[31]]),
-    dict(pairs=[(T[13], T[14])] + both("", "a", "rz", "rp", "rn")[0::2] + both("", "b", "c2c", "c2y", "dy", "dc")[0::2]
+                ("MP1P", "MN1P"), ("MP2P", "MN2P")], centre=[N[3]]),
+    dict(pairs=[("drp2", "drn2"), ("dcm1", "dcm2"), (T[13], T[14])] + both("", "a", "rz", "rp", "rn")[0::2]
+         + both("", "b", "c2c", "c2y", "dy", "dc")[0::2]
          + [(T[15], T[16]), (N[9], N[10])] + both("", "a", "rz", "rp", "rn")[1::2]
          + both("", "b", "c2c", "c2y", "dy", "dc")[1::2], centre=[N[5]]),
     dict(pairs=units(["c11", "c21", "cd1", "c12", "c22", "cd2"]), centre=[]),
-    dict(pairs=[(T[17], T[18])] + both("", "x1", "x2", "dx", "c1c", "u", "ni", "ci", "no", "co")[0::2]
-         + [(T[19], T[20]), (N[11], N[12])] + both("", "x1", "x2", "dx", "c1c", "u", "ni", "ci", "no", "co")[1::2],
-         centre=[N[7]]),
+    dict(pairs=[(N[11], N[12])] + both("", "x1", "x2", "dx", "c1c", "u")[1::2]
+         + [(N[13], N[14]), (T[17], T[18])] + both("", "x1", "x2", "dx", "c1c", "u", "no", "co", "ni", "ci")[0::2]
+         + [(T[19], T[20]), (N[15], N[16])] + both("", "no", "co", "ni", "ci")[1::2]
+         + [(N[17], N[18]), (T[37], T[38]), ("M1A^", "M1B^")], centre=[T[36]]),
     dict(pairs=[(a + "^", b + "^") for a, b in units(["cd3", "c23", "c13", "cd4", "c24", "c14"])], centre=[]),
 ]
 
@@ -480,32 +480,62 @@ for channel, pins in pins_of.items():
     for net, x, *_ in pins:
         nets.setdefault(net, {}).setdefault(channel, []).append(x)
 
+# Mirror partners of the nets, from the terminals of the mirrored devices;
+# a net that two pairs would map differently has none
+partner, clashes = {}, set()
+for row in ROWS:
+    for left, right in row["pairs"]:
+        one, other = DEVICES[left.rstrip("^")], DEVICES[right.rstrip("^")]
+        for key in ("d", "g", "s", "top", "bottom", "a", "b", "net"):
+            if key in one:
+                for a, b in ((one[key], other[key]), (other[key], one[key])):
+                    if partner.setdefault(a, b) != b:
+                        clashes.add(a)
+for net in list(clashes):
+    clashes.add(partner.get(net))
+partner = {a: b for a, b in partner.items() if a not in clashes and b not in clashes}
+
+
+def mirrored(net):
+    """The partner of a net on the other side, if it is another net."""
+    other = partner.get(net)
+    return other if other not in (None, net) and partner.get(other) == net else None
+
+
 trunks = {}         # net -> (x, first channel, last channel)
-for net in sorted(nets, key=lambda n: -(max(nets[n]) - min(nets[n]))):
+
+
+def free_column(x, first, last):
+    if any(abs(x - other) < 0.7 for row in range(first, last) for other in blocked_rows.get(row, [])):
+        return False
+    return not any(abs(x - other) < TRACK - 0.01 and not (last < a or b < first) for other, a, b in trunks.values())
+
+
+for net in sorted(nets, key=lambda n: (-(max(nets[n]) - min(nets[n])), n)):
     channels = nets[net]
-    if len(channels) < 2:
+    if len(channels) < 2 or net in trunks:
         continue
     first, last = min(channels), max(channels)
+    other = mirrored(net)
     xs = sorted(x for pins in channels.values() for x in pins)
     start = xs[len(xs) // 2]
-    for step in range(2000):
+    for step in range(4000):
         x = round(start + TRACK * ((step + 1) // 2) * (1 if step % 2 else -1), 3)
-        crossed = range(first, last)
-        if any(abs(x - other) < 0.7 for row in crossed for other in blocked_rows.get(row, [])):
+        if other and abs(x) < TRACK / 2:
             continue
-        if any(abs(x - other) < TRACK - 0.01 and not (last < a or b < first) for other, a, b in trunks.values()):
-            continue
-        if any(abs(x - px) < 0.5 for pins in channels.values() for px in pins if False):
-            continue
-        trunks[net] = (x, first, last)
-        break
+        if free_column(x, first, last) and (not other or free_column(-x, first, last)):
+            trunks[net] = (x, first, last)
+            if other:
+                trunks[other] = (-x, first, last)
+            break
     else:
         raise RuntimeError(f"no free trunk column for {net}")
 
 
 def assign_tracks(channel):
     """Tracks from the channel's bottom, by left edge, with pins from above
-    on higher tracks than pins from below at the same column."""
+    on higher tracks than pins from below at the same column. A net and its
+    mirror partner share a track where their spans allow it."""
     spans = {}
     for net, x, *_ in pins_of.get(channel, []):
         low, high = spans.get(net, (x, x))
@@ -522,19 +552,34 @@ def assign_tracks(channel):
         for lower, x_up in ups:
             if upper != lower and abs(x_down - x_up) < 0.7:
                 below[upper].add(lower)
+
+    # items: one net, or a net with its partner on the same track
+    items, taken = [], set()
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        if net in taken:
+            continue
+        other = mirrored(net)
+        group = [net]
+        if other in spans and other not in taken:
+            (a, b), (c, d) = spans[net], spans[other]
+            apart = b + TRACK < c or d + TRACK < a
+            if apart and other not in below[net] and net not in below[other]:
+                group.append(other)
+        taken.update(group)
+        items.append(group)
+
     track, placed_at = 0, {}
     while len(placed_at) < len(spans):
-        ready = sorted((net for net in spans if net not in placed_at and all(other in placed_at and placed_at[other] < track for other in below[net])),
-                       key=lambda n: spans[n][0])
-        if not ready and all(net in placed_at or any(o not in placed_at for o in below[net]) for net in spans):
-            stuck = [net for net in spans if net not in placed_at]
-            if not any(all(o in placed_at for o in below[n]) for n in stuck):
-                raise RuntimeError(f"channel {channel}: cyclic column constraints among {stuck}")
-        end = None
-        for net in ready:
-            if end is None or spans[net][0] > end + TRACK:
-                placed_at[net] = track
-                end = spans[net][1]
+        ready = [group for group in items if group[0] not in placed_at and
+                 all(o in placed_at and placed_at[o] < track for net in group for o in below[net])]
+        if not ready and track > len(spans) + 1:
+            raise RuntimeError(f"channel {channel}: cyclic column constraints among {[n for n in spans if n not in placed_at]}")
+        used = []
+        for group in sorted(ready, key=lambda g: min(spans[n][0] for n in g)):
+            if all(spans[n][1] + TRACK < low or high + TRACK < spans[n][0] for n in group for low, high in used):
+                for net in group:
+                    placed_at[net] = track
+                    used.append(spans[net])
         track += 1
     return placed_at, spans, track
 
@@ -646,6 +691,19 @@ for net in PORTS:
         raise RuntimeError(f"the port {net} has no wire")
     channel, (low, high) = found[0]
     top.shapes(layer(LABEL_METAL3)).insert(pya.DText(net, pya.DTrans((low + high) / 2, track_y(channel, net))))
+
+for index, (entries, height) in enumerate(row_entries):
+    extent = pya.DBox()
+    for name, trans in entries:
+        extent += draw(name)[0].dbbox().transformed(trans)
+    print(f"row {index}: {extent.width():.1f} um x {height:.1f} um")
+
+for net in globals().get("show", "").split():
+    for channel, (assigned, spans, count) in tracks.items():
+        if net in assigned:
+            print(f"{net}: channel {channel} track {assigned[net]} of {count}, x {spans[net][0]:.1f} to {spans[net][1]:.1f}")
+    if net in trunks:
+        print(f"{net}: trunk at x {trunks[net][0]:.1f} from channel {trunks[net][1]} to {trunks[net][2]}")
 
 output = globals().get("output", "build/gds/core.gds")
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
