@@ -232,9 +232,9 @@ ROWS = [
          centre=["MCD", "MBP", "MC1", N[2], "MC2", "MC3", "MVB", "MSP"]),
     dict(pairs=[(T[22], T[23]), ("MRA4", "MRB4"), (T[24], T[25]), ("MRA3", "MRB3"), (T[4], T[5]), ("MKA", "MKB"), ("MCA", "MCB")],
          centre=[T[6], "MT", "MB", "MSD", T[21], "MSR", "MCM", "MBN", "MBR", "MBC", "MVT", "MVD", T[7]]),
-    dict(pairs=[(T[26], T[27]), ("MRA2", "MRB2"), (T[28], T[29]), ("MRA1", "MRB1"), (T[8], T[9]), ("CSP", "CSN"), ("CRP", "CRN"),
-                ("MP1N", "MN1N"), ("MP2N", "MN2N"), ("MP2C", "MN2C"), ("MP1R", "MN1R"), (T[10], T[11]),
-                ("MP1P", "MN1P"), ("MP2P", "MN2P")], centre=[N[3]]),
+    dict(pairs=[(T[26], T[27]), ("MRA2", "MRB2"), (T[28], T[29]), ("MRA1", "MRB1"), (T[8], T[9]), ("CSP^", "CSN^"), ("CRP^", "CRN^"),
+                ("MP1N^", "MN1N^"), ("MP2N^", "MN2N^"), ("MP2C^", "MN2C^"), ("MP1R^", "MN1R^"), (T[10], T[11]),
+                ("MP1P^", "MN1P^"), ("MP2P^", "MN2P^")], centre=[N[3]]),
     dict(pairs=[("drp2", "drn2"), ("dcm1", "dcm2"), (T[13], T[14])] + both("", "a", "rz", "rp", "rn")[0::2]
          + both("", "b", "c2c", "c2y", "dy", "dc")[0::2]
          + [(T[15], T[16]), (N[9], N[10])] + both("", "a", "rz", "rp", "rn")[1::2]
