@@ -1557,3 +1557,168 @@ agree.code_diff_lsb      0       0       0
 
 With the fault dnl_lsb was 0.464, 0.5801 and 0.5947 at tt, ss_cold and
 ff_hot, so the fault passes the 0.5 LSB row at two corners and is caught.
+
+8 Layout
+========
+
+The core is drawn by layout/core.py, a KLayout script that places the
+kit's PCells one at a time and draws every wire itself (`make layout`
+writes build/gds/core.gds). The devices stand in rows. Each row holds the
+p-side devices left of the centre line and their n-side partners mirrored
+on the right, with the unpaired devices on the line. A transistor's drain
+and source leave at the top of its strips and its gate through a poly bar
+below the active area. A capacitor's top plate leaves upward through
+TopMetal1 and its bottom plate downward, and a device drawn flipped faces
+the other way. Every pin runs on Metal2 into the channel above or below
+its row, where its net has a Metal3 track, and a net that reaches several
+channels has a Metal4 trunk. A net and its mirror partner share a track
+and take mirrored trunk columns, so both sides are wired alike.
+
+The summing nodes meet the capacitor units at their top plates, in the
+channels on both sides of the summing switch row. That row holds the X,
+CDX, C1CM and U switches, the crossbar and, on the centre line, the input
+pair, whose gates face the crossbar's channel. The rows are given in the
+following table, from the bottom.
+
+===  ===========================================================================
+Row  Devices
+===  ===========================================================================
+0    XCCA, XCCB, XCAA, XCAB, XCB, XCBC, the CMFB's XCA, XDRP1, XDRN1
+1    XMRT1, XMRT2, XCXA, XCXB, XRZA, XRZB, output stage, CX switches, XMLA, XMLB,
+     XMCD, XMBP, XMC1 to XMC3, XMVB, XMSP
+2    XMRA3, XMRA4, XMRB3, XMRB4, keepers, cascodes, tail, boost device, XMSD,
+     XMSR, XMCM, XMBN, XMBR, XMBC, XMVT, XMVD
+3    XMRA1, XMRA2, XMRB1, XMRB2, the CMFB's capacitors and switches (flipped)
+4    XDRP2, XDRN2, XDCM1, XDCM2, switches A, RZ, RP, RN, B, C2CM, C2Y, CDY, CDCM
+5    units 1 and 2 of C1, C2 and CD on each side, top plates up
+6    switches X (C1 and C2), CDX, C1CM, U, the crossbar, XM1A, XM1B
+7    units 3 and 4 of C1, C2 and CD on each side, top plates down
+===  ===========================================================================
+
+signoff/core.toml compares the drawing with build/schematic/core.sp, which
+tools/drawn_schematic.py writes from spice/ota.sp, cmfb.sp, scnet.sp and
+core.sp without their 24 cparasitic estimates, because the extracted
+wiring takes their place. signoff/cricyc.toml still simulates the schematic
+core with the estimates. The PCells draw drain and source ends of 0.34 um
+where the schematic's as and ad assume 0.29 um, so a 12 um switch device
+has junction areas of 4.08 um2 in the extracted netlist against 3.48 um2
+in the schematic.
+
+The drawing of commit bc94451 gave the figures below. The margins come from
+`signoff sim signoff/core.toml hold_loop --corner CORNER` on its extracted
+netlist (Magic, capacitance only), and the CPU seconds are user and system
+time from /usr/bin/time on this machine (8 cores, AMD EPYC, shared with
+other runs).
+
+===============================================  ==================================
+Figure                                           Drawing of commit bc94451
+===============================================  ==================================
+size                                             209.42 um x 240.71 um (50,409 um2)
+drc (kit's KLayout deck, maximal rules)          no violation
+lvs                                              174 devices and 52 ports match
+layout fault layout_c1c2                         caught by lvs
+hold_phase_margin at tt, ss_cold, ff_hot         70.31, 72.96, 79.59 deg (step 8)
+step 7 margin at tt, ss_cold, ff_hot             80.98, 83.77, 88.04 deg
+output common mode at 13.8 us, tt                0.604 V (schematic core 0.601 V)
+hold_loop CPU at tt, ss_cold, ff_hot             261.4, 263.0, 308.8 s
+===============================================  ==================================
+
+tools/summing_caps.py reads the wiring capacitance of each net from the
+extracted netlist. Summed over the nets that form one summing node in
+step 7 (x, C1's and C2's top plates and the OTA input on the normal
+crossbar), the wiring adds 149.0 fF on the p side and 143.0 fF on the n
+side, of which 31.5 and 33.5 fF go to vss and 20.0 fF to the other input.
+The output lines (on, y) carry 151.3 and 158.8 fF, against 11 fF of
+estimates in the schematic. The same bench on the schematic core
+(`signoff sim signoff/cricyc.toml hold_loop --corner tt`, commit 9c739e0)
+gave 73.3 degrees in 250.3 CPU s.
+
+8.1 PCell library absent in batch mode
+--------------------------------------
+
+`klayout -b` runs no autorun macros, so the kit's library SG13_dev was not
+registered and the script stopped at its first capacitor ("the kit has no
+PCell cmim"). The script now imports the kit's sg13g2_pycell_lib from
+$PDK_ROOT when the library is missing, so that `-b` and `-zz` both draw.
+
+8.2 Lone pads under the area rules
+----------------------------------
+
+The first DRC run found 40 M1.d errors at the via pads on the strips of
+the 0.15 um and 0.3 um wide devices, and 86 M3.d and M4.d errors at the
+pads between the vias of each capacitor pin, which stand alone. Metal1
+pads are now 0.32 um and the middle pads of a via stack 0.4 um square.
+
+8.3 Pseudo-resistor gates left open
+-----------------------------------
+
+For the 0.15 um wide, 20 um long devices the PCell ends the poly 0.105 um
+below the active area instead of 0.18 um, and the gate bar, which stopped
+at -0.15 um, left a 45 nm gap (10 Gat.b errors). LVS found vdd short of
+ten gates. The bar now overlaps each gate's own end by 30 nm.
+
+8.4 Tie reach and the kit's n-tap
+---------------------------------
+
+LU.a failed 8 times on the runs of nine switch PMOS, which had one n-tap at
+their inner end, and NBL.b failed where two mirrored n-taps met on the
+centre line 0.52 um apart, because ntap1 draws nBuLay (1.5 um spacing).
+Every PMOS run now has an n-tap at both ends, a row whose halves meet at
+the centre line has one n-tap on the line, and the script stops when an
+NMOS or PMOS lies beyond 18 um of a tie in its row (LU.b and LU.a allow
+20 um).
+
+8.5 Notches at neighbouring vias
+--------------------------------
+
+Two vias of one net closer than a pitch left notches between their pads
+(14 M3.b, 6 M2.b and 4 V2.b errors): a pin's via beside the trunk's via on
+one track, and two pins of one net that meet a track from both sides at
+nearly the same column. The first fix, a Metal2 bar between the two via
+centres, left 8 M2.a errors at its corners. Tracks are now as wide as a
+pad (0.29 um), and such pins share one via, joined by a Metal2 bar that
+covers both pads.
+
+8.6 Inputs far from the crossbar
+--------------------------------
+
+The first drawing (commit 79eb721, 216.14 um x 250.94 um) placed the input
+pair in the first-stage row, five channels below the crossbar, so the OTA
+inputs ran on Metal4 trunks of about 100 um. Its tracks and trunks were
+assigned without regard to the mirror, so the two sides differed (x had
+8.03 fF to vss on the p side and 2.79 fF on the n side). The input pair
+now stands beside the crossbar with its gates facing the crossbar's
+channel, the crossbar devices sit next to it, the decoupling capacitors
+fill the rows beside the transistors, and mirror partners share tracks
+and take mirrored trunks. The drawings gave the figures below (extracted,
+hold_loop as above, commit bc94451 being the fix of 8.7).
+
+==================================================  ===============  ===============  ===============
+Figure                                              commit 79eb721   commit 9c739e0   commit bc94451
+==================================================  ===============  ===============  ===============
+size (um)                                           216.14 x 250.94  209.42 x 239.51  209.42 x 240.71
+summing node wiring, p and n side (fF)              146.4, 140.5     149.0, 143.0     149.0, 143.0
+output line wiring (on and y), p and n side (fF)    135.1, 131.9     157.3, 165.8     151.3, 158.8
+hold_phase_margin at tt (deg)                       68.94            70.66            70.31
+hold_phase_margin at ss_cold (deg)                  71.77            73.18            72.96
+hold_phase_margin at ff_hot (deg)                   not run          79.32            79.59
+hold_loop CPU at tt, ss_cold (s)                    278.6, 291.6     224.2, 250.4     261.4, 263.0
+==================================================  ===============  ===============  ===============
+
+The summing-node wiring did not fall, because the shorter inputs were
+offset by longer X and top-plate tracks in the crossbar's channel, and the
+output lines grew. Every run of the three drawings kept the 60 degree row.
+Settling, residue and start-up have not been run on any extracted netlist.
+
+8.7 CMFB node beside the switch gate lines
+------------------------------------------
+
+In the drawing of commit 9c739e0 the CMFB's pins faced up into the channel
+of the reference switches' gates, and cmc ran beside g_c2y and g_cdy
+(7.82 and 7.71 fF). Each edge of those single lines kicked cmc, and the
+extracted tt hold run held the output common mode at 0.648 V, 3 us into
+step 7, against 0.601 V on the schematic core. The CMFB's switches and
+capacitors are now drawn flipped, so that cmc runs in the channel below
+its row, where no gate line of the network runs. Its largest couplings are
+now vss (8.15 fF), vcm (4.72 fF) and vcn (4.26 fF), and the tt run holds the
+common mode at 0.604 V.

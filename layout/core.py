@@ -2,8 +2,9 @@
 # core.py    drawn core: OTA, CMFB and switched-capacitor network
 # ----------------------------------------------------------------------------
 
-# Run in KLayout's batch mode with the kit's PCells on KLAYOUT_PATH:
-#   klayout -zz -r layout/core.py -rd output=build/gds/core.gds
+# Run in KLayout's batch mode (make layout):
+#   klayout -b -r layout/core.py -rd output=build/gds/core.gds
+# and -rd show="net ..." prints the tracks and trunks of those nets.
 
 import os
 import sys
@@ -209,13 +210,13 @@ PORTS = ("vdd vss ibias vinp vinn vrefp vrefn vcm oap oan onp onn yp yn icmp1 ic
 
 # Rows from the bottom. Each row lists its p-side devices from the outside
 # in, each with its n-side mirror, and then the devices on the centre line.
-# A name ending in "^" is flipped, so that its gate (or top plate) faces
-# down and its drain and source (or bottom plate) face up.
+# A name ending in "^" is flipped, so that its drain and source (or a
+# capacitor's top plate) face down and its gate (or bottom plate) faces up.
 
 
-def both(key, *names):
-    """Both devices of a switch on each side, as mirrored pairs."""
-    return [(SWITCHES["p"][name][k] + key, SWITCHES["n"][name][k] + key) for name in names for k in (0, 1)]
+def both(*names):
+    """Both devices of each switch, NMOS then PMOS, as mirrored pairs."""
+    return [(SWITCHES["p"][name][k], SWITCHES["n"][name][k]) for name in names for k in (0, 1)]
 
 
 def units(names):
@@ -235,14 +236,14 @@ ROWS = [
     dict(pairs=[(T[26], T[27]), ("MRA2", "MRB2"), (T[28], T[29]), ("MRA1", "MRB1"), (T[8], T[9]), ("CSP^", "CSN^"), ("CRP^", "CRN^"),
                 ("MP1N^", "MN1N^"), ("MP2N^", "MN2N^"), ("MP2C^", "MN2C^"), ("MP1R^", "MN1R^"), (T[10], T[11]),
                 ("MP1P^", "MN1P^"), ("MP2P^", "MN2P^")], centre=[N[3]]),
-    dict(pairs=[("drp2", "drn2"), ("dcm1", "dcm2"), (T[13], T[14])] + both("", "a", "rz", "rp", "rn")[0::2]
-         + both("", "b", "c2c", "c2y", "dy", "dc")[0::2]
-         + [(T[15], T[16]), (N[9], N[10])] + both("", "a", "rz", "rp", "rn")[1::2]
-         + both("", "b", "c2c", "c2y", "dy", "dc")[1::2], centre=[N[5]]),
+    dict(pairs=[("drp2", "drn2"), ("dcm1", "dcm2"), (T[13], T[14])] + both("a", "rz", "rp", "rn")[0::2]
+         + both("b", "c2c", "c2y", "dy", "dc")[0::2]
+         + [(T[15], T[16]), (N[9], N[10])] + both("a", "rz", "rp", "rn")[1::2]
+         + both("b", "c2c", "c2y", "dy", "dc")[1::2], centre=[N[5]]),
     dict(pairs=units(["c11", "c21", "cd1", "c12", "c22", "cd2"]), centre=[]),
-    dict(pairs=[(N[11], N[12])] + both("", "x1", "x2", "dx", "c1c", "u")[1::2]
-         + [(N[13], N[14]), (T[17], T[18])] + both("", "x1", "x2", "dx", "c1c", "u", "no", "co", "ni", "ci")[0::2]
-         + [(T[19], T[20]), (N[15], N[16])] + both("", "no", "co", "ni", "ci")[1::2]
+    dict(pairs=[(N[11], N[12])] + both("x1", "x2", "dx", "c1c", "u")[1::2]
+         + [(N[13], N[14]), (T[17], T[18])] + both("x1", "x2", "dx", "c1c", "u", "no", "co", "ni", "ci")[0::2]
+         + [(T[19], T[20]), (N[15], N[16])] + both("no", "co", "ni", "ci")[1::2]
          + [(N[17], N[18]), (T[37], T[38]), ("M1A^", "M1B^")], centre=[T[36]]),
     dict(pairs=[(a + "^", b + "^") for a, b in units(["cd3", "c23", "c13", "cd4", "c24", "c14"])], centre=[]),
 ]
@@ -349,8 +350,7 @@ def draw_cap(name, spec):
     # bottom plate: from its lower margin, beside the top plate's column
     x = middle - min(3.0, side / 2 - 1.0)
     via_stack(cell, x, -0.3, 2, 5)
-    blocked = [(middle, side, island + 0.5), (x, -0.6, 0.0)]
-    return cell, [(spec["top"], middle, island, 1), (spec["bottom"], x, -0.3, -1)], blocked
+    return cell, [(spec["top"], middle, island, 1), (spec["bottom"], x, -0.3, -1)], [middle, x]
 
 
 def draw_res(name, spec):
@@ -384,27 +384,16 @@ def draw(name):
     if name in drawn:
         return drawn[name]
     spec = DEVICES[name]
-    if spec["kind"] in ("nmos", "pmos"):
-        cell, pins = draw_mos(name, spec)
-        blocked = []
-    elif spec["kind"] == "cap":
-        cell, pins, blocked = draw_cap(name, spec)
-    elif spec["kind"] == "rppd":
-        cell, pins = draw_res(name, spec)
-        blocked = []
+    if spec["kind"] == "cap":
+        drawn[name] = draw_cap(name, spec)
     else:
-        cell, pins = draw_tap(name, spec)
-        blocked = []
-    drawn[name] = cell, pins, blocked
+        builder = {"nmos": draw_mos, "pmos": draw_mos, "rppd": draw_res}.get(spec["kind"], draw_tap)
+        drawn[name] = (*builder(name, spec), [])
     return drawn[name]
 
 # ============================================================================
 # Placement
 # ============================================================================
-
-
-# Each placed device: name -> (cell, transformation without the row's height)
-placed = {}
 
 
 def is_well(name):
@@ -430,22 +419,23 @@ def place_row(row):
     pairs = [((a.rstrip("^"), a.endswith("^")), (b.rstrip("^"), b.endswith("^"))) for a, b in row["pairs"]]
 
     # centre run
-    widths = [local(name, flip)[1] for name, flip in centre]
-    total = sum(widths) + sum(spacing(a[0], b[0]) for a, b in zip(centre, centre[1:]))
+    total = sum(local(name, flip)[1] for name, flip in centre)
+    total += sum(spacing(one[0], other[0]) for one, other in zip(centre, centre[1:]))
     x = -total / 2
-    for (name, flip), width in zip(centre, widths):
+    for k, (name, flip) in enumerate(centre):
         trans, width, tall = local(name, flip)
-        entries.append((name, pya.DTrans(x - (draw(name)[0].dbbox().transformed(trans).left), 0) * trans))
+        left = draw(name)[0].dbbox().transformed(trans).left
+        entries.append((name, pya.DTrans(x - left, 0) * trans))
         height = max(height, tall)
-        x += width + (spacing(name, centre[centre.index((name, flip)) + 1][0]) if (name, flip) != centre[-1] else 0)
+        x += width + (spacing(name, centre[k + 1][0]) if k + 1 < len(centre) else 0)
 
     # mirrored halves, inner pair first
     edge, inner = (-total / 2, centre[0][0]) if centre else (0.0, None)
     for (left, flip), (right, _) in reversed(pairs):
         trans, width, tall = local(left, flip)
         gap = spacing(left, inner) if inner else GAP / 2
-        box = draw(left)[0].dbbox().transformed(trans)
-        placed_left = pya.DTrans(edge - gap - box.right, 0) * trans
+        right_edge = draw(left)[0].dbbox().transformed(trans).right
+        placed_left = pya.DTrans(edge - gap - right_edge, 0) * trans
         entries.append((left, placed_left))
         entries.append((right, pya.DTrans(pya.DTrans.M90) * placed_left))
         edge, inner = edge - gap - width, left
@@ -472,7 +462,7 @@ for index, (entries, height) in enumerate(row_entries):
             facing = 1 if (trans * pya.DVector(0, direction)).y > 0 else -1
             channel = index + 1 if facing > 0 else index
             pins_of.setdefault(channel, []).append((net, point.x, index, point.y, facing))
-        for x, low, high in blocked:
+        for x in blocked:
             blocked_rows.setdefault(index, []).append((trans * pya.DPoint(x, 0)).x)
 
 nets = {}

@@ -40,6 +40,7 @@ The files are given in the following table.
 | phasegen | spice/phasegen.sp | non-overlapping phase driver with ordered openings |
 | adc | spice/adc.sp | adc_analog (all analog blocks and the enable buffers) and adc (with the FSM co-simulated through d_cosim) |
 | FSM | rtl/cyclic_fsm.sv, rtl/fsm_top.sv | conversion control and digital correction, code = (1024 + S) >> 1 |
+| layout | layout/core.py | the drawn core, from the kit's PCells (build/gds/core.gds, `make layout`) |
 | model | model/cricyc_model.sv, model/cricyc_bench.sv | real-number model of the analog part around the real FSM |
 | benches | benches/, tb/, flow/ | ngspice decks of the transistor rows, Icarus benches of the FSM, the OpenROAD flow of the FSM |
 | measurements | tools/ | loop gain, residue fit, FFT (spectrum.py), DNL and INL (linearity.py), the conv2, power and model benches, the CPU table of a check (cputime.py) |
@@ -50,9 +51,13 @@ The figures below come from `.ci/run` on commit 5c12e39 in a clean clone
 with an empty HOME (2026-12-22), whose `signoff run signoff/cricyc.toml` is
 the check of CI. They are schematic figures, with estimated wire loads, at
 the corners of the locked table (tt 1.20 V 27 C, ss_cold 1.14 V -20 C,
-ff_hot 1.32 V 85 C). The drawn core is kept out of the check until it
-settles (signoff/pending, core_layout), so there is no extracted figure yet,
-and hold_phase_margin and hold_settling are measured on the schematic core.
+ff_hot 1.32 V 85 C). The drawn core has its own configuration,
+signoff/core.toml, which judges its layout (DRC and LVS) and the hold
+margin of its extracted netlist, 70.31, 72.96 and 79.59 degrees at tt,
+ss_cold and ff_hot (`signoff sim signoff/core.toml hold_loop` on commit
+bc94451, doc/design_notes.rst 8). signoff/cricyc.toml still simulates the
+schematic core (signoff/pending, core_layout), so hold_phase_margin and
+hold_settling in the table are schematic figures.
 In that check conv2 stopped at ff_hot with KLU, so its deck now selects
 Sparse. The ff_hot figures of conv2 come from `signoff sim
 signoff/cricyc.toml conv2 --corner ff_hot` on commit 46608dc, which ran the
@@ -117,6 +122,7 @@ The main commands are given in the following table.
 |---|---|
 | `make convert VIN=0.3` | builds the FSM and converts one differential DC input with the whole macro on transistors at tt, printing the code and the ideal code |
 | `make check` | the test command: builds everything from source, runs the unit tests and then `signoff run` on each configuration in signoff/ |
+| `make layout` | draws the core into build/gds/core.gds and writes the schematic that it is compared with (build/schematic/core.sp) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make fsm-check`, `make reset`, `make flow` | the FSM's self-checking and reset benches in Icarus, and the OpenROAD flow of the FSM |
 | `make plots RUN=build/signoff/cricyc SOURCE=...` | draws the datasheet's curves from a finished check into doc/ (tools/plots.py) |
