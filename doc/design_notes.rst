@@ -1631,7 +1631,9 @@ side, of which 31.5 and 33.5 fF go to vss and 20.0 fF to the other input.
 The output lines (on, y) carry 151.3 and 158.8 fF, against 11 fF of
 estimates in the schematic. The same bench on the schematic core
 (`signoff sim signoff/cricyc.toml hold_loop --corner tt`, commit 9c739e0)
-gave 73.3 degrees in 250.3 CPU s.
+gave 73.3 degrees in 250.3 CPU s. The whole configuration, `signoff run -j 2
+signoff/core.toml` on commit b4fad76, ended SIGNOFF PASS with the same
+three margins, in 835 CPU s and 9 minutes of wall time.
 
 8.1 PCell library absent in batch mode
 --------------------------------------
