@@ -13,6 +13,11 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
 COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/limit_ramp_500ns.inc
 SEQUENCES := settle residue offset ota_ac hold_loop unity_loop cmfb_loop
+TIMING   := benches/gate_timing.csv
+# Held-step benches whose gate lines are timed sources. settle keeps the
+# phase driver on transistors and checks the timing, and the residue decks
+# keep it because their figure follows the switches' charge at openings.
+TIMED    := offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
 PLAN_settle     := sample*6 hold compare store transfer:+1 restore residue \
@@ -67,9 +72,10 @@ build/comb_ramp_1us.inc: tools/combgen.py Makefile
 	mkdir -p build
 	$(PYTHON) tools/combgen.py ramp --end 1.5e-6 --step 1e-9 -o $@
 
-build/seq/seq_%.inc: tools/stepgen.py Makefile
+build/seq/seq_%.inc: tools/stepgen.py tools/gatetime.py $(TIMING) Makefile
 	mkdir -p build/seq
-	$(PYTHON) tools/stepgen.py "$(PLAN_$*)" --title seq_$*.inc -o $@
+	$(PYTHON) tools/stepgen.py "$(PLAN_$*)" $(if $(filter $*,$(TIMED)),--timing $(TIMING)) \
+	  --title seq_$*.inc -o $@
 
 # Drawn core and the schematic that it is compared with. The GDS is always
 # drawn again, because a planted fault patches the script in a copy.
@@ -109,6 +115,14 @@ flow:
 
 fsm-check:
 	tb/fsm_check.sh
+
+# Phase driver timing for held-step benches, from the settle runs of a
+# finished check or `signoff sim signoff/cricyc.toml settle`, outside CI
+SETTLE   ?= build/signoff/cricyc.sim.settle/spec/settle
+.PHONY: gate-timing
+gate-timing:
+	$(PYTHON) tools/gatetime.py table $(SETTLE)/tt/gates.txt $(SETTLE)/ss_cold/gates.txt \
+	  $(SETTLE)/ff_hot/gates.txt --source "$(SOURCE)" -o $(TIMING)
 
 # Datasheet curves from a finished check, outside CI
 RUN      ?= build/signoff/cricyc

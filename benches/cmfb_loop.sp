@@ -61,7 +61,7 @@ cmfb_loop: common-mode loop phase margin
 .csparam step1_tone2v = {step1_tone2}
 .csparam step1_tone3v = {step1_tone3}
 
-.include $ROOT/spice/adc.sp
+.include $ROOT/benches/held.inc
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
@@ -75,7 +75,7 @@ Rinn vinn_s vinn 1k
 
 xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan onp onn yp yn hi lo
 + f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
-+ adc_analog
++ adc_held
 
 .include $ROOT/benches/cm_run.inc
 

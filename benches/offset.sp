@@ -14,7 +14,7 @@ offset: input-referred residue offset after polarity reversal
 * mismatch the working circuit's common mode still reads up to 23 mV off at
 * tt and 35 mV at ss_cold at these points, and a collapsed loop 600 mV.
 .param tramp = 0.2u
-.include $ROOT/spice/adc.sp
+.include $ROOT/benches/held.inc
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
@@ -27,7 +27,7 @@ Rinn vinn_s vinn 1k
 
 xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 + f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
-+ adc_analog
++ adc_held
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ ota_ac: OTA DC gain from two settled closed-loop states
 * and -0.45 V, with the CMFB running. Offsets and injection cancel.
 .param tramp = 0.2u
 .param vin = 0.45
-.include $ROOT/spice/adc.sp
+.include $ROOT/benches/held.inc
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
@@ -21,7 +21,7 @@ Rinn vinn_s vinn 1k
 
 xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 + f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
-+ adc_analog
++ adc_held
 
 .control
 set num_threads=1

@@ -12,6 +12,10 @@ power_analog: macro power at 25 kS/s with the FSM co-simulated
 * tools/power.py places the 0 V sources Vsense_NAME in series with the
 * supply pins of the blocks and with the bias input in its copy of the
 * netlist, so the vectors of this deck's pin figures exist only there.
+* Sparse in place of the check's KLU: side by side at tt on commit c4dc860
+* the power bench took 1,044 CPU s with Sparse and 1,983 s with KLU, and
+* printed the same figures.
+.option sparse
 .param tramp = 0.2u
 .param nconv = 1
 .param vin0  = 0.3

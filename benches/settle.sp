@@ -31,9 +31,20 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 
 .control
 set num_threads=1
-save v(yp) v(yn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(ibias)
+save v(yp) v(yn) v(vinp) v(vinn) v(vrefp) v(vrefn) v(vcm) v(ibias) v(clk)
+save v(xdut.g_a) v(xdut.gb_a) v(xdut.g_b) v(xdut.gb_b) v(xdut.g_rp) v(xdut.gb_rp) v(xdut.g_rn)
+save v(xdut.gb_rn) v(xdut.g_rz) v(xdut.gb_rz) v(xdut.g_x) v(xdut.gb_x) v(xdut.g_c1cm) v(xdut.gb_c1cm)
+save v(xdut.g_u) v(xdut.gb_u) v(xdut.g_c2cm) v(xdut.gb_c2cm) v(xdut.g_c2y) v(xdut.gb_c2y) v(xdut.g_cdy)
+save v(xdut.gb_cdy) v(xdut.g_cdcm) v(xdut.gb_cdcm) v(xdut.g_cdx) v(xdut.gb_cdx) v(xdut.g_nrm) v(xdut.gb_nrm)
+save v(xdut.g_crs) v(xdut.gb_crs) v(xdut.g_cx) v(xdut.gb_cx) v(xdut.g_phr) v(xdut.gb_phr) v(xdut.g_phc)
+save v(xdut.gb_phc) v(xdut.strobe) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b)
 let tstop = (plan_periods + 0.5)*tclk
 tran 1n $&tstop 0 5n uic
+
+* gate lines of the phase driver, timed by tools/gatetime.py against the
+* timing that the held-step benches take
+set wr_singlescale
+wrdata gates.txt v(clk) v(xdut.g_a) v(xdut.gb_a) v(xdut.g_b) v(xdut.gb_b) v(xdut.g_rp) v(xdut.gb_rp) v(xdut.g_rn) v(xdut.gb_rn) v(xdut.g_rz) v(xdut.gb_rz) v(xdut.g_x) v(xdut.gb_x) v(xdut.g_c1cm) v(xdut.gb_c1cm) v(xdut.g_u) v(xdut.gb_u) v(xdut.g_c2cm) v(xdut.gb_c2cm) v(xdut.g_c2y) v(xdut.gb_c2y) v(xdut.g_cdy) v(xdut.gb_cdy) v(xdut.g_cdcm) v(xdut.gb_cdcm) v(xdut.g_cdx) v(xdut.gb_cdx) v(xdut.g_nrm) v(xdut.gb_nrm) v(xdut.g_crs) v(xdut.gb_crs) v(xdut.g_cx) v(xdut.gb_cx) v(xdut.g_phr) v(xdut.gb_phr) v(xdut.g_phc) v(xdut.gb_phc) v(xdut.strobe) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b)
 let y = v(yp) - v(yn)
 let vref_now = v(vrefp) - v(vrefn)
 let vin_diff = v(vinp) - v(vinn)

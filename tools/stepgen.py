@@ -12,7 +12,11 @@ holds the half period before the first edge.
 """
 
 import argparse
+import os
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gatetime  # noqa: E402
 
 GROUPS = ["a", "b", "rp", "rn", "rz", "x", "c1cm", "u", "c2cm", "c2y", "cdy",
           "cdcm", "cdx", "nrm", "crs", "cx", "phr", "phc", "cmp"]
@@ -31,6 +35,18 @@ REFERENCE = {"+1": "rp", "-1": "rn", "0": "rz"}
 
 ENABLE_DELAY = 0.5e-9
 EDGE = 0.2e-9
+
+# Gate lines of groups that the timing runs leave still take the timing of
+# a group with the same gate cell and driver.
+SIBLING = {"rz": "rp", "rn": "rp"}
+HOLD_END = 1e-3
+
+# Corner of each timing set, chosen by the deck's supply
+CORNER_SELECT = [
+    ("gate_ss", "ss_cold", f"{{vdd < {gatetime.SS_BELOW} ? 1 : 0}}"),
+    ("gate_ff", "ff_hot",  f"{{vdd > {gatetime.FF_ABOVE} ? 1 : 0}}"),
+    ("gate_tt", "tt",      "{1 - gate_ss - gate_ff}"),
+]
 
 
 def parse(plan):
@@ -92,7 +108,92 @@ def first_periods(steps):
     return found
 
 
-def write(steps, tclk, out, title):
+def period_levels(steps):
+    """Closed groups of each clock period, period 0 first."""
+    levels = []
+    for name, decision, periods in steps:
+        levels += [closed_groups(name, decision)] * periods
+    return levels
+
+
+def timing(table, line, direction, edge):
+    """(delay, ramp) of a line's transition, from the line or its sibling."""
+    if (line, direction, edge) in table:
+        return table[(line, direction, edge)]
+    kind, _, group = line.partition("_")
+    if group in SIBLING:
+        twin = f"{kind}_{SIBLING[group]}"
+        if (twin, direction, edge) in table:
+            return table[(twin, direction, edge)]
+    if direction == "s":
+        raise ValueError(f"the timing table has no start level of {line}")
+    raise ValueError(f"the timing table has no {direction} transition of {line} after a {edge} edge")
+
+
+def gate_points(steps, tclk, table):
+    """Normalised PWL points (time, level) of every gate line at one corner."""
+    levels = period_levels(steps)
+    points = {}
+
+    def ramp_to(line, level, edge_time, edge, new):
+        direction = "r" if new else "f"
+        delay, width = timing(table, line, direction, edge)
+        span = width / 0.8
+        centre = edge_time + delay
+        points[line] += [(centre - span / 2, level), (centre + span / 2, new)]
+
+    # Every line holds its power-up level until the first clock edge, at 0.5 tclk
+    for group in gatetime.GROUPS:
+        for line, closed_level in ((f"g_{group}", 1), (f"gb_{group}", 0)):
+            level = timing(table, line, "s", "s")[0]
+            points[line] = [(0.0, level)]
+            for period in range(len(levels)):
+                new = closed_level if group in levels[period] else 1 - closed_level
+                if new != level:
+                    ramp_to(line, level, (period + 0.5) * tclk, "r", new)
+                    level = new
+
+    # Clock phases: one rule for each direction, each after its own edge
+    for line in gatetime.CLOCKED:
+        level = timing(table, line, "s", "s")[0]
+        points[line] = [(0.0, level)]
+        edges = sorted([((k + 0.5) * tclk, "r", k) for k in range(len(levels))]
+                       + [(k * tclk, "f", k - 1) for k in range(1, len(levels) + 1)])
+        for edge_time, edge, period in edges:
+            new = 1 - level
+            direction = "r" if new else "f"
+            if line == "strobe" and new and "cmp" not in levels[period]:
+                continue
+            try:
+                timing(table, line, direction, edge)
+            except ValueError:
+                continue
+            ramp_to(line, level, edge_time, edge, new)
+            level = new
+
+    # a last point holds each line to the end, as a PWL needs two
+    for line, found in points.items():
+        found.append((found[-1][0] + HOLD_END, found[-1][1]))
+    return points
+
+
+def write_gates(steps, tclk, tables, out):
+    out.write("\n* Gate lines of the phase driver on the drv_* nets of benches/held.inc, as\n")
+    out.write("* timed on transistors at each corner (tools/gatetime.py), so that held\n")
+    out.write("* steps run without the driver's devices.\n")
+    for name, _, value in CORNER_SELECT:
+        out.write(f".param {name} = {value}\n")
+    sets = {corner: gate_points(steps, tclk, tables[corner]) for _, corner, _ in CORNER_SELECT}
+    for line in gatetime.LINES:
+        out.write(f"Bdrv_{line} drv_{line} 0 V = v(vdd, vss) * (\n")
+        terms = []
+        for name, corner, _ in CORNER_SELECT:
+            pairs = ", ".join(f"{t * 1e9:.4f}n, {level}" for t, level in sets[corner][line])
+            terms.append(f"+   {name} * pwl(time, {pairs})")
+        out.write(" +\n".join(terms) + ")\n")
+
+
+def write(steps, tclk, out, title, tables=None):
     points, periods = waveforms(steps, tclk)
     out.write("* " + "-" * 76 + "\n")
     out.write(f"* {title}    enables for a held-step bench\n")
@@ -112,6 +213,8 @@ def write(steps, tclk, out, title):
     for g in GROUPS:
         pairs = " ".join(f"{t * 1e9:.3f}n {{{lvl}*vdd}}" for t, lvl in points[g])
         out.write(f"Ven_{g} f_{g} 0 pwl({pairs})\n")
+    if tables is not None:
+        write_gates(steps, tclk, tables, out)
 
 
 def main(argv=None):
@@ -119,18 +222,23 @@ def main(argv=None):
     parser.add_argument("plan", help="steps, e.g. 'sample*12 hold compare store transfer:0'")
     parser.add_argument("--tclk", type=float, default=800e-9)
     parser.add_argument("--title", default="sequence.inc")
+    parser.add_argument("--timing", help="phase driver timing table; gate lines are written too")
     parser.add_argument("-o", "--output")
     args = parser.parse_args(argv)
     try:
         steps = parse(args.plan)
-    except ValueError as error:
+        tables = gatetime.read_table(args.timing) if args.timing else None
+        if tables is not None:
+            for corner in tables:
+                gate_points(steps, args.tclk, tables[corner])
+    except (ValueError, gatetime.TimingError) as error:
         print(f"stepgen: {error}", file=sys.stderr)
         return 2
     if args.output:
         with open(args.output, "w") as out:
-            write(steps, args.tclk, out, args.title)
+            write(steps, args.tclk, out, args.title, tables)
     else:
-        write(steps, args.tclk, sys.stdout, args.title)
+        write(steps, args.tclk, sys.stdout, args.title, tables)
     return 0
 
 
