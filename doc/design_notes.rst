@@ -1267,6 +1267,121 @@ Over the three corners the benches took 2,529 CPU s against 3,321 s, 24%
 less. cmfb_loop saves the least, because it simulates 43.6 us against
 twice 22.8 us before.
 
+5.16 Timed gate lines in held-step benches
+-----------------------------------------
+
+In a held-step run of the offset bench at tt (schematic, commit c4dc860,
+sample 1, ngspice's rusage), device evaluation took 116 of 129 s over 21,798
+Newton iterations, and the phase driver with the 19 enable buffers holds
+370 of the run's 621 PSP instances. Their own switching sets most of the
+iterations: the same run with the driver's 41 output lines replayed from the
+transistor run as piecewise-linear sources took 35.6 CPU s against 132.7 s
+and gave vos_lsb = -0.1431 against -0.1439.
+
+The held-step benches offset, ota_ac, hold_loop, unity_loop and cmfb_loop
+therefore run the core and the comparators (benches/held.inc, subcircuit
+adc_held) with the gate lines driven by sources, and the phase driver and
+the enable buffers are left out. tools/stepgen.py writes the sources from
+the plan and from benches/gate_timing.csv, which tools/gatetime.py made from
+the settle deck on transistors at each corner (nominal devices, commit
+c4dc860). Each line holds its level from before the first clock edge, and
+each transition comes at the median delay after its clock edge that the
+transistor run gave for that line, direction and edge, with its median
+10 to 90% time as a linear ramp. The delays of one line spread by 40 ps at
+most over the run. A source multiplies its level by the supply, so the
+lines follow the supply ramp. The deck picks the timing set by its supply
+(below 1.17 V ss_cold, above 1.26 V ff_hot), so at the crossings of
+`make crossings` a line takes the timing of the corner whose supply it
+shares. The lines of RZ, which the settle plan never switches, take the
+timing of RP, whose gate cell and driver are the same.
+
+A first cut declared the sources' nets global under the lines' own names.
+The core passes ph2 to the CMFB's port ph1 and ph1 to its port ph2, so the
+global names swapped the CMFB's phases, the output common mode at the
+offset bench's read points moved by about -12 mV and vos_lsb by up to 0.10
+LSB. The nets are now named drv_*, which no subcircuit uses.
+
+The settle bench keeps the phase driver on transistors, writes its gate
+lines, and tools/gatetime.py compares them with the table (the project row
+gate_timing, worst delay difference, at most 50 ps). A change of the phase
+driver or of its loads therefore fails the check until the table is made
+again (`make gate-timing` from settle runs at the three corners). The
+residue decks (residue.sp and model_residue.sp) also keep the driver on
+transistors, because their gain error follows the charge that the switches
+leave at their openings. A scratch copy of the residue bench with timed
+lines gave -0.0796, -0.0271 and -0.1174% at tt, ss_cold and ff_hot against
+-0.080, -0.0473 and -0.1177% on transistors in the check of commit 5c12e39,
+and 0.02 points at ss_cold is a fifth of the limit. The
+whole-macro benches (conv2, conv4, startup and power) keep the phase driver
+on transistors.
+
+Each bench was run with `signoff sim signoff/cricyc.toml BENCH --corner
+tt,ss_cold,ff_hot -j 3` from copies of commit c4dc860 (transistor driver)
+and commit 73449fb (timed lines), on the schematic, on 2026-12-22, one
+bench after the other on a machine (8 cores, AMD EPYC as /proc/cpuinfo
+names it) that other runs shared. No run stopped. The figures are given in
+the following table, each cell with the transistor driver first.
+
+=====================  ==================  ==================  ==================
+Figure                 tt                  ss_cold             ff_hot
+=====================  ==================  ==================  ==================
+hold_loop step 7       85.11, 85.08        88.80, 88.76        91.36, 91.51
+hold_loop step 8       73.30, 73.33        76.43, 76.41        82.31, 82.42
+unity_loop step 1      94.23, 94.27        95.66, 95.65        105.76, 105.79
+unity_loop step 6      103.11, 103.15      110.89, 110.90      109.52, 109.51
+cmfb_loop step 7       70.12, 69.83        72.88, 72.90        70.35, 72.46
+cmfb_loop step 6       77.39, 77.63        83.22, 82.96        79.76, 80.52
+cmfb_loop step 1       75.54, 76.42        82.72, 81.83        79.14, 79.14
+ota_ac gain_db         94.32, 94.67        96.71, 97.32        87.61, 87.66
+=====================  ==================  ==================  ==================
+
+The hold and unity margins agree within 0.15 degrees. The common-mode loop
+moves by up to 0.9 degrees, and by 2.1 degrees in step 7 at ff_hot, which
+stays within the 3 degrees by which the same bench moves when its plan
+starts later (5.15). The OTA gain is the ratio of a 0.9 V output
+difference to an input difference of about 17 uV at tt, so 0.4 uV of
+charge moves it by 0.2 dB, and it moved by at most 0.61 dB, 21 dB above
+its limit.
+
+The 30 mismatch samples of the offset bench (seeds 1 to 30, tt) gave a
+mean of -0.0403 and a sigma of 0.1724 LSB on transistors (the check's
+figure -0.5576 LSB) and -0.0370 and 0.1676 LSB with timed lines (-0.5399
+LSB). Sample by sample the difference had a mean of 0.003, a sigma of 0.019
+and a largest magnitude of 0.045 LSB, so the figure moved by 0.018 LSB,
+within the 0.02 LSB by which a change of the offset bench may move it
+(5.12). The common mode at the read points stayed within 19.2 mV (20.8 mV
+before), and every D = +1 check cycle within 0.43 mV.
+
+The CPU times (user and system, /usr/bin/time around `signoff sim`) are
+given in the following table, each cell with the transistor driver first.
+
+===========  ====================  ===========
+Bench        Three corners (s)     Saved
+===========  ====================  ===========
+hold_loop    736, 204              72%
+unity_loop   695, 191              73%
+cmfb_loop    1,361, 355            74%
+ota_ac       367, 98               73%
+offset       4,629, 1,340          71%
+===========  ====================  ===========
+
+The offset row compares the check of commit 5c12e39 with the 30 samples
+above (run with -j 3 on commit 73449fb). The drawn core's hold bench
+(signoff/core.toml) gave 70.35, 73.00 and 79.62 degrees with timed lines
+against 70.31, 72.96 and 79.59 with the transistor driver, in 264 against
+833 CPU s for the three corners.
+
+5.17 Sparse in the power bench
+------------------------------
+
+The power bench took 1,818 CPU s with KLU in the check of commit 5c12e39.
+Run side by side at tt from two copies of commit c4dc860, one with `klu`
+and one with `sparse` in the [spice] options, it took 1,983 CPU s with KLU
+and 1,044 s with Sparse and printed the same code (819) and the same
+total of 27.694 uW. Both power decks now select Sparse with `.option
+sparse`. The same pair of copies gave 238 against 254 CPU s for startup at
+tt and 1,611 against 1,671 s for conv4, so those benches keep KLU.
+
 6 Logic and flow
 ================
 
