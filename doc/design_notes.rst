@@ -1268,7 +1268,7 @@ less. cmfb_loop saves the least, because it simulates 43.6 us against
 twice 22.8 us before.
 
 5.16 Timed gate lines in held-step benches
------------------------------------------
+------------------------------------------
 
 In a held-step run of the offset bench at tt (schematic, commit c4dc860,
 sample 1, ngspice's rusage), device evaluation took 116 of 129 s over 21,798
