@@ -3,17 +3,21 @@ model_residue: held cycles for the model's residue and settling parameters
 * model_residue.sp    residue fit and hold-step settling, one run
 * ----------------------------------------------------------------------------
 
-* The plan and input of the residue bench (seq_residue.inc, x = 0.2 V, seven
-* forced cycles). Each cycle writes residue.txt for the fit of
-* tools/residue.py, and settle.txt with y at the rising edge of step 7, 100
-* and 200 ns after it, at the strobe and at the end of the step.
+* One sample of x = 0.322 V is followed by nine cycles with forced decisions
+* +1, +1, 0, -1, -1, -1, 0, 0, +1, which walk x through 0.144, -0.212,
+* -0.424, -0.348, -0.196, 0.108, 0.216 and 0.432 V, so every decision is seen
+* at three levels and the levels span +-0.43 V. Each cycle writes residue.txt
+* for the fits of tools/residue.py, and settle.txt with y at the rising edge
+* of step 7, 100 and 200 ns after it, at the strobe and at the end of the
+* step. The decision of a cycle is read from the reference enables of its
+* transfer step, so the file follows the plan of the Makefile.
 .param tramp = 0.2u
-.param vin   = 0.2
+.param vin   = 0.322
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
-.include $ROOT/build/seq/seq_residue.inc
+.include $ROOT/build/seq/seq_model_residue.inc
 
 Vinp vinp_s 0 {vcm + vin/2}
 Vinn vinn_s 0 {vcm - vin/2}
@@ -26,25 +30,21 @@ xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 
 .control
 set num_threads=1
-save v(yp) v(yn) v(vrefp) v(vrefn)
+save v(yp) v(yn) v(vrefp) v(vrefn) v(oap) v(oan) v(vcm) v(f_rp) v(f_rn)
 let tstop = (plan_periods + 0.5)*tclk
 tran 1n $&tstop 0 20n uic
 let y = v(yp) - v(yn)
 let vref_now = v(vrefp) - v(vrefn)
+let cm = (v(oap) + v(oan))/2 - v(vcm)
+let chosen = v(f_rp) - v(f_rn)
 
-* decisions of the cycles, from seq_residue.inc; cycle j starts at period 9 + 4j
-let decision = vector(7)
-let decision[0] = 0
-let decision[1] = 1
-let decision[2] = 1
-let decision[3] = 1
-let decision[4] = -1
-let decision[5] = 0
-let decision[6] = -1
+* cycle j starts at period 9 + 4j of seq_model_residue.inc
+let cycles = (plan_periods - 8)/4
 echo "" > residue.txt
 echo "" > settle.txt
+let cm_mv = 0
 let j = 0
-while j < 7
+while j < cycles
   let first = 9 + 4*j
   let tstore = (first - 1 + 1.5)*tclk - 5n
   let ttransfer = (first + 1.5)*tclk - 5n
@@ -60,17 +60,31 @@ while j < 7
   let y1 = 9
   let y2 = 9
   let yc = 9
+  let dv = 0
+  let cmr = 1
   meas tran x find y at=$&tstore
   meas tran yr find y at=$&tresidue
   meas tran vr find vref_now at=$&ttransfer
+  meas tran dv find chosen at=$&ttransfer
   meas tran ys find y at=$&tedge
   meas tran y1 find y at=$&t100
   meas tran y2 find y at=$&t200
   meas tran yc find y at=$&tstrobe
-  let d = decision[j]
+  meas tran cmr find cm at=$&tresidue
+  let d = 0
+  if dv > 0.5*vddv
+    let d = 1
+  end
+  if dv < -0.5*vddv
+    let d = -1
+  end
+  if 1000*abs(cmr) > cm_mv
+    let cm_mv = 1000*abs(cmr)
+  end
   echo "cycle $&j $&d $&x $&yr $&vr" >> residue.txt
   echo "settle $&j $&ys $&y1 $&y2 $&yc $&yr" >> settle.txt
   let j = j + 1
 end
+echo "cm_error_mv = $&cm_mv"
 .endc
 .end

@@ -57,7 +57,9 @@ module cricyc_model (
 
     // Parameters
     real    vref         = 0.5;
-    real    gain_error   = 0.0;
+    real    gain_minus   = 0.0;
+    real    gain_zero    = 0.0;
+    real    gain_plus    = 0.0;
     real    offset_minus = 0.0;
     real    offset_zero  = 0.0;
     real    offset_plus  = 0.0;
@@ -70,7 +72,9 @@ module cricyc_model (
 
     initial begin
         void'($value$plusargs("vref=%f", vref));
-        void'($value$plusargs("gain_error=%f", gain_error));
+        void'($value$plusargs("gain_minus=%f", gain_minus));
+        void'($value$plusargs("gain_zero=%f", gain_zero));
+        void'($value$plusargs("gain_plus=%f", gain_plus));
         void'($value$plusargs("offset_minus=%f", offset_minus));
         void'($value$plusargs("offset_zero=%f", offset_zero));
         void'($value$plusargs("offset_plus=%f", offset_plus));
@@ -87,11 +91,12 @@ module cricyc_model (
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // Residue y = (1 + g)(2x - D Vref) + o_D
+    // Residue y = (1 + g_D)(2x - D Vref) + o_D
     function automatic real residue(input real x, input integer d);
-        real offset;
+        real gain, offset;
+        gain   = (d > 0) ? gain_plus : (d < 0) ? gain_minus : gain_zero;
         offset = (d > 0) ? offset_plus : (d < 0) ? offset_minus : offset_zero;
-        return (1.0 + gain_error) * (2.0 * x - d * vref) + offset;
+        return (1.0 + gain) * (2.0 * x - d * vref) + offset;
     endfunction
 
     // y at a time after the step's rising edge

@@ -63,7 +63,7 @@ class TableTest(unittest.TestCase):
 
     def test_title_rules_and_count_of_misses(self):
         rows = [("ota_gain", "ota_ac.gain_db", "min 66", "ff_hot_low", 82.3, "met"),
-                ("residue_gain", "residue.gain_error_pct", "-0.1 to 0.1", "ff_hot_low", -0.114, "missed"),
+                ("residue_gain", "model.gain_error_pct", "-0.1 to 0.1", "ff_hot_low", -0.114, "missed"),
                 ("hold_phase_margin", "hold_loop.pm_deg", "min 60", "ff_hot_wcs", None, "no figure")]
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "crossings.rst")

@@ -15,10 +15,35 @@ import conv2  # noqa: E402
 import model  # noqa: E402
 
 LSB = 1.0 / 1024
+VREF = 0.5
+DECISIONS = {-1: "minus", 0: "zero", 1: "plus"}
 
 
 def ideal_code(vin):
     return min(1023, max(0, math.floor(1024 * vin + 512.25)))
+
+
+def reference(vin, parameters, vref=VREF):
+    """(code, closest approach to a threshold) of the algorithm in Python.
+
+    Values pass through the text of the plusargs and the inputs file, as
+    they reach the model.
+    """
+    value = {name: float(f"{number:.9e}") for name, number in parameters.items()}
+    x, total, margin = float(f"{vin:.12e}"), 0, math.inf
+    for k in range(10):
+        margin = min(margin, abs(x - value["threshold_hi"]), abs(x - value["threshold_lo"]))
+        d = 1 if x > value["threshold_hi"] else -1 if not x > value["threshold_lo"] else 0
+        total += d * (512 >> k)
+        name = DECISIONS[d]
+        x = (1.0 + value["gain_" + name]) * (2.0 * x - d * vref) + value["offset_" + name]
+    return (1024 + total) >> 1, margin
+
+
+def clear_inputs(parameters, count=240, gap=1e-6):
+    """Inputs over the whole range whose conversion passes no threshold closer than gap."""
+    inputs = [-0.5123 + 1.0241 * (k + 0.377) / count for k in range(count)]
+    return [v for v in inputs if reference(v, parameters)[1] > gap]
 
 
 def settle_rows(tau, steps):
@@ -137,11 +162,123 @@ class Model(unittest.TestCase):
         errors = [abs(c - ideal_code(v)) for c, v in zip(codes, [0.14, 0.28])]
         self.assertGreater(max(errors), 8)
 
+    def known_answer(self, parameters):
+        inputs = clear_inputs(parameters)
+        self.assertGreater(len(inputs), 200)
+        expected = [reference(v, parameters)[0] for v in inputs]
+        self.assertEqual(self.run_model(parameters, inputs), expected)
+        return inputs, expected
+
+    def test_gain_error_of_each_sign(self):
+        for sign in (+1, -1):
+            parameters = model.ideal_parameters()
+            parameters.update(gain_minus=sign * 0.013, gain_zero=sign * 0.021,
+                              gain_plus=sign * 0.008)
+            inputs, expected = self.known_answer(parameters)
+            errors = [c - ideal_code(v) for c, v in zip(expected, inputs)]
+            self.assertGreater(max(abs(e) for e in errors), 3, msg=f"sign {sign}")
+
+    def test_unequal_offsets_of_the_decisions(self):
+        parameters = model.ideal_parameters()
+        parameters.update(offset_minus=-9 * LSB, offset_zero=2 * LSB, offset_plus=14 * LSB,
+                          gain_zero=0.002)
+        inputs, expected = self.known_answer(parameters)
+        swapped = dict(parameters, offset_minus=parameters["offset_plus"],
+                       offset_plus=parameters["offset_minus"])
+        self.assertNotEqual(expected, [reference(v, swapped)[0] for v in inputs])
+
+    def test_measured_thresholds_with_a_gain_error(self):
+        parameters = model.ideal_parameters()
+        parameters.update(threshold_hi=0.1839, threshold_lo=-0.0712, gain_minus=-0.004,
+                          gain_zero=0.003, gain_plus=-0.006, offset_plus=3 * LSB)
+        self.known_answer(parameters)
+
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(model.ModelError):
                 model.convert(folder, os.path.join(folder, "none.vvp"), "case", [0.1],
                               model.plusargs(model.ideal_parameters(), 0.5))
+
+
+def level_cycles(gains, offsets, levels, vref=VREF, bend=0.0):
+    rows = []
+    for d, x in levels:
+        u = 2 * x - d * vref
+        rows.append((d, x, (1 + gains[d]) * u + offsets[d] + bend * u * u, vref))
+    return rows
+
+
+class Parameters(unittest.TestCase):
+
+    LEVELS = [(1, 0.322), (1, 0.144), (0, -0.212), (-1, -0.424), (-1, -0.348), (-1, -0.196),
+              (0, 0.108), (0, 0.216), (1, 0.432)]
+    GAINS = {-1: -1.2e-3, 0: 0.5e-3, 1: -0.3e-3}
+    OFFSETS = {-1: -0.2e-3, 0: 0.05e-3, 1: 0.4e-3}
+    THRESHOLDS = {"threshold_hi_mv": 123.906, "threshold_lo_mv": -121.5}
+
+    def mapped(self, bend=0.0, cm=8.5, thresholds=None):
+        cycles = level_cycles(self.GAINS, self.OFFSETS, self.LEVELS, bend=bend)
+        rows = settle_rows(25e-9, [(x, y) for _, x, y, _ in cycles])
+        return model.parameters_from(cycles, rows, {} if cm is None else {"cm_error_mv": cm},
+                                     self.THRESHOLDS if thresholds is None else thresholds)
+
+    def test_block_figures_become_model_parameters(self):
+        found = self.mapped()
+        for d, name in DECISIONS.items():
+            self.assertAlmostEqual(found["gain_" + name], self.GAINS[d], places=10)
+            self.assertAlmostEqual(found["offset_" + name], self.OFFSETS[d], places=10)
+        self.assertAlmostEqual(found["threshold_hi"], 0.123906, places=9)
+        self.assertAlmostEqual(found["threshold_lo"], -0.1215, places=9)
+        self.assertAlmostEqual(found["settle_tau"], 25e-9, places=15)
+        self.assertAlmostEqual(found["cm_error"], 8.5e-3, places=12)
+        self.assertLess(found["level_residual"], 1e-12)
+        self.assertGreater(found["gain_fit_residual"], 1e-5)
+
+    def test_one_gain_for_the_row(self):
+        for gain in (-0.8e-3, +0.4e-3):
+            cycles = level_cycles({d: gain for d in DECISIONS}, self.OFFSETS, self.LEVELS)
+            rows = settle_rows(25e-9, [(x, y) for _, x, y, _ in cycles])
+            found = model.parameters_from(cycles, rows, {"cm_error_mv": 1.0}, self.THRESHOLDS)
+            self.assertAlmostEqual(found["gain_error"], gain, places=10)
+            self.assertLess(found["gain_fit_residual"], 1e-12)
+
+    def test_parameters_reach_the_model_by_name(self):
+        words = model.plusargs(self.mapped(), VREF)
+        found = {w[1:].partition("=")[0]: float(w.partition("=")[2]) for w in words}
+        for d, name in DECISIONS.items():
+            self.assertAlmostEqual(found["gain_" + name], self.GAINS[d], places=9)
+            self.assertAlmostEqual(found["offset_" + name], self.OFFSETS[d], places=9)
+        self.assertAlmostEqual(found["threshold_hi"], 0.123906, places=9)
+        self.assertAlmostEqual(found["settle_tau"], 25.0, places=4)
+
+    def test_residual_beyond_the_bound_fails(self):
+        self.assertLess(self.mapped(bend=1e-4)["level_residual"], model.LEVEL_RESIDUAL)
+        with self.assertRaises(model.ModelError) as caught:
+            self.mapped(bend=3e-3)
+        self.assertIn("level fit", str(caught.exception))
+
+    def test_missing_or_wrong_state_fails(self):
+        for cm in (None, 60.0, -1.0):
+            with self.assertRaises(model.ModelError, msg=cm):
+                self.mapped(cm=cm)
+        with self.assertRaises(model.ModelError):
+            self.mapped(thresholds={"threshold_hi_mv": 123.9})
+
+    def test_threshold_limit_of_the_row(self):
+        self.assertAlmostEqual(model.threshold_limit(ROOT), 0.060, places=12)
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model.ModelError):
+                model.threshold_limit(folder)
+            os.mkdir(os.path.join(folder, "signoff"))
+            with open(os.path.join(folder, "signoff", "cricyc.toml"), "w") as handle:
+                handle.write('[[spec]]\nname = "comparator_threshold"\nmax = 60\nunit = "mV"\n')
+            with self.assertRaises(model.ModelError):
+                model.threshold_limit(folder)
+
+    def test_thresholds_moved_four_ways(self):
+        moved = model.moved_thresholds(model.ideal_parameters(), VREF, 0.06)
+        pairs = sorted((round(p["threshold_hi"], 9), round(p["threshold_lo"], 9)) for p in moved)
+        self.assertEqual(pairs, [(0.065, -0.185), (0.065, -0.065), (0.185, -0.185), (0.185, -0.065)])
 
 
 class Conv2(unittest.TestCase):

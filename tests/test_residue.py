@@ -13,14 +13,21 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import residue  # noqa: E402
 
 VREF = 0.5
-PLAN = [(0, 0.2), (1, 0.4), (1, 0.3), (1, 0.1), (-1, -0.3), (0, -0.1), (-1, -0.2)]
+PLAN = [(1, 0.322), (1, 0.144), (0, -0.212), (-1, -0.424), (-1, -0.348), (-1, -0.196),
+        (0, 0.108), (0, 0.216), (1, 0.432)]
 
 
 def cycles(gain_error, offsets, vref=VREF):
     """Cycles of an ideal chain with a known gain error and known offsets."""
+    return level_cycles({d: gain_error for d in offsets}, offsets, vref)
+
+
+def level_cycles(gains, offsets, vref=VREF, bend=0.0):
+    """Cycles with a gain error and an offset for each decision, plus bend U**2."""
     rows = []
     for decision, x in PLAN:
-        y = (1 + gain_error) * (2 * x - decision * vref) + offsets[decision]
+        u = 2 * x - decision * vref
+        y = (1 + gains[decision]) * u + offsets[decision] + bend * u * u
         rows.append((decision, x, y, vref))
     return rows
 
@@ -74,6 +81,41 @@ class Fit(unittest.TestCase):
             self.assertAlmostEqual(figures["offset_lsb"], worst / 2 * 1024, places=3)
 
 
+class Levels(unittest.TestCase):
+
+    GAINS = {-1: -1.5e-3, 0: +0.8e-3, 1: -0.4e-3}
+    OFFSETS = {-1: 0.3e-3, 0: -0.1e-3, 1: 0.6e-3}
+
+    def test_gain_and_offset_of_each_decision(self):
+        lines, residual = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS))
+        for d in residue.DECISIONS:
+            self.assertAlmostEqual(lines[d][0], self.GAINS[d], places=10)
+            self.assertAlmostEqual(lines[d][1], self.OFFSETS[d], places=10)
+        self.assertLess(residual, 1e-12)
+
+    def test_bend_shows_in_the_residual(self):
+        _, residual = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS, bend=2e-3))
+        _, double = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS, bend=4e-3))
+        self.assertGreater(residual, 1e-5)
+        self.assertAlmostEqual(double / residual, 2.0, places=6)
+
+    def test_cycle_error_against_the_ideal_residue(self):
+        rows = level_cycles({-1: 0, 0: 0, 1: 0}, {-1: 0, 0: 0, 1: 0})
+        self.assertLess(residue.cycle_error(rows), 1e-15)
+        rows[4] = (-1, -0.348, 2 * -0.348 + VREF - 0.7e-3, VREF)
+        self.assertAlmostEqual(residue.cycle_error(rows), 0.7e-3, places=12)
+
+    def test_printed_level_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, level_cycles(self.GAINS, self.OFFSETS))
+            status, figures, _ = run(folder)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures["level_gain_minus_pct"], -0.15, places=4)
+        self.assertAlmostEqual(figures["level_gain_zero_pct"], 0.08, places=4)
+        self.assertAlmostEqual(figures["level_offset_plus_lsb"], 0.6e-3 / 2 * 1024, places=3)
+        self.assertLess(figures["level_residual_mv"], 1e-3)
+
+
 class BadInput(unittest.TestCase):
 
     def test_missing_file_fails(self):
@@ -110,9 +152,15 @@ class BadInput(unittest.TestCase):
         self.assertIn("residue range", err)
 
     def test_one_cycle_of_a_decision_fails(self):
-        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if not (r[0] == -1 and r[1] == -0.2)]
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[0] != -1 or r[1] == -0.424]
         with self.assertRaises(residue.ResidueError):
             residue.fit(rows)
+
+    def test_two_cycles_of_a_decision_fail_the_level_fit(self):
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[1] != -0.196]
+        residue.fit(rows)
+        with self.assertRaises(residue.ResidueError):
+            residue.fit_levels(rows)
 
     def test_empty_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -11,7 +11,8 @@ passives. A configuration with these corners and the benches of
 signoff/cricyc.toml is written to build/crossings/, each bench is run with
 `signoff sim`, and every figure that has a limit is compared with it. The
 table goes to doc/crossings.rst. A bench that prints no figure counts as
-a miss.
+a miss. The residue gain comes from the model bench, whose residue deck is
+the only one that gives it.
 """
 
 import argparse
@@ -33,7 +34,7 @@ DESCRIPTION = {
     "ss_cold_bcs": "ss, 1.14 V, -20 C, bcs passives",
     "ff_hot_wcs": "ff, 1.32 V, 85 C, wcs passives",
 }
-BENCHES = ["ota_ac", "settle", "residue", "hold_loop", "unity_loop", "cmfb_loop", "cmp_threshold"]
+BENCHES = ["ota_ac", "settle", "model", "hold_loop", "unity_loop", "cmfb_loop", "cmp_threshold"]
 RESULT = re.compile(r"^(\w+) (\w+): (.*)$")
 
 

@@ -5,12 +5,17 @@
 """SNDR and DNL of the real-number model, from block runs at the corner.
 
 Two short block decks run at the header's corner. benches/model_residue.sp
-holds seven cycles on the transistor core and gives the residue gain error,
-the offsets at D = -1, 0 and +1 (tools/residue.py) and the settling of the
-hold step. benches/cmp_threshold.sp searches both comparator thresholds at
-the nominal sample. model/cricyc_model.sv then converts a coherent sine and
-a slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
-tools/linearity.py measure the two records.
+holds nine cycles on the transistor core, three for each decision at
+levels over +-0.43 V. tools/residue.py fits them twice: one gain error for
+all decisions gives the residue_gain row, and a gain error and an offset
+for each decision give the model's residue, whose worst residual must stay
+within LEVEL_RESIDUAL. The same run gives the settling of the hold step.
+benches/cmp_threshold.sp searches both comparator thresholds at the
+nominal sample. model/cricyc_model.sv then converts a coherent sine and a
+slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
+tools/linearity.py measure the two records. A sweep is converted once more
+with each threshold moved by the comparator_threshold row's limit in both
+directions, and its codes may move by no more than SHIFT_BOUND.
 
 The noise of the model (kT/C and the sampled OTA noise) must come from
 .noise decks, which are not built yet, so the model runs without noise and
@@ -25,6 +30,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 import residue
 from deck import DeckError, assemble, simulate
@@ -36,6 +42,7 @@ SINE_BIN = 127
 SINE_AMPLITUDE = 0.49
 RAMP_SAMPLES = 72000
 RAMP_LIMIT = 0.51
+SWEEP_SAMPLES = 8192
 SEED = 1
 SOURCES = ["model/cricyc_model.sv", "model/cricyc_bench.sv", "rtl/cyclic_fsm.sv"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
@@ -45,6 +52,21 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # error 200 ns after the edge stands clear of the fit's own scatter.
 SETTLE_STEP = 0.05
 SETTLE_FLOOR = 20e-6
+
+# The level fit may leave 0.1 LSB in y, which the first cycle refers to the
+# input as 0.05 LSB, a tenth of the dnl row's limit.
+LEVEL_RESIDUAL = 0.1 * LSB
+
+# Bound of the output common mode at the residue read points, as in the
+# offset bench (doc/design_notes.rst 5.14). A collapsed loop reads 600 mV.
+CM_BOUND = 50e-3
+
+# A moved threshold may change the last decision, which no later cycle
+# corrects (1 LSB), and the decisions before it, whose different residue
+# errors add well under 1 LSB. A threshold beyond the redundancy gives
+# errors of more than 8 LSB.
+SHIFT_BOUND = 2
+THRESHOLD_ROW = "comparator_threshold"
 
 
 class ModelError(Exception):
@@ -97,36 +119,93 @@ def settling(rows):
     return max(taus), strobe_error
 
 
-def block_parameters(folder, root, header, netlist, cells):
-    """Model parameters from the two block decks of this corner."""
-    simulate(folder, "residue", assemble(os.path.join(root, "benches/model_residue.sp"),
-                                         root, [header, netlist, cells]))
-    gain_error, offsets, _ = residue.fit(residue.read_cycles(os.path.join(folder, "residue.txt")))
-    tau, strobe_error = settling(read_settle(os.path.join(folder, "settle.txt")))
-
-    found = figures(simulate(folder, "threshold",
-                             assemble(os.path.join(root, "benches/cmp_threshold.sp"),
-                                      root, [header, netlist])))
+def parameters_from(cycles, rows, residue_figures, threshold_figures):
+    """Model parameters from the cycles, settle rows and printed figures."""
+    gain_error, _, gain_residual = residue.fit(cycles)
+    lines, level_residual = residue.fit_levels(cycles)
+    if level_residual > LEVEL_RESIDUAL:
+        raise ModelError(f"the level fit of the residue leaves {level_residual * 1e3:.4f} mV, "
+                         f"more than its bound of {LEVEL_RESIDUAL * 1e3:.4f} mV, so the model's "
+                         "residue does not describe the cycles")
+    if "cm_error_mv" not in residue_figures:
+        raise ModelError("the residue run printed no cm_error_mv")
+    cm_error = residue_figures["cm_error_mv"] * 1e-3
+    if not 0 <= cm_error <= CM_BOUND:
+        raise ModelError(f"the output common mode of the residue run lies {cm_error * 1e3:.2f} mV "
+                         f"from vcm, beyond {CM_BOUND * 1e3:.0f} mV")
+    tau, strobe_error = settling(rows)
     for name in ("threshold_hi_mv", "threshold_lo_mv"):
-        if name not in found:
+        if name not in threshold_figures:
             raise ModelError(f"the threshold run printed no {name}")
     return {
         "gain_error": gain_error,
-        "offset_minus": offsets[-1],
-        "offset_zero": offsets[0],
-        "offset_plus": offsets[1],
+        "gain_fit_residual": gain_residual,
+        "gain_minus": lines[-1][0],
+        "gain_zero": lines[0][0],
+        "gain_plus": lines[1][0],
+        "offset_minus": lines[-1][1],
+        "offset_zero": lines[0][1],
+        "offset_plus": lines[1][1],
+        "level_residual": level_residual,
+        "cycle_error": residue.cycle_error(cycles),
+        "cm_error": cm_error,
         "settle_tau": tau,
         "settle_strobe_error": strobe_error,
-        "threshold_hi": found["threshold_hi_mv"] * 1e-3,
-        "threshold_lo": found["threshold_lo_mv"] * 1e-3,
+        "threshold_hi": threshold_figures["threshold_hi_mv"] * 1e-3,
+        "threshold_lo": threshold_figures["threshold_lo_mv"] * 1e-3,
     }
+
+
+def block_parameters(folder, root, header, netlist, cells):
+    """Model parameters from the two block decks of this corner."""
+    log = simulate(folder, "residue", assemble(os.path.join(root, "benches/model_residue.sp"),
+                                               root, [header, netlist, cells]))
+    cycles = residue.read_cycles(os.path.join(folder, "residue.txt"))
+    rows = read_settle(os.path.join(folder, "settle.txt"))
+    found = figures(simulate(folder, "threshold",
+                             assemble(os.path.join(root, "benches/cmp_threshold.sp"),
+                                      root, [header, netlist])))
+    return parameters_from(cycles, rows, figures(log), found)
 
 
 def ideal_parameters(vref=0.5):
     return {
-        "gain_error": 0.0, "offset_minus": 0.0, "offset_zero": 0.0, "offset_plus": 0.0,
+        "gain_minus": 0.0, "gain_zero": 0.0, "gain_plus": 0.0,
+        "offset_minus": 0.0, "offset_zero": 0.0, "offset_plus": 0.0,
         "settle_tau": 0.0, "threshold_hi": vref / 4, "threshold_lo": -vref / 4,
     }
+
+
+def threshold_limit(root):
+    """Limit in V of the comparator_threshold row of signoff/cricyc.toml."""
+    path = os.path.join(root, "signoff", "cricyc.toml")
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ModelError(f"cannot read {path}: {error}")
+    for row in rows:
+        if row.get("name") == THRESHOLD_ROW:
+            try:
+                limit = min(abs(float(row["min"])), abs(float(row["max"])))
+            except (KeyError, TypeError, ValueError):
+                raise ModelError(f"the {THRESHOLD_ROW} row of {path} has no min and max")
+            if row.get("unit") != "mV" or not limit > 0:
+                raise ModelError(f"the {THRESHOLD_ROW} row of {path} is not a limit in mV")
+            return limit * 1e-3
+    raise ModelError(f"{path} holds no {THRESHOLD_ROW} row")
+
+
+def moved_thresholds(parameters, vref, limit):
+    """Parameters with each threshold at +-Vref/4 moved by the limit, four ways."""
+    moved = []
+    for high in (+limit, -limit):
+        for low in (+limit, -limit):
+            changed = dict(parameters)
+            changed["threshold_hi"] = vref / 4 + high
+            changed["threshold_lo"] = -vref / 4 + low
+            moved.append(changed)
+    return moved
 
 
 # Model runs --------------------------------------------------------------------
@@ -140,8 +219,8 @@ def ramp(samples=RAMP_SAMPLES, limit=RAMP_LIMIT):
 
 
 def plusargs(parameters, vref, noise_sample=0.0, noise_store=0.0, seed=SEED):
-    names = ("gain_error", "offset_minus", "offset_zero", "offset_plus",
-             "threshold_hi", "threshold_lo")
+    names = ("gain_minus", "gain_zero", "gain_plus", "offset_minus", "offset_zero",
+             "offset_plus", "threshold_hi", "threshold_lo")
     words = [f"+{name}={parameters[name]:.9e}" for name in names]
     words += [f"+settle_tau={parameters['settle_tau'] * 1e9:.6f}", f"+vref={vref:.6f}",
               f"+noise_sample={noise_sample:.6e}", f"+noise_store={noise_store:.6e}",
@@ -201,10 +280,29 @@ def stdcells():
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
+def threshold_shift(folder, binary, parameters, vref, limit):
+    """Largest code change of a sweep with the thresholds moved, four ways."""
+    inputs = ramp(SWEEP_SAMPLES)
+    _, reference = convert(folder, binary, "sweep", inputs, plusargs(parameters, vref))
+    worst = 0
+    for k, moved in enumerate(moved_thresholds(parameters, vref, limit)):
+        _, codes = convert(folder, binary, f"sweep_moved_{k}", inputs, plusargs(moved, vref))
+        shift = max(abs(a - b) for a, b in zip(codes, reference))
+        print(f"model: thresholds {moved['threshold_hi'] * 1e3:.1f} and "
+              f"{moved['threshold_lo'] * 1e3:.1f} mV move the sweep's codes by up to {shift} LSB")
+        worst = max(worst, shift)
+    return worst
+
+
 def print_parameters(parameters):
     print(f"gain_error_pct = {parameters['gain_error'] * 100:.5f}")
+    print(f"gain_fit_residual_mv = {parameters['gain_fit_residual'] * 1e3:.4f}")
     for name in ("minus", "zero", "plus"):
+        print(f"gain_{name}_pct = {parameters['gain_' + name] * 100:.5f}")
         print(f"offset_{name}_lsb = {parameters['offset_' + name] / 2 / LSB:.4f}")
+    print(f"fit_residual_mv = {parameters['level_residual'] * 1e3:.4f}")
+    print(f"cycle_error_mv = {parameters['cycle_error'] * 1e3:.4f}")
+    print(f"cm_error_mv = {parameters['cm_error'] * 1e3:.3f}")
     print(f"settle_tau_ns = {parameters['settle_tau'] * 1e9:.3f}")
     print(f"settle_strobe_error_mv = {parameters['settle_strobe_error'] * 1e3:.4f}")
     print(f"threshold_hi_mv = {parameters['threshold_hi'] * 1e3:.3f}")
@@ -216,6 +314,7 @@ def main():
     try:
         folder, header, netlist, vref = environment()
         parameters = block_parameters(folder, root, header, netlist, stdcells())
+        limit = threshold_limit(root)
         binary = compile_model(folder, root)
         arguments = plusargs(parameters, vref)
         sine_path, _ = convert(folder, binary, "sine", sine(), arguments)
@@ -225,6 +324,10 @@ def main():
         for name, found in (("sndr_db", spectrum), ("dnl_lsb", linearity)):
             if name not in found:
                 raise ModelError(f"no {name} was measured")
+        shift = threshold_shift(folder, binary, parameters, vref, limit)
+        if shift > SHIFT_BOUND:
+            raise ModelError(f"thresholds moved by {limit * 1e3:.0f} mV move codes by {shift} LSB, "
+                             f"more than the {SHIFT_BOUND} LSB that the redundancy allows")
     except (ModelError, DeckError, residue.ResidueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -236,6 +339,7 @@ def main():
     print(f"dnl_lsb = {linearity['dnl_lsb']:.4f}")
     print(f"inl_lsb = {linearity['inl_lsb']:.4f}")
     print(f"missing_codes = {linearity['missing_codes']:g}")
+    print(f"threshold_shift_lsb = {shift}")
     return 0
 
 

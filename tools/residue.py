@@ -2,18 +2,26 @@
 # ----------------------------------------------------------------------------
 # residue.py    residue gain error and offsets from held cycles
 # ----------------------------------------------------------------------------
-"""Fit the residue transfer of the held cycles that the residue bench writes.
+"""Fit the residue transfer of the held cycles of the model's residue deck.
 
 Each line of residue.txt is one cycle: "cycle K D X Y VREF", with the
 decision D, the stored input X (end of the step before the transfer), the
 residue Y (end of step 7) and the reference difference VREF that C1 saw,
-all differential volts. With U = 2 X - D VREF the fit is
+all differential volts. With U = 2 X - D VREF two fits are made by least
+squares. The gain fit
 
     Y = (1 + g) U + o_D
 
-by least squares, one gain error g and one offset for each decision, so
-every decision needs at least two cycles at different U. The offsets are
-printed referred to the input (o_D / 2), in LSB of a 1.0 V full scale.
+takes one gain error g for all decisions and gives the residue_gain row.
+The level fit
+
+    Y = (1 + g_D) U + o_D
+
+takes a gain error and an offset for each decision and gives the model's
+residue. The level fit needs three cycles at different U for every
+decision, so that its residual shows what a straight line leaves. The
+offsets are printed referred to the input (o_D / 2), in LSB of a 1.0 V full
+scale.
 """
 
 import math
@@ -96,11 +104,36 @@ def fit(cycles):
     return gain_error, offsets, residual
 
 
+def fit_levels(cycles):
+    """({D: (g_D, o_D)}, worst residual) of Y = (1 + g_D) U + o_D."""
+    lines, residual = {}, 0.0
+    for decision in DECISIONS:
+        points = [(2 * x - d * vref, y) for d, x, y, vref in cycles if d == decision]
+        if len({round(u, 6) for u, _ in points}) < 3:
+            raise ResidueError(f"decision {decision:+d} needs three cycles at different inputs")
+        count = len(points)
+        mean_u = sum(u for u, _ in points) / count
+        mean_e = sum(y - u for u, y in points) / count
+        spread = sum((u - mean_u) ** 2 for u, _ in points)
+        gain_error = sum((u - mean_u) * (y - u - mean_e) for u, y in points) / spread
+        offset = mean_e - gain_error * mean_u
+        lines[decision] = (gain_error, offset)
+        residual = max([residual] + [abs(y - (1 + gain_error) * u - offset) for u, y in points])
+    return lines, residual
+
+
+def cycle_error(cycles):
+    """Worst |Y - U| of the cycles, the error against the ideal residue."""
+    return max(abs(y - (2 * x - d * vref)) for d, x, y, vref in cycles)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        gain_error, offsets, residual = fit(read_cycles(os.path.join(folder, "residue.txt")))
+        cycles = read_cycles(os.path.join(folder, "residue.txt"))
+        gain_error, offsets, residual = fit(cycles)
+        lines, level_residual = fit_levels(cycles)
     except ResidueError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
@@ -110,6 +143,12 @@ def main(argv=None):
     print(f"fit_residual_mv = {residual * 1e3:.4f}")
     print(f"offset_lsb = {worst / 2 / LSB:.4f}")
     print(f"gain_error_pct = {gain_error * 100:.5f}")
+    for decision in DECISIONS:
+        gain, offset = lines[decision]
+        print(f"level_gain_{NAMES[decision]}_pct = {gain * 100:.5f}")
+        print(f"level_offset_{NAMES[decision]}_lsb = {offset / 2 / LSB:.4f}")
+    print(f"level_residual_mv = {level_residual * 1e3:.4f}")
+    print(f"cycle_error_mv = {cycle_error(cycles) * 1e3:.4f}")
     return 0
 
 
