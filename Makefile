@@ -18,11 +18,11 @@ SEQUENCES := settle model_residue offset ota_ac hold_loop unity_loop cmfb_loop
 PLAN_settle        := sample*6 hold compare store transfer:+1 restore residue \
                       sample*2 hold compare store transfer:-1 restore residue
 PLAN_model_residue := sample*6 hold compare store \
-                      transfer:+1 restore residue store transfer:+1 restore residue store \
-                      transfer:0 restore residue store transfer:-1 restore residue store \
-                      transfer:-1 restore residue store transfer:-1 restore residue store \
                       transfer:0 restore residue store transfer:0 restore residue store \
-                      transfer:+1 restore residue
+                      transfer:+1 restore residue store transfer:+1 restore residue store \
+                      transfer:+1 restore residue store transfer:0 restore residue store \
+                      transfer:-1 restore residue store transfer:-1 restore residue store \
+                      transfer:-1 restore residue
 PLAN_offset        := sample*6 hold compare store transfer:0 restore residue \
                       store transfer:+1 restore residue
 PLAN_ota_ac        := sample*6 hold*2 sample*3 hold*2

@@ -3,16 +3,18 @@ model_residue: held cycles for the model's residue and settling parameters
 * model_residue.sp    residue fit and hold-step settling, one run
 * ----------------------------------------------------------------------------
 
-* One sample of x = 0.322 V is followed by nine cycles with forced decisions
-* +1, +1, 0, -1, -1, -1, 0, 0, +1, which walk x through 0.144, -0.212,
-* -0.424, -0.348, -0.196, 0.108, 0.216 and 0.432 V, so every decision is seen
-* at three levels and the levels span +-0.43 V. Each cycle writes residue.txt
+* One sample of x = 0.103 V is followed by nine cycles with forced decisions
+* 0, 0, +1, +1, +1, 0, -1, -1, -1, which walk x through 0.206, 0.412, 0.324,
+* 0.148, -0.204, -0.408, -0.316 and -0.132 V, so every decision is seen at
+* three levels and the levels span +-0.41 V. Each cycle doubles the error of
+* the level before it, so the extreme levels come early, and the late ones
+* keep room to drift within their decision's range. Each cycle writes residue.txt
 * for the fits of tools/residue.py, and settle.txt with y at the rising edge
 * of step 7, 100 and 200 ns after it, at the strobe and at the end of the
 * step. The decision of a cycle is read from the reference enables of its
 * transfer step, so the file follows the plan of the Makefile.
 .param tramp = 0.2u
-.param vin   = 0.322
+.param vin   = 0.103
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc

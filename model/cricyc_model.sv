@@ -57,12 +57,12 @@ module cricyc_model (
 
     // Parameters
     real    vref         = 0.5;
-    real    gain_minus   = 0.0;
-    real    gain_zero    = 0.0;
-    real    gain_plus    = 0.0;
+    real    gain         = 0.0;
     real    offset_minus = 0.0;
     real    offset_zero  = 0.0;
     real    offset_plus  = 0.0;
+    real    step         = 0.0;     // V, level step of the transfer output
+    real    step_width   = 0.0;     // V, 0 leaves the step out
     real    threshold_hi = 0.125;
     real    threshold_lo = -0.125;
     real    settle_tau   = 0.0;     // ns, 0 settles at once
@@ -72,12 +72,12 @@ module cricyc_model (
 
     initial begin
         void'($value$plusargs("vref=%f", vref));
-        void'($value$plusargs("gain_minus=%f", gain_minus));
-        void'($value$plusargs("gain_zero=%f", gain_zero));
-        void'($value$plusargs("gain_plus=%f", gain_plus));
+        void'($value$plusargs("gain=%f", gain));
         void'($value$plusargs("offset_minus=%f", offset_minus));
         void'($value$plusargs("offset_zero=%f", offset_zero));
         void'($value$plusargs("offset_plus=%f", offset_plus));
+        void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("step_width=%f", step_width));
         if (!$value$plusargs("threshold_hi=%f", threshold_hi)) threshold_hi = vref / 4;
         if (!$value$plusargs("threshold_lo=%f", threshold_lo)) threshold_lo = -vref / 4;
         void'($value$plusargs("settle_tau=%f", settle_tau));
@@ -91,12 +91,12 @@ module cricyc_model (
         return $dist_normal(seed, 0, 1000000) / 1.0e6;
     endfunction
 
-    // Residue y = (1 + g_D)(2x - D Vref) + o_D
+    // Residue y = (1 + g)(2x - D Vref) + o_D + a tanh((x - D Vref) / w)
     function automatic real residue(input real x, input integer d);
-        real gain, offset;
-        gain   = (d > 0) ? gain_plus : (d < 0) ? gain_minus : gain_zero;
+        real offset, level;
         offset = (d > 0) ? offset_plus : (d < 0) ? offset_minus : offset_zero;
-        return (1.0 + gain) * (2.0 * x - d * vref) + offset;
+        level  = (step_width > 0.0) ? step * $tanh((x - d * vref) / step_width) : 0.0;
+        return (1.0 + gain) * (2.0 * x - d * vref) + offset + level;
     endfunction
 
     // y at a time after the step's rising edge

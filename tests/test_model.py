@@ -35,8 +35,9 @@ def reference(vin, parameters, vref=VREF):
         margin = min(margin, abs(x - value["threshold_hi"]), abs(x - value["threshold_lo"]))
         d = 1 if x > value["threshold_hi"] else -1 if not x > value["threshold_lo"] else 0
         total += d * (512 >> k)
-        name = DECISIONS[d]
-        x = (1.0 + value["gain_" + name]) * (2.0 * x - d * vref) + value["offset_" + name]
+        level = (value["step"] * math.tanh((x - d * vref) / value["step_width"])
+                 if value["step_width"] > 0 else 0.0)
+        x = (1.0 + value["gain"]) * (2.0 * x - d * vref) + value["offset_" + DECISIONS[d]] + level
     return (1024 + total) >> 1, margin
 
 
@@ -172,8 +173,7 @@ class Model(unittest.TestCase):
     def test_gain_error_of_each_sign(self):
         for sign in (+1, -1):
             parameters = model.ideal_parameters()
-            parameters.update(gain_minus=sign * 0.013, gain_zero=sign * 0.021,
-                              gain_plus=sign * 0.008)
+            parameters["gain"] = sign * 0.013
             inputs, expected = self.known_answer(parameters)
             errors = [c - ideal_code(v) for c, v in zip(expected, inputs)]
             self.assertGreater(max(abs(e) for e in errors), 3, msg=f"sign {sign}")
@@ -181,7 +181,7 @@ class Model(unittest.TestCase):
     def test_unequal_offsets_of_the_decisions(self):
         parameters = model.ideal_parameters()
         parameters.update(offset_minus=-9 * LSB, offset_zero=2 * LSB, offset_plus=14 * LSB,
-                          gain_zero=0.002)
+                          gain=0.002)
         inputs, expected = self.known_answer(parameters)
         swapped = dict(parameters, offset_minus=parameters["offset_plus"],
                        offset_plus=parameters["offset_minus"])
@@ -189,9 +189,17 @@ class Model(unittest.TestCase):
 
     def test_measured_thresholds_with_a_gain_error(self):
         parameters = model.ideal_parameters()
-        parameters.update(threshold_hi=0.1839, threshold_lo=-0.0712, gain_minus=-0.004,
-                          gain_zero=0.003, gain_plus=-0.006, offset_plus=3 * LSB)
+        parameters.update(threshold_hi=0.1839, threshold_lo=-0.0712, gain=-0.004,
+                          offset_plus=3 * LSB)
         self.known_answer(parameters)
+
+    def test_level_step_of_each_sign(self):
+        for sign in (+1, -1):
+            parameters = model.ideal_parameters()
+            parameters.update(step=sign * 6 * LSB, step_width=0.05, gain=0.001)
+            inputs, expected = self.known_answer(parameters)
+            flat = dict(parameters, step_width=0.0)
+            self.assertNotEqual(expected, [reference(v, flat)[0] for v in inputs])
 
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -200,54 +208,64 @@ class Model(unittest.TestCase):
                               model.plusargs(model.ideal_parameters(), 0.5))
 
 
-def level_cycles(gains, offsets, levels, vref=VREF, bend=0.0):
+def level_cycles(gain, offsets, levels, step=0.0, width=0.1, vref=VREF, bend=0.0):
     rows = []
     for d, x in levels:
         u = 2 * x - d * vref
-        rows.append((d, x, (1 + gains[d]) * u + offsets[d] + bend * u * u, vref))
+        y = ((1 + gain) * u + offsets[d] + step * math.tanh((x - d * vref) / width)
+             + bend * u * u)
+        rows.append((d, x, y, vref))
     return rows
 
 
 class Parameters(unittest.TestCase):
 
-    LEVELS = [(1, 0.322), (1, 0.144), (0, -0.212), (-1, -0.424), (-1, -0.348), (-1, -0.196),
-              (0, 0.108), (0, 0.216), (1, 0.432)]
-    GAINS = {-1: -1.2e-3, 0: 0.5e-3, 1: -0.3e-3}
+    LEVELS = [(0, 0.103), (0, 0.206), (1, 0.412), (1, 0.324), (1, 0.148), (0, -0.204),
+              (-1, -0.408), (-1, -0.316), (-1, -0.132)]
+    GAIN = -0.7e-3
     OFFSETS = {-1: -0.2e-3, 0: 0.05e-3, 1: 0.4e-3}
+    STEP = -0.3e-3
+    WIDTH = model.residue.WIDTHS[10]
     THRESHOLDS = {"threshold_hi_mv": 123.906, "threshold_lo_mv": -121.5}
 
-    def mapped(self, bend=0.0, cm=8.5, thresholds=None):
-        cycles = level_cycles(self.GAINS, self.OFFSETS, self.LEVELS, bend=bend)
+    def mapped(self, bend=0.0, cm=8.5, thresholds=None, step=None):
+        cycles = level_cycles(self.GAIN, self.OFFSETS, self.LEVELS,
+                              self.STEP if step is None else step, self.WIDTH, bend=bend)
         rows = settle_rows(25e-9, [(x, y) for _, x, y, _ in cycles])
         return model.parameters_from(cycles, rows, {} if cm is None else {"cm_error_mv": cm},
                                      self.THRESHOLDS if thresholds is None else thresholds)
 
     def test_block_figures_become_model_parameters(self):
         found = self.mapped()
+        self.assertAlmostEqual(found["gain"], self.GAIN, places=9)
         for d, name in DECISIONS.items():
-            self.assertAlmostEqual(found["gain_" + name], self.GAINS[d], places=10)
-            self.assertAlmostEqual(found["offset_" + name], self.OFFSETS[d], places=10)
+            self.assertAlmostEqual(found["offset_" + name], self.OFFSETS[d], places=9)
+        self.assertAlmostEqual(found["step"], self.STEP, places=9)
+        self.assertAlmostEqual(found["step_width"], self.WIDTH, places=12)
         self.assertAlmostEqual(found["threshold_hi"], 0.123906, places=9)
         self.assertAlmostEqual(found["threshold_lo"], -0.1215, places=9)
         self.assertAlmostEqual(found["settle_tau"], 25e-9, places=15)
         self.assertAlmostEqual(found["cm_error"], 8.5e-3, places=12)
-        self.assertLess(found["level_residual"], 1e-12)
+        self.assertLess(found["level_residual"], 1e-11)
         self.assertGreater(found["gain_fit_residual"], 1e-5)
 
     def test_one_gain_for_the_row(self):
         for gain in (-0.8e-3, +0.4e-3):
-            cycles = level_cycles({d: gain for d in DECISIONS}, self.OFFSETS, self.LEVELS)
+            cycles = level_cycles(gain, self.OFFSETS, self.LEVELS)
             rows = settle_rows(25e-9, [(x, y) for _, x, y, _ in cycles])
             found = model.parameters_from(cycles, rows, {"cm_error_mv": 1.0}, self.THRESHOLDS)
             self.assertAlmostEqual(found["gain_error"], gain, places=10)
+            self.assertAlmostEqual(found["gain"], gain, places=9)
             self.assertLess(found["gain_fit_residual"], 1e-12)
 
     def test_parameters_reach_the_model_by_name(self):
         words = model.plusargs(self.mapped(), VREF)
         found = {w[1:].partition("=")[0]: float(w.partition("=")[2]) for w in words}
+        self.assertAlmostEqual(found["gain"], self.GAIN, places=9)
         for d, name in DECISIONS.items():
-            self.assertAlmostEqual(found["gain_" + name], self.GAINS[d], places=9)
             self.assertAlmostEqual(found["offset_" + name], self.OFFSETS[d], places=9)
+        self.assertAlmostEqual(found["step"], self.STEP, places=9)
+        self.assertAlmostEqual(found["step_width"], self.WIDTH, places=9)
         self.assertAlmostEqual(found["threshold_hi"], 0.123906, places=9)
         self.assertAlmostEqual(found["settle_tau"], 25.0, places=4)
 

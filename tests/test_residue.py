@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import io
+import math
 import os
 import sys
 import tempfile
@@ -13,8 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import residue  # noqa: E402
 
 VREF = 0.5
-PLAN = [(1, 0.322), (1, 0.144), (0, -0.212), (-1, -0.424), (-1, -0.348), (-1, -0.196),
-        (0, 0.108), (0, 0.216), (1, 0.432)]
+PLAN = [(0, 0.103), (0, 0.206), (1, 0.412), (1, 0.324), (1, 0.148), (0, -0.204),
+        (-1, -0.408), (-1, -0.316), (-1, -0.132)]
 
 
 def cycles(gain_error, offsets, vref=VREF):
@@ -22,12 +23,14 @@ def cycles(gain_error, offsets, vref=VREF):
     return level_cycles({d: gain_error for d in offsets}, offsets, vref)
 
 
-def level_cycles(gains, offsets, vref=VREF, bend=0.0):
-    """Cycles with a gain error and an offset for each decision, plus bend U**2."""
+def level_cycles(gains, offsets, vref=VREF, bend=0.0, step=0.0, width=0.1):
+    """Cycles with a gain error and an offset for each decision, a step in
+    Y5 = X - D VREF of height step and width width, and a bend U**2."""
     rows = []
     for decision, x in PLAN:
         u = 2 * x - decision * vref
-        y = (1 + gains[decision]) * u + offsets[decision] + bend * u * u
+        y = ((1 + gains[decision]) * u + offsets[decision] + bend * u * u
+             + step * math.tanh((x - decision * vref) / width))
         rows.append((decision, x, y, vref))
     return rows
 
@@ -83,35 +86,47 @@ class Fit(unittest.TestCase):
 
 class Levels(unittest.TestCase):
 
-    GAINS = {-1: -1.5e-3, 0: +0.8e-3, 1: -0.4e-3}
     OFFSETS = {-1: 0.3e-3, 0: -0.1e-3, 1: 0.6e-3}
+    WIDTH = residue.WIDTHS[12]
 
-    def test_gain_and_offset_of_each_decision(self):
-        lines, residual = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS))
-        for d in residue.DECISIONS:
-            self.assertAlmostEqual(lines[d][0], self.GAINS[d], places=10)
-            self.assertAlmostEqual(lines[d][1], self.OFFSETS[d], places=10)
-        self.assertLess(residual, 1e-12)
+    def test_gain_offsets_and_step_of_each_sign(self):
+        for gain, step in ((-1.5e-3, -0.4e-3), (+0.8e-3, +0.25e-3)):
+            rows = level_cycles({d: gain for d in residue.DECISIONS}, self.OFFSETS,
+                                step=step, width=self.WIDTH)
+            fitted, offsets, height, width, residual = residue.fit_step(rows)
+            self.assertAlmostEqual(fitted, gain, places=9)
+            for d in residue.DECISIONS:
+                self.assertAlmostEqual(offsets[d], self.OFFSETS[d], places=9)
+            self.assertAlmostEqual(height, step, places=9)
+            self.assertAlmostEqual(width, self.WIDTH, places=12)
+            self.assertLess(residual, 1e-11)
 
-    def test_bend_shows_in_the_residual(self):
-        _, residual = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS, bend=2e-3))
-        _, double = residue.fit_levels(level_cycles(self.GAINS, self.OFFSETS, bend=4e-3))
-        self.assertGreater(residual, 1e-5)
-        self.assertAlmostEqual(double / residual, 2.0, places=6)
+    def test_no_step_gives_a_zero_height(self):
+        rows = level_cycles({d: -1e-3 for d in residue.DECISIONS}, self.OFFSETS)
+        gain, _, height, _, residual = residue.fit_step(rows)
+        self.assertAlmostEqual(gain, -1e-3, places=9)
+        self.assertLess(abs(height), 1e-9)
+        self.assertLess(residual, 1e-11)
+
+    def test_error_of_another_form_shows_in_the_residual(self):
+        gains = {-1: -1.5e-3, 0: +0.8e-3, 1: -0.4e-3}
+        _, _, _, _, residual = residue.fit_step(level_cycles(gains, self.OFFSETS))
+        self.assertGreater(residual, 2e-5)
 
     def test_cycle_error_against_the_ideal_residue(self):
         rows = level_cycles({-1: 0, 0: 0, 1: 0}, {-1: 0, 0: 0, 1: 0})
         self.assertLess(residue.cycle_error(rows), 1e-15)
-        rows[4] = (-1, -0.348, 2 * -0.348 + VREF - 0.7e-3, VREF)
+        rows[7] = (-1, -0.316, 2 * -0.316 + VREF - 0.7e-3, VREF)
         self.assertAlmostEqual(residue.cycle_error(rows), 0.7e-3, places=12)
 
     def test_printed_level_figures(self):
         with tempfile.TemporaryDirectory() as folder:
-            write(folder, level_cycles(self.GAINS, self.OFFSETS))
+            write(folder, level_cycles({d: -1.5e-3 for d in residue.DECISIONS}, self.OFFSETS,
+                                       step=-0.4e-3, width=self.WIDTH))
             status, figures, _ = run(folder)
         self.assertEqual(status, 0)
-        self.assertAlmostEqual(figures["level_gain_minus_pct"], -0.15, places=4)
-        self.assertAlmostEqual(figures["level_gain_zero_pct"], 0.08, places=4)
+        self.assertAlmostEqual(figures["level_gain_pct"], -0.15, places=4)
+        self.assertAlmostEqual(figures["level_step_mv"], -0.4, places=3)
         self.assertAlmostEqual(figures["level_offset_plus_lsb"], 0.6e-3 / 2 * 1024, places=3)
         self.assertLess(figures["level_residual_mv"], 1e-3)
 
@@ -152,15 +167,15 @@ class BadInput(unittest.TestCase):
         self.assertIn("residue range", err)
 
     def test_one_cycle_of_a_decision_fails(self):
-        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[0] != -1 or r[1] == -0.424]
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[0] != -1 or r[1] == -0.408]
         with self.assertRaises(residue.ResidueError):
             residue.fit(rows)
 
     def test_two_cycles_of_a_decision_fail_the_level_fit(self):
-        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[1] != -0.196]
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[1] != -0.316]
         residue.fit(rows)
         with self.assertRaises(residue.ResidueError):
-            residue.fit_levels(rows)
+            residue.fit_step(rows)
 
     def test_empty_file_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -6,10 +6,11 @@
 
 Two short block decks run at the header's corner. benches/model_residue.sp
 holds nine cycles on the transistor core, three for each decision at
-levels over +-0.43 V. tools/residue.py fits them twice: one gain error for
-all decisions gives the residue_gain row, and a gain error and an offset
-for each decision give the model's residue, whose worst residual must stay
-within LEVEL_RESIDUAL. The same run gives the settling of the hold step.
+levels over +-0.41 V. tools/residue.py fits them twice: one gain error and
+an offset for each decision give the residue_gain row, and the level fit,
+which adds a saturating step in the output of the transfer step, gives
+the model's residue. The level fit's worst residual must stay within
+LEVEL_RESIDUAL. The same run gives the settling of the hold step.
 benches/cmp_threshold.sp searches both comparator thresholds at the
 nominal sample. model/cricyc_model.sv then converts a coherent sine and a
 slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
@@ -122,7 +123,7 @@ def settling(rows):
 def parameters_from(cycles, rows, residue_figures, threshold_figures):
     """Model parameters from the cycles, settle rows and printed figures."""
     gain_error, _, gain_residual = residue.fit(cycles)
-    lines, level_residual = residue.fit_levels(cycles)
+    gain, offsets, step, width, level_residual = residue.fit_step(cycles)
     if level_residual > LEVEL_RESIDUAL:
         raise ModelError(f"the level fit of the residue leaves {level_residual * 1e3:.4f} mV, "
                          f"more than its bound of {LEVEL_RESIDUAL * 1e3:.4f} mV, so the model's "
@@ -140,12 +141,12 @@ def parameters_from(cycles, rows, residue_figures, threshold_figures):
     return {
         "gain_error": gain_error,
         "gain_fit_residual": gain_residual,
-        "gain_minus": lines[-1][0],
-        "gain_zero": lines[0][0],
-        "gain_plus": lines[1][0],
-        "offset_minus": lines[-1][1],
-        "offset_zero": lines[0][1],
-        "offset_plus": lines[1][1],
+        "gain": gain,
+        "offset_minus": offsets[-1],
+        "offset_zero": offsets[0],
+        "offset_plus": offsets[1],
+        "step": step,
+        "step_width": width,
         "level_residual": level_residual,
         "cycle_error": residue.cycle_error(cycles),
         "cm_error": cm_error,
@@ -170,8 +171,8 @@ def block_parameters(folder, root, header, netlist, cells):
 
 def ideal_parameters(vref=0.5):
     return {
-        "gain_minus": 0.0, "gain_zero": 0.0, "gain_plus": 0.0,
-        "offset_minus": 0.0, "offset_zero": 0.0, "offset_plus": 0.0,
+        "gain": 0.0, "offset_minus": 0.0, "offset_zero": 0.0, "offset_plus": 0.0,
+        "step": 0.0, "step_width": 0.0,
         "settle_tau": 0.0, "threshold_hi": vref / 4, "threshold_lo": -vref / 4,
     }
 
@@ -219,8 +220,8 @@ def ramp(samples=RAMP_SAMPLES, limit=RAMP_LIMIT):
 
 
 def plusargs(parameters, vref, noise_sample=0.0, noise_store=0.0, seed=SEED):
-    names = ("gain_minus", "gain_zero", "gain_plus", "offset_minus", "offset_zero",
-             "offset_plus", "threshold_hi", "threshold_lo")
+    names = ("gain", "offset_minus", "offset_zero", "offset_plus", "step", "step_width",
+             "threshold_hi", "threshold_lo")
     words = [f"+{name}={parameters[name]:.9e}" for name in names]
     words += [f"+settle_tau={parameters['settle_tau'] * 1e9:.6f}", f"+vref={vref:.6f}",
               f"+noise_sample={noise_sample:.6e}", f"+noise_store={noise_store:.6e}",
@@ -297,9 +298,11 @@ def threshold_shift(folder, binary, parameters, vref, limit):
 def print_parameters(parameters):
     print(f"gain_error_pct = {parameters['gain_error'] * 100:.5f}")
     print(f"gain_fit_residual_mv = {parameters['gain_fit_residual'] * 1e3:.4f}")
+    print(f"model_gain_pct = {parameters['gain'] * 100:.5f}")
     for name in ("minus", "zero", "plus"):
-        print(f"gain_{name}_pct = {parameters['gain_' + name] * 100:.5f}")
         print(f"offset_{name}_lsb = {parameters['offset_' + name] / 2 / LSB:.4f}")
+    print(f"step_mv = {parameters['step'] * 1e3:.4f}")
+    print(f"step_width_mv = {parameters['step_width'] * 1e3:.2f}")
     print(f"fit_residual_mv = {parameters['level_residual'] * 1e3:.4f}")
     print(f"cycle_error_mv = {parameters['cycle_error'] * 1e3:.4f}")
     print(f"cm_error_mv = {parameters['cm_error'] * 1e3:.3f}")

@@ -13,13 +13,15 @@ squares. The gain fit
     Y = (1 + g) U + o_D
 
 takes one gain error g for all decisions and gives the residue_gain row.
-The level fit
+With Y5 = X - D VREF, the output of the transfer step, the level fit
 
-    Y = (1 + g_D) U + o_D
+    Y = (1 + g) U + o_D + a tanh(Y5 / w)
 
-takes a gain error and an offset for each decision and gives the model's
-residue. The level fit needs three cycles at different U for every
-decision, so that its residual shows what a straight line leaves. The
+gives the model's residue. Its step a tanh(Y5 / w) is the part of the
+error that follows the level of the transfer step and saturates, which a
+gain error and offsets cannot take. The width w is taken from a grid and
+the rest by least squares. The level fit needs three cycles at different U
+for every decision, so that its residual can show what it leaves. The
 offsets are printed referred to the input (o_D / 2), in LSB of a 1.0 V full
 scale.
 """
@@ -34,6 +36,10 @@ FULL_SCALE = 1.0
 LSB = FULL_SCALE / 1024
 DECISIONS = (-1, 0, 1)
 RANGE = 0.6
+# Widths of the level step tried by the level fit, 10 to 300 mV; above
+# 300 mV the step is nearly a straight line in y5 and no longer differs
+# from the gain and the offsets.
+WIDTHS = [0.01 * 30 ** (k / 34) for k in range(35)]
 NAMES = {-1: "minus", 0: "zero", 1: "plus"}
 
 
@@ -104,22 +110,31 @@ def fit(cycles):
     return gain_error, offsets, residual
 
 
-def fit_levels(cycles):
-    """({D: (g_D, o_D)}, worst residual) of Y = (1 + g_D) U + o_D."""
-    lines, residual = {}, 0.0
+def fit_step(cycles):
+    """(g, {D: o_D}, a, w, worst residual) of the level fit, w from WIDTHS."""
     for decision in DECISIONS:
-        points = [(2 * x - d * vref, y) for d, x, y, vref in cycles if d == decision]
-        if len({round(u, 6) for u, _ in points}) < 3:
+        levels = {round(2 * x - d * vref, 6) for d, x, _, vref in cycles if d == decision}
+        if len(levels) < 3:
             raise ResidueError(f"decision {decision:+d} needs three cycles at different inputs")
-        count = len(points)
-        mean_u = sum(u for u, _ in points) / count
-        mean_e = sum(y - u for u, y in points) / count
-        spread = sum((u - mean_u) ** 2 for u, _ in points)
-        gain_error = sum((u - mean_u) * (y - u - mean_e) for u, y in points) / spread
-        offset = mean_e - gain_error * mean_u
-        lines[decision] = (gain_error, offset)
-        residual = max([residual] + [abs(y - (1 + gain_error) * u - offset) for u, y in points])
-    return lines, residual
+    best = None
+    for width in WIDTHS:
+        rows, targets = [], []
+        for decision, x, y, vref in cycles:
+            u = 2 * x - decision * vref
+            rows.append([u] + [1.0 if decision == d else 0.0 for d in DECISIONS]
+                        + [math.tanh((x - decision * vref) / width)])
+            targets.append(y - u)
+        columns = len(rows[0])
+        normal = [[sum(r[i] * r[j] for r in rows) for j in range(columns)] for i in range(columns)]
+        right = [sum(r[i] * t for r, t in zip(rows, targets)) for i in range(columns)]
+        solution = solve(normal, right)
+        misses = [t - sum(c * v for c, v in zip(solution, r)) for r, t in zip(rows, targets)]
+        squares = sum(m * m for m in misses)
+        if best is None or squares < best[0]:
+            best = (squares, width, solution, max(abs(m) for m in misses))
+    _, width, solution, residual = best
+    offsets = dict(zip(DECISIONS, solution[1:4]))
+    return solution[0], offsets, solution[4], width, residual
 
 
 def cycle_error(cycles):
@@ -133,7 +148,7 @@ def main(argv=None):
     try:
         cycles = read_cycles(os.path.join(folder, "residue.txt"))
         gain_error, offsets, residual = fit(cycles)
-        lines, level_residual = fit_levels(cycles)
+        level = fit_step(cycles)
     except ResidueError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
@@ -143,10 +158,12 @@ def main(argv=None):
     print(f"fit_residual_mv = {residual * 1e3:.4f}")
     print(f"offset_lsb = {worst / 2 / LSB:.4f}")
     print(f"gain_error_pct = {gain_error * 100:.5f}")
+    level_gain, level_offsets, step, width, level_residual = level
+    print(f"level_gain_pct = {level_gain * 100:.5f}")
     for decision in DECISIONS:
-        gain, offset = lines[decision]
-        print(f"level_gain_{NAMES[decision]}_pct = {gain * 100:.5f}")
-        print(f"level_offset_{NAMES[decision]}_lsb = {offset / 2 / LSB:.4f}")
+        print(f"level_offset_{NAMES[decision]}_lsb = {level_offsets[decision] / 2 / LSB:.4f}")
+    print(f"level_step_mv = {step * 1e3:.4f}")
+    print(f"level_width_mv = {width * 1e3:.2f}")
     print(f"level_residual_mv = {level_residual * 1e3:.4f}")
     print(f"cycle_error_mv = {cycle_error(cycles) * 1e3:.4f}")
     return 0
