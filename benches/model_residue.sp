@@ -3,18 +3,21 @@ model_residue: held cycles for the model's residue and settling parameters
 * model_residue.sp    residue fit and hold-step settling, one run
 * ----------------------------------------------------------------------------
 
-* One sample of x = 0.103 V is followed by nine cycles with forced decisions
-* 0, 0, +1, +1, +1, 0, -1, -1, -1, which walk x through 0.206, 0.412, 0.324,
-* 0.148, -0.204, -0.408, -0.316 and -0.132 V, so every decision is seen at
-* three levels and the levels span +-0.41 V. Each cycle doubles the error of
-* the level before it, so the extreme levels come early, and the late ones
-* keep room to drift within their decision's range. Each cycle writes residue.txt
-* for the fits of tools/residue.py, and settle.txt with y at the rising edge
-* of step 7, 100 and 200 ns after it, at the strobe and at the end of the
-* step. The decision of a cycle is read from the reference enables of its
-* transfer step, so the file follows the plan of the Makefile.
+* One sample of x = 0.1031 V is followed by nine cycles with forced
+* decisions 0, 0, +1, +1, +1, 0, -1, -1, -1, which walk an ideal x through
+* 0.206, 0.412, 0.325, 0.150, -0.201, -0.402, -0.303 and -0.106 V, so every
+* decision is seen at three levels and the levels span +-0.41 V. Each cycle
+* doubles the error of the level before it, so the extreme levels come
+* early, and the late ones keep room to drift within their decision's range.
+* The input is 0.1031 V and not 0.103 V, because at 0.103 V the ff_hot run
+* stopped with "timestep too small" at 25.2 us. Each cycle writes
+* residue.txt for the fits of tools/residue.py, and settle.txt with y at the
+* rising edge of step 7, 100 and 200 ns after it, at the strobe and at the
+* end of the step. The decision of a cycle is read from the reference
+* enables of its transfer step, so the file follows the plan of the
+* Makefile.
 .param tramp = 0.2u
-.param vin   = 0.103
+.param vin   = 0.1031
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc

@@ -5,7 +5,7 @@ offset: input-referred residue offset after polarity reversal
 
 * One sample and one cycle at vin = 0. The offset is y7 - y2, the sampling
 * error plus one cycle's residue error, because every later cycle repeats
-* the latter. The residue bench covers D = +1 and -1 away from x = 0.
+* the latter. The model's residue deck covers D = +1 and -1 away from x = 0.
 *
 * A broken loop also reads a small y7 - y2, because both outputs collapse
 * to the same level. The run therefore fails unless the output common mode

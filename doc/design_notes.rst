@@ -1441,24 +1441,34 @@ model/cricyc_model.sv is a real-number model of the macro around the real
 rtl/cyclic_fsm.sv. It follows the FSM's enables. C1 takes vin when A opens,
 CD takes y when CDCM opens, and each step sets a target for y that y
 approaches with one time constant from the 10 ns closing delay on. Step 7
-sets y = (1 + g)(2x - D Vref) + o_D, and the comparators take y at the
-falling edge of a compare step against their two thresholds. Noise enters as
+sets y = (1 + g)(2x - D Vref) + o_D + a tanh((x - D Vref)/w), and the
+comparators take y at the falling edge of a compare step against their two
+thresholds. The last term is the level step of 7.4. Noise enters as
 two seeded Gaussian draws ($dist_normal), one at the sample and one at each
 store of CD.
 
 The model bench (tools/model.py) takes its parameters from two block decks
-at the corner, and tools/agree.py takes the same ones. The parameters are
-given in the following table.
+at the corner, and conv2 takes the same ones. The parameters are given in
+the following table.
 
-=======================  ========================================  =====================================
-Parameter                Block run                                 Taken as
-=======================  ========================================  =====================================
-g, o\_-1, o\_0, o\_+1    benches/model_residue.sp, 7 cycles        least-squares fit of tools/residue.py
-settling time constant   the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
-                         the rising edge of step 7
-thresholds               benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
-noise                    not built                                 zero
-=======================  ========================================  =====================================
+============================  ========================================  ==========================================
+Parameter                     Block run                                 Taken as
+============================  ========================================  ==========================================
+g, o\_-1, o\_0, o\_+1, a, w    benches/model_residue.sp, 9 cycles        level fit of tools/residue.py, w from a
+                                                                        grid of 10 to 300 mV, worst residual
+                                                                        within 0.1 LSB (97.7 uV)
+settling time constant        the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
+                              the rising edge of step 7
+thresholds                    benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
+noise                         not built                                 zero
+============================  ========================================  ==========================================
+
+The same run gives the residue_gain row (model.gain_error_pct) from one
+gain error and three offsets, and fails when the output common mode at a
+residue read point lies more than 50 mV from vcm. A sweep of 8,192 inputs
+is also converted with each threshold moved from +-Vref/4 by the 60 mV of
+comparator_threshold, four ways, and the bench fails when a code moves by
+more than 2 LSB against the sweep at the measured thresholds.
 
 The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
 a ramp of 72,000 samples from -0.51 to +0.51 V, about 69 samples a code.

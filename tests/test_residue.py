@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import residue  # noqa: E402
 
 VREF = 0.5
-PLAN = [(0, 0.103), (0, 0.206), (1, 0.412), (1, 0.324), (1, 0.148), (0, -0.204),
-        (-1, -0.408), (-1, -0.316), (-1, -0.132)]
+PLAN = [(0, 0.1031), (0, 0.2062), (1, 0.4124), (1, 0.3248), (1, 0.1496), (0, -0.2008),
+        (-1, -0.4016), (-1, -0.3032), (-1, -0.1064)]
 
 
 def cycles(gain_error, offsets, vref=VREF):
@@ -116,7 +116,7 @@ class Levels(unittest.TestCase):
     def test_cycle_error_against_the_ideal_residue(self):
         rows = level_cycles({-1: 0, 0: 0, 1: 0}, {-1: 0, 0: 0, 1: 0})
         self.assertLess(residue.cycle_error(rows), 1e-15)
-        rows[7] = (-1, -0.316, 2 * -0.316 + VREF - 0.7e-3, VREF)
+        rows[7] = (-1, -0.3032, 2 * -0.3032 + VREF - 0.7e-3, VREF)
         self.assertAlmostEqual(residue.cycle_error(rows), 0.7e-3, places=12)
 
     def test_printed_level_figures(self):
@@ -167,12 +167,12 @@ class BadInput(unittest.TestCase):
         self.assertIn("residue range", err)
 
     def test_one_cycle_of_a_decision_fails(self):
-        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[0] != -1 or r[1] == -0.408]
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[0] != -1 or r[1] == -0.4016]
         with self.assertRaises(residue.ResidueError):
             residue.fit(rows)
 
     def test_two_cycles_of_a_decision_fail_the_level_fit(self):
-        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[1] != -0.316]
+        rows = [r for r in cycles(0.0, {-1: 0, 0: 0, 1: 0}) if r[1] != -0.3032]
         residue.fit(rows)
         with self.assertRaises(residue.ResidueError):
             residue.fit_step(rows)
