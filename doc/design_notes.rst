@@ -1567,3 +1567,163 @@ agree.code_diff_lsb      0       0       0
 
 With the fault dnl_lsb was 0.464, 0.5801 and 0.5947 at tt, ss_cold and
 ff_hot, so the fault passes the 0.5 LSB row at two corners and is caught.
+
+7.4 Residue error over level
+----------------------------
+
+The seven-cycle deck gave one gain error and three offsets, and its fit
+left 0.19 mV at tt against 0.32 mV for the whole gain term, so the model's
+DNL followed that one gain error and no error that depends on the level.
+benches/model_residue.sp now holds nine cycles, three for each decision,
+from x = 0.1031 V with the forced decisions 0, 0, +1, +1, +1, 0, -1, -1,
+-1. The stored levels ran from -0.42 to +0.41 V. The model bench and conv2
+run this deck, and the residue bench is gone. The residue_gain row reads
+model.gain_error_pct, still one gain error with an offset for each
+decision.
+
+The error of each cycle (y - (2x - D Vref)) follows y5 = x - D Vref, the
+output of the transfer step, and saturates as |y5| grows. At ss_cold the
+two D = 0 cycles at y5 = 0.103 and 0.206 V gave -0.245 and -0.301 mV,
+nearly the same error for twice the level, and the D = 0 cycle at
+y5 = -0.208 V gave +0.248 mV. This fits the charge of the X switches at the
+5 to 6 edge, whose share on C2.a depends on the on-resistance of C2Y at the
+level y5 (design review G2). Four forms were fitted to the same cycles, and
+the worst residual of each is given in the following table (uV, schematic,
+the model bench runs listed below).
+
+=====================================================  ======  ====  =======  ======
+Form of y - u, u = 2x - D Vref                         Terms   tt    ss_cold  ff_hot
+=====================================================  ======  ====  =======  ======
+g u + o_D (residue_gain row)                           4       180   118      95
+g_D u + o_D (a line for each decision)                 6       52    50       92
+g u + o_D + c y5 abs(y5)                               5       20    30       73
+g u + o_D + a tanh(y5 / w), w from 10 to 300 mV        6       15    7        70
+=====================================================  ======  ====  =======  ======
+
+The last form is the level fit of tools/residue.py, which the model now
+takes. With the step in the fit, the gain error falls to +0.010% at tt
+and -0.016% at ss_cold, about what the OTA's finite gain explains, so most
+of the row's gain error is this step seen through a straight line. The
+step is -0.60 mV high and 149 mV wide at tt and -0.21 mV high and 55 mV
+wide at ss_cold. At ff_hot the error is mostly a gain error (-0.054% in the
+level fit, -0.129% in the row's fit), the width lands on the 300 mV end of
+the grid, and the 70 uV that remains falls on the middle cycles of D = +1
+and D = -1 (+80 and -95 uV against the row's fit), which no smooth function
+of the level takes. The bound of the level fit's residual is 0.1 LSB in y
+(97.7 uV), 0.05 LSB at the input of the first cycle, so ff_hot passes it
+with the least room.
+
+The model bench at the three corners gave the figures below (`signoff sim
+signoff/cricyc.toml model --corner CORNER --samples 0`, commit c465dda at tt
+and ss_cold, and at ff_hot a copy of commit 8db7c28 with the input of
+c465dda, whose deck is the same; model with schematic block parameters, no
+noise). The last column gives the figures of 7.3, from the seven-cycle deck.
+
+=======================  ===========  ===========  ===========  ========================
+Figure                   tt           ss_cold      ff_hot       7.3, tt/ss_cold/ff_hot
+=======================  ===========  ===========  ===========  ========================
+gain_error_pct           -0.08765     -0.04748     -0.12906     -0.0795/-0.0473/-0.1180
+gain_fit_residual_mv     0.1803       0.1181       0.0949
+model_gain_pct           0.01043      -0.01635     -0.05422
+offset_minus_lsb         0.2035       0.1446       0.1765
+offset_zero_lsb          -0.0015      -0.0120      0.0172
+offset_plus_lsb          -0.2040      -0.1419      -0.1772
+step_mv                  -0.6045      -0.2038      -0.5843
+step_width_mv            148.94       54.77        300
+fit_residual_mv          0.0152       0.0067       0.0703
+cycle_error_mv           0.508        0.301        0.595
+cm_error_mv              5.291        10.787       3.574
+settle_tau_ns            43.689       43.186       52.711
+threshold_hi_mv          123.91       126.09       123.91
+sndr_db                  61.208       61.539       60.731       61.412/61.601/60.891
+dnl_lsb                  0.1882       0.1592       0.3190       0.2025/0.1736/0.2755
+inl_lsb                  0.3636       0.2290       0.4256       0.2543/0.1928/0.3862
+threshold_shift_lsb      1            1            1
+CPU s (model bench)      506          670          599
+=======================  ===========  ===========  ===========  ========================
+
+The offsets of the level fit are those of the model and hold the flat
+part of the step, so they differ from the row fit's offsets. With the
+thresholds moved by 60 mV four ways, no code of the 8,192-input sweep
+moved by more than 1 LSB at any corner.
+
+The settling time constant is the slowest cycle's. In the new deck that
+is cycle 4 (y from 0.145 to -0.209 V), which gives 43.7 ns at tt and
+43.2 ns at ss_cold, against 19 to 28 ns and 22 to 34 ns for the other
+cycles, while the seven-cycle deck gave 26.5 and 31.1 ns. Its error at
+100 ns after the edge is 1.7 mV at tt, so this step of 0.35 V downwards
+has a slower tail than the others. At ff_hot its error changes sign
+between 100 and 200 ns, so the one-exponential estimate of 52.7 ns does
+not hold there. Both only slow the model's y at the comparator strobe,
+where the redundancy takes the error, and the measured strobe error stays
+below 0.03 mV.
+
+7.5 Levels of the residue deck
+------------------------------
+
+The first nine-cycle plan started at x = 0.322 V with decisions +1, +1, 0,
+-1, -1, -1, 0, 0, +1, for levels from -0.424 to +0.432 V. At tt its last
+level came to 0.477 V (signoff sim of the deck of commit 968bc9d, schematic),
+because every cycle doubles the error of the level before it, and the
+errors of eight cycles added 45 mV. The plan now takes its extreme levels in
+the first cycles, and the late levels keep at least 2^k x 0.4 mV of room
+within their decision's range (k the cycle). At 0.1031 V the last level
+came to -0.174, -0.160 and -0.185 V at tt, ss_cold and ff_hot against an
+ideal -0.106 V.
+
+At x = 0.103 V the ff_hot run stopped at 25.2033 us with "timestep too
+small" at node vcm, 3.3 ns after the rising edge of period 31, both in a
+signoff sim run of the deck alone and in the model bench (commit 8db7c28),
+which therefore repeat the same step sequence. At 0.1031 V the same corner
+finished, and so did tt and ss_cold. That choice rests on these runs of
+one deck and not on a stop census (5.13).
+
+The CPU times of the two decks, each run alone with `signoff sim` and
+started together at the same corner on this machine (AMD EPYC, 8 cores,
+shared with other runs), are given in the following table (user and system
+time of /usr/bin/time, schematic).
+
+=========  ==================================  ==========================================
+Corner     Seven cycles, 36 periods (c4dc860)  Nine cycles, 44 periods
+=========  ==================================  ==========================================
+tt         303.5                               409.4 (first plan, 968bc9d)
+ss_cold    287.0                               409.8 (x = 0.103 V, 8db7c28)
+ff_hot     FFOLD                               FFNEW
+=========  ==================================  ==========================================
+
+The eight periods more cost 106 to 123 CPU s a run, 9.3 against 8.0 to 8.4
+CPU s a period. Against that, the residue bench's own run at each corner is
+gone, which ran the seven cycles once more.
+
+7.6 Model tests and planted model bugs
+--------------------------------------
+
+Every earlier model test ran with a gain error of zero and one offset
+shared by the three decisions, so the residue written with (1 - 2g) in
+place of (1 + g), the offsets of D = +1 and -1 swapped, and a threshold
+scaled by 1e-2 all passed them (design review G7). tests/test_model.py now
+converts about 240 inputs over the whole range with the model in Icarus and
+compares every code with a conversion in Python of the same algorithm and
+parameters, with gain errors of each sign, unequal offsets, a level step of
+each sign and measured thresholds. Inputs whose conversion passes within
+1 uV of a threshold are left out. Other tests map a known residue file,
+settling rows and printed figures to the model parameters and their
+plusargs, and fail a level fit beyond its bound, a missing or wrong common
+mode and a missing threshold.
+
+The three bugs are kept as patches in tests/mutations/, and
+tests/test_mutations.py applies each to a copy of the tree and runs the
+model tests there. The results are given in the following table (commit
+c465dda).
+
+======================  ========================  ======  ==================================================
+Patch                   Where                     Result  Tests that fail
+======================  ========================  ======  ==================================================
+residue_gain            model/cricyc_model.sv     caught  gain error of each sign, level step of each sign,
+                                                          unequal offsets, measured thresholds
+offsets_swapped         model/cricyc_model.sv     caught  unequal offsets, measured thresholds
+threshold_scale         tools/model.py            caught  block figures to parameters, plusargs by name
+======================  ========================  ======  ==================================================
+
+A patch that no longer applies fails the test, and so does an unchanged
+copy whose model tests fail.
