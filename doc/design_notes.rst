@@ -1454,7 +1454,7 @@ the following table.
 ============================  ========================================  ==========================================
 Parameter                     Block run                                 Taken as
 ============================  ========================================  ==========================================
-g, o\_-1, o\_0, o\_+1, a, w    benches/model_residue.sp, 9 cycles        level fit of tools/residue.py, w from a
+g, o\_-1, o\_0, o\_+1, a, w   benches/model_residue.sp, 9 cycles        level fit of tools/residue.py, w from a
                                                                         grid of 10 to 300 mV, worst residual
                                                                         within 0.1 LSB (97.7 uV)
 settling time constant        the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
@@ -1582,7 +1582,7 @@ model.gain_error_pct, still one gain error with an offset for each
 decision.
 
 The error of each cycle (y - (2x - D Vref)) follows y5 = x - D Vref, the
-output of the transfer step, and saturates as |y5| grows. At ss_cold the
+output of the transfer step, and saturates as y5 grows in size. At ss_cold the
 two D = 0 cycles at y5 = 0.103 and 0.206 V gave -0.245 and -0.301 mV,
 nearly the same error for twice the level, and the D = 0 cycle at
 y5 = -0.208 V gave +0.248 mV. This fits the charge of the X switches at the

@@ -243,11 +243,11 @@ covers it. Results come from `make check` on commit 694d890
 
 The design landed at commit b473673 was read and partly run again against
 the specification, in three parts: the netlists and benches, the model and
-the logic, and the CPU time of the check. Its findings G1, G6, G8 and G9
-are kept below with the fix and the run that covers each. G2 to G5 (the
-residue error, step 6 settling, the output stage's bias and one opening out
-of order) and G7 (the model's tests) belong to the drawn core and the model
-and are not built yet. Results come from the CI check named in each row,
+the logic, and the CPU time of the check. Its findings G1, G6, G7, G8 and
+G9, and the model's part of G2, are kept below with the fix and the run
+that covers each. The circuit's part of G2 and G3 to G5 (step 6 settling,
+the output stage's bias and one opening out of order) belong to the drawn
+core and are not built yet. Results come from the run named in each row,
 on the schematic.
 
 .. list-table::
@@ -273,6 +273,19 @@ on the schematic.
        The 30 samples of the check gave 0.56 LSB at 3 sigma, as before,
        with the common mode within 20.8 mV of vcm and the check cycle
        within 0.45 mV of 2 y7 - Vref (.ci/run of commit 5c12e39).
+   * - G2
+     - The seven-cycle residue fit left 0.19 mV at tt, and the model's DNL
+       followed its one gain error and no error that depends on the level.
+     - medium
+     - benches/model_residue.sp holds three cycles for each decision at
+       levels from -0.42 to +0.41 V. The model takes a gain error, an offset
+       for each decision and a saturating step in the transfer step's
+       output, and the model bench fails when that fit leaves more than
+       0.1 LSB (doc/design_notes.rst 7.4, 7.5). The circuit's cause is not
+       fixed.
+     - model at tt, ss_cold and ff_hot: the level fit leaves 15, 7 and 70 uV
+       against 180, 118 and 95 uV for one gain error, and dnl_lsb is 0.188,
+       0.159 and 0.319 (signoff sim of commit c465dda).
    * - G6
      - The power bench's logic run read code 817 against 819 without
        stopping: a flop fell between clock edges in one long step while a
@@ -288,6 +301,16 @@ on the schematic.
        runs (.ci/run of commit 5c12e39). On the same recorded trace the old
        logic deck stopped on the replayed D10 edge at 39.20 us, and the
        new one finished with code 819 and every enable equal.
+   * - G7
+     - The residue written with (1 - 2g), the D = +1 and -1 offsets swapped
+       and a threshold scaled by 1e-2 all passed the model's tests.
+     - medium
+     - The model tests compare every code of about 240 inputs with a Python
+       conversion at nonzero gain errors of each sign, unequal offsets, a
+       level step and measured thresholds, and test the mapping of block
+       figures to model parameters. tests/test_mutations.py applies the
+       three bugs of tests/mutations/ to copies (doc/design_notes.rst 7.6).
+     - make test at commit c465dda: all three mutations caught.
    * - G8
      - fsm_check converted 1,217 inputs with no failure when C1CM and CDX
        were removed from the restore step, because the model ignores them.
