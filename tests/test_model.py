@@ -2,12 +2,14 @@
 # test_model.py    known answers for the model, its parameters and conv2
 # ----------------------------------------------------------------------------
 
+import io
 import math
 import os
 import shutil
 import sys
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "tools"))
@@ -200,6 +202,16 @@ class Model(unittest.TestCase):
             inputs, expected = self.known_answer(parameters)
             flat = dict(parameters, step_width=0.0)
             self.assertNotEqual(expected, [reference(v, flat)[0] for v in inputs])
+
+    def test_thresholds_moved_by_the_limit_keep_the_codes(self):
+        parameters = model.ideal_parameters()
+        parameters.update(gain=-0.001, step=-0.6e-3, step_width=0.15)
+        with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
+            binary = model.compile_model(folder, ROOT)
+            within = model.threshold_shift(folder, binary, parameters, VREF, 0.06, samples=600)
+            beyond = model.threshold_shift(folder, binary, parameters, VREF, 0.15, samples=600)
+        self.assertEqual(within, 1)
+        self.assertGreater(beyond, 8)
 
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -281,9 +281,9 @@ def stdcells():
                         "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 
-def threshold_shift(folder, binary, parameters, vref, limit):
+def threshold_shift(folder, binary, parameters, vref, limit, samples=SWEEP_SAMPLES):
     """Largest code change of a sweep with the thresholds moved, four ways."""
-    inputs = ramp(SWEEP_SAMPLES)
+    inputs = ramp(samples)
     _, reference = convert(folder, binary, "sweep", inputs, plusargs(parameters, vref))
     worst = 0
     for k, moved in enumerate(moved_thresholds(parameters, vref, limit)):
