@@ -1727,3 +1727,23 @@ threshold_scale         tools/model.py            caught  block figures to param
 
 A patch that no longer applies fails the test, and so does an unchanged
 copy whose model tests fail.
+
+7.7 The model_dnl fault under the level fit
+-------------------------------------------
+
+With tests/faults/model_dnl.patch applied to a copy of commit 95cbefe,
+`signoff sim signoff/cricyc.toml model --corner ff_hot --samples 0` stopped
+with "the level fit of the residue leaves 0.4439 mV, more than its bound
+of 0.0977 mV", so sndr, dnl and residue_gain had no figure and the dnl row
+fails, which catches the fault. Its cycles gave -0.274% in the row's fit,
+and the middle cycles of D = +1 and D = -1 missed that fit by +214 and
+-457 uV, the same pattern as the 80 and -95 uV of the working circuit at
+ff_hot (7.4). A scratch run of the model on the same block figures with
+the bound lifted gave dnl_lsb = 0.667 and sndr_db = 58.47, and with the
+row's one gain error and three offsets in place of the level fit
+dnl_lsb = 0.653, so the fault also passes the 0.5 LSB row by its figure.
+tt and ss_cold were not run with the fault.
+
+Whether the middle cycles of D = +1 and -1 depart because of their level
+(x near +-0.33 V) or because each follows a cycle of the same decision
+was not settled, since the deck holds three cycles of each decision.
