@@ -1731,7 +1731,7 @@ copy whose model tests fail.
 7.7 The model_dnl fault under the level fit
 -------------------------------------------
 
-With tests/faults/model_dnl.patch applied to a copy of commit 95cbefe,
+With tests/faults/model_dnl.patch applied to a copy of commit c465dda,
 `signoff sim signoff/cricyc.toml model --corner ff_hot --samples 0` stopped
 with "the level fit of the residue leaves 0.4439 mV, more than its bound
 of 0.0977 mV", so sndr, dnl and residue_gain had no figure and the dnl row
