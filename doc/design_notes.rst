@@ -1642,6 +1642,13 @@ threshold_shift_lsb      1            1            1
 CPU s (model bench)      506          670          599
 =======================  ===========  ===========  ===========  ========================
 
+conv2 at tt (`signoff sim signoff/cricyc.toml conv2 --corner tt
+--samples 0`, commit c465dda, schematic) converted +0.1255 and -0.4700 V to
+640 and 31 on transistors and in the model, so error_lsb = 1 and
+code_diff_lsb = 0, in 1,312 CPU s for the whole bench. Its residue deck
+repeated the figures of the model bench at tt to every printed digit.
+conv2 was not run at ss_cold and ff_hot.
+
 The offsets of the level fit are those of the model and hold the flat
 part of the step, so they differ from the row fit's offsets. With the
 thresholds moved by 60 mV four ways, no code of the 8,192-input sweep
@@ -1683,17 +1690,21 @@ started together at the same corner on this machine (AMD EPYC, 8 cores,
 shared with other runs), are given in the following table (user and system
 time of /usr/bin/time, schematic).
 
-=========  ==================================  ==========================================
-Corner     Seven cycles, 36 periods (c4dc860)  Nine cycles, 44 periods
-=========  ==================================  ==========================================
-tt         303.5                               409.4 (first plan, 968bc9d)
-ss_cold    287.0                               409.8 (x = 0.103 V, 8db7c28)
-ff_hot     FFOLD                               FFNEW
-=========  ==================================  ==========================================
+=========  ======================  ======================  ========================
+Corner     Seven cycles (c4dc860)  Nine cycles             Nine-cycle deck
+=========  ======================  ======================  ========================
+tt         303.5                   409.4                   first plan, 968bc9d
+tt         274.1                   344.6                   x = 0.1031 V, c465dda
+ss_cold    287.0                   409.8                   x = 0.103 V, 8db7c28
+ss_cold    261.2                   313.4                   x = 0.1031 V, c465dda
+ff_hot     350.0                   412.7                   x = 0.1031 V, c465dda
+=========  ======================  ======================  ========================
 
-The eight periods more cost 106 to 123 CPU s a run, 9.3 against 8.0 to 8.4
-CPU s a period. Against that, the residue bench's own run at each corner is
-gone, which ran the seven cycles once more.
+Each row is one pair run together, and the load of the machine changed
+from pair to pair. The nine cycles took 1.18 to 1.43 times the CPU time of
+the seven, 52 to 123 CPU s more a run, for 44 periods against 36. Against
+that, the residue bench's own run of the seven cycles at each corner is
+gone.
 
 7.6 Model tests and planted model bugs
 --------------------------------------
@@ -1713,8 +1724,8 @@ mode and a missing threshold.
 
 The three bugs are kept as patches in tests/mutations/, and
 tests/test_mutations.py applies each to a copy of the tree and runs the
-model tests there. The results are given in the following table (commit
-c465dda).
+model tests there. The results are given in the following table (make
+test at commit 40c7a53).
 
 ======================  ========================  ======  ==================================================
 Patch                   Where                     Result  Tests that fail

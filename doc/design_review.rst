@@ -285,7 +285,7 @@ on the schematic.
        fixed.
      - model at tt, ss_cold and ff_hot: the level fit leaves 15, 7 and 70 uV
        against 180, 118 and 95 uV for one gain error, and dnl_lsb is 0.188,
-       0.159 and 0.319 (signoff sim of commit c465dda).
+       0.159 and 0.319 (signoff sim of the deck of commit c465dda).
    * - G6
      - The power bench's logic run read code 817 against 819 without
        stopping: a flop fell between clock edges in one long step while a
@@ -310,7 +310,7 @@ on the schematic.
        level step and measured thresholds, and test the mapping of block
        figures to model parameters. tests/test_mutations.py applies the
        three bugs of tests/mutations/ to copies (doc/design_notes.rst 7.6).
-     - make test at commit c465dda: all three mutations caught.
+     - make test at commit 40c7a53: all three mutations caught.
    * - G8
      - fsm_check converted 1,217 inputs with no failure when C1CM and CDX
        were removed from the restore step, because the model ignores them.
