@@ -1306,9 +1306,10 @@ lines, and tools/gatetime.py compares them with the table (the project row
 gate_timing, worst delay difference, at most 50 ps). A change of the phase
 driver or of its loads therefore fails the check until the table is made
 again (`make gate-timing` from settle runs at the three corners). The
-residue decks (residue.sp and model_residue.sp) also keep the driver on
-transistors, because their gain error follows the charge that the switches
-leave at their openings. A scratch copy of the residue bench with timed
+model's residue deck (model_residue.sp) also keeps the driver on
+transistors, because its gain error follows the charge that the switches
+leave at their openings. A scratch copy of the residue bench (since
+replaced by that deck, 7.5) with timed
 lines gave -0.0796, -0.0271 and -0.1174% at tt, ss_cold and ff_hot against
 -0.080, -0.0473 and -0.1177% on transistors in the check of commit 5c12e39,
 and 0.02 points at ss_cold is a fifth of the limit. The
@@ -1556,24 +1557,34 @@ model/cricyc_model.sv is a real-number model of the macro around the real
 rtl/cyclic_fsm.sv. It follows the FSM's enables. C1 takes vin when A opens,
 CD takes y when CDCM opens, and each step sets a target for y that y
 approaches with one time constant from the 10 ns closing delay on. Step 7
-sets y = (1 + g)(2x - D Vref) + o_D, and the comparators take y at the
-falling edge of a compare step against their two thresholds. Noise enters as
+sets y = (1 + g)(2x - D Vref) + o_D + a tanh((x - D Vref)/w), and the
+comparators take y at the falling edge of a compare step against their two
+thresholds. The last term is the level step of 7.4. Noise enters as
 two seeded Gaussian draws ($dist_normal), one at the sample and one at each
 store of CD.
 
 The model bench (tools/model.py) takes its parameters from two block decks
-at the corner, and tools/agree.py takes the same ones. The parameters are
-given in the following table.
+at the corner, and conv2 takes the same ones. The parameters are given in
+the following table.
 
-=======================  ========================================  =====================================
-Parameter                Block run                                 Taken as
-=======================  ========================================  =====================================
-g, o\_-1, o\_0, o\_+1    benches/model_residue.sp, 7 cycles        least-squares fit of tools/residue.py
-settling time constant   the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
-                         the rising edge of step 7
-thresholds               benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
-noise                    not built                                 zero
-=======================  ========================================  =====================================
+============================  ========================================  ==========================================
+Parameter                     Block run                                 Taken as
+============================  ========================================  ==========================================
+g, o\_-1, o\_0, o\_+1, a, w   benches/model_residue.sp, 9 cycles        level fit of tools/residue.py, w from a
+                                                                        grid of 10 to 300 mV, worst residual
+                                                                        within 0.1 LSB (97.7 uV)
+settling time constant        the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
+                              the rising edge of step 7
+thresholds                    benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
+noise                         not built                                 zero
+============================  ========================================  ==========================================
+
+The same run gives the residue_gain row (model.gain_error_pct) from one
+gain error and three offsets, and fails when the output common mode at a
+residue read point lies more than 50 mV from vcm. A sweep of 8,192 inputs
+is also converted with each threshold moved from +-Vref/4 by the 60 mV of
+comparator_threshold, four ways, and the bench fails when a code moves by
+more than 2 LSB against the sweep at the measured thresholds.
 
 The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
 a ramp of 72,000 samples from -0.51 to +0.51 V, about 69 samples a code.
@@ -1672,6 +1683,197 @@ agree.code_diff_lsb      0       0       0
 
 With the fault dnl_lsb was 0.464, 0.5801 and 0.5947 at tt, ss_cold and
 ff_hot, so the fault passes the 0.5 LSB row at two corners and is caught.
+
+7.4 Residue error over level
+----------------------------
+
+The seven-cycle deck gave one gain error and three offsets, and its fit
+left 0.19 mV at tt against 0.32 mV for the whole gain term, so the model's
+DNL followed that one gain error and no error that depends on the level.
+benches/model_residue.sp now holds nine cycles, three for each decision,
+from x = 0.1031 V with the forced decisions 0, 0, +1, +1, +1, 0, -1, -1,
+-1. The stored levels ran from -0.42 to +0.41 V. The model bench and conv2
+run this deck, and the residue bench is gone. The residue_gain row reads
+model.gain_error_pct, still one gain error with an offset for each
+decision.
+
+The error of each cycle (y - (2x - D Vref)) follows y5 = x - D Vref, the
+output of the transfer step, and saturates as y5 grows in size. At ss_cold the
+two D = 0 cycles at y5 = 0.103 and 0.206 V gave -0.245 and -0.301 mV,
+nearly the same error for twice the level, and the D = 0 cycle at
+y5 = -0.208 V gave +0.248 mV. This fits the charge of the X switches at the
+5 to 6 edge, whose share on C2.a depends on the on-resistance of C2Y at the
+level y5 (design review G2). Four forms were fitted to the same cycles, and
+the worst residual of each is given in the following table (uV, schematic,
+the model bench runs listed below).
+
+=====================================================  ======  ====  =======  ======
+Form of y - u, u = 2x - D Vref                         Terms   tt    ss_cold  ff_hot
+=====================================================  ======  ====  =======  ======
+g u + o_D (residue_gain row)                           4       180   118      95
+g_D u + o_D (a line for each decision)                 6       52    50       92
+g u + o_D + c y5 abs(y5)                               5       20    30       73
+g u + o_D + a tanh(y5 / w), w from 10 to 300 mV        6       15    7        70
+=====================================================  ======  ====  =======  ======
+
+The last form is the level fit of tools/residue.py, which the model now
+takes. With the step in the fit, the gain error falls to +0.010% at tt
+and -0.016% at ss_cold, about what the OTA's finite gain explains, so most
+of the row's gain error is this step seen through a straight line. The
+step is -0.60 mV high and 149 mV wide at tt and -0.21 mV high and 55 mV
+wide at ss_cold. At ff_hot the error is mostly a gain error (-0.054% in the
+level fit, -0.129% in the row's fit), the width lands on the 300 mV end of
+the grid, and the 70 uV that remains falls on the middle cycles of D = +1
+and D = -1 (+80 and -95 uV against the row's fit), which no smooth function
+of the level takes. The bound of the level fit's residual is 0.1 LSB in y
+(97.7 uV), 0.05 LSB at the input of the first cycle, so ff_hot passes it
+with the least room.
+
+The model bench at the three corners gave the figures below (`signoff sim
+signoff/cricyc.toml model --corner CORNER --samples 0`, commit c465dda at tt
+and ss_cold, and at ff_hot a copy of commit 8db7c28 with the input of
+c465dda, whose deck is the same; model with schematic block parameters, no
+noise). The last column gives the figures of 7.3, from the seven-cycle deck.
+
+=======================  ===========  ===========  ===========  ========================
+Figure                   tt           ss_cold      ff_hot       7.3, tt/ss_cold/ff_hot
+=======================  ===========  ===========  ===========  ========================
+gain_error_pct           -0.08765     -0.04748     -0.12906     -0.0795/-0.0473/-0.1180
+gain_fit_residual_mv     0.1803       0.1181       0.0949
+model_gain_pct           0.01043      -0.01635     -0.05422
+offset_minus_lsb         0.2035       0.1446       0.1765
+offset_zero_lsb          -0.0015      -0.0120      0.0172
+offset_plus_lsb          -0.2040      -0.1419      -0.1772
+step_mv                  -0.6045      -0.2038      -0.5843
+step_width_mv            148.94       54.77        300
+fit_residual_mv          0.0152       0.0067       0.0703
+cycle_error_mv           0.508        0.301        0.595
+cm_error_mv              5.291        10.787       3.574
+settle_tau_ns            43.689       43.186       52.711
+threshold_hi_mv          123.91       126.09       123.91
+sndr_db                  61.208       61.539       60.731       61.412/61.601/60.891
+dnl_lsb                  0.1882       0.1592       0.3190       0.2025/0.1736/0.2755
+inl_lsb                  0.3636       0.2290       0.4256       0.2543/0.1928/0.3862
+threshold_shift_lsb      1            1            1
+CPU s (model bench)      506          670          599
+=======================  ===========  ===========  ===========  ========================
+
+conv2 at tt (`signoff sim signoff/cricyc.toml conv2 --corner tt
+--samples 0`, commit c465dda, schematic) converted +0.1255 and -0.4700 V to
+640 and 31 on transistors and in the model, so error_lsb = 1 and
+code_diff_lsb = 0, in 1,312 CPU s for the whole bench. Its residue deck
+repeated the figures of the model bench at tt to every printed digit.
+conv2 was not run at ss_cold and ff_hot.
+
+The offsets of the level fit are those of the model and hold the flat
+part of the step, so they differ from the row fit's offsets. With the
+thresholds moved by 60 mV four ways, no code of the 8,192-input sweep
+moved by more than 1 LSB at any corner.
+
+The settling time constant is the slowest cycle's. In the new deck that
+is cycle 4 (y from 0.145 to -0.209 V), which gives 43.7 ns at tt and
+43.2 ns at ss_cold, against 19 to 28 ns and 22 to 34 ns for the other
+cycles, while the seven-cycle deck gave 26.5 and 31.1 ns. Its error at
+100 ns after the edge is 1.7 mV at tt, so this step of 0.35 V downwards
+has a slower tail than the others. At ff_hot its error changes sign
+between 100 and 200 ns, so the one-exponential estimate of 52.7 ns does
+not hold there. Both only slow the model's y at the comparator strobe,
+where the redundancy takes the error, and the measured strobe error stays
+below 0.03 mV.
+
+7.5 Levels of the residue deck
+------------------------------
+
+The first nine-cycle plan started at x = 0.322 V with decisions +1, +1, 0,
+-1, -1, -1, 0, 0, +1, for levels from -0.424 to +0.432 V. At tt its last
+level came to 0.477 V (signoff sim of the deck of commit 968bc9d, schematic),
+because every cycle doubles the error of the level before it, and the
+errors of eight cycles added 45 mV. The plan now takes its extreme levels in
+the first cycles, and the late levels keep at least 2^k x 0.4 mV of room
+within their decision's range (k the cycle). At 0.1031 V the last level
+came to -0.174, -0.160 and -0.185 V at tt, ss_cold and ff_hot against an
+ideal -0.106 V.
+
+At x = 0.103 V the ff_hot run stopped at 25.2033 us with "timestep too
+small" at node vcm, 3.3 ns after the rising edge of period 31, both in a
+signoff sim run of the deck alone and in the model bench (commit 8db7c28),
+which therefore repeat the same step sequence. At 0.1031 V the same corner
+finished, and so did tt and ss_cold. That choice rests on these runs of
+one deck and not on a stop census (5.13).
+
+The CPU times of the two decks, each run alone with `signoff sim` and
+started together at the same corner on this machine (AMD EPYC, 8 cores,
+shared with other runs), are given in the following table (user and system
+time of /usr/bin/time, schematic).
+
+=========  ======================  ======================  ========================
+Corner     Seven cycles (c4dc860)  Nine cycles             Nine-cycle deck
+=========  ======================  ======================  ========================
+tt         303.5                   409.4                   first plan, 968bc9d
+tt         274.1                   344.6                   x = 0.1031 V, c465dda
+ss_cold    287.0                   409.8                   x = 0.103 V, 8db7c28
+ss_cold    261.2                   313.4                   x = 0.1031 V, c465dda
+ff_hot     350.0                   412.7                   x = 0.1031 V, c465dda
+=========  ======================  ======================  ========================
+
+Each row is one pair run together, and the load of the machine changed
+from pair to pair. The nine cycles took 1.18 to 1.43 times the CPU time of
+the seven, 52 to 123 CPU s more a run, for 44 periods against 36. Against
+that, the residue bench's own run of the seven cycles at each corner is
+gone.
+
+7.6 Model tests and planted model bugs
+--------------------------------------
+
+Every earlier model test ran with a gain error of zero and one offset
+shared by the three decisions, so the residue written with (1 - 2g) in
+place of (1 + g), the offsets of D = +1 and -1 swapped, and a threshold
+scaled by 1e-2 all passed them (design review G7). tests/test_model.py now
+converts about 240 inputs over the whole range with the model in Icarus and
+compares every code with a conversion in Python of the same algorithm and
+parameters, with gain errors of each sign, unequal offsets, a level step of
+each sign and measured thresholds. Inputs whose conversion passes within
+1 uV of a threshold are left out. Other tests map a known residue file,
+settling rows and printed figures to the model parameters and their
+plusargs, and fail a level fit beyond its bound, a missing or wrong common
+mode and a missing threshold.
+
+The three bugs are kept as patches in tests/mutations/, and
+tests/test_mutations.py applies each to a copy of the tree and runs the
+model tests there. The results are given in the following table (make
+test at commit 40c7a53).
+
+======================  ========================  ======  ==================================================
+Patch                   Where                     Result  Tests that fail
+======================  ========================  ======  ==================================================
+residue_gain            model/cricyc_model.sv     caught  gain error of each sign, level step of each sign,
+                                                          unequal offsets, measured thresholds
+offsets_swapped         model/cricyc_model.sv     caught  unequal offsets, measured thresholds
+threshold_scale         tools/model.py            caught  block figures to parameters, plusargs by name
+======================  ========================  ======  ==================================================
+
+A patch that no longer applies fails the test, and so does an unchanged
+copy whose model tests fail.
+
+7.7 The model_dnl fault under the level fit
+-------------------------------------------
+
+With tests/faults/model_dnl.patch applied to a copy of commit c465dda,
+`signoff sim signoff/cricyc.toml model --corner ff_hot --samples 0` stopped
+with "the level fit of the residue leaves 0.4439 mV, more than its bound
+of 0.0977 mV", so sndr, dnl and residue_gain had no figure and the dnl row
+fails, which catches the fault. Its cycles gave -0.274% in the row's fit,
+and the middle cycles of D = +1 and D = -1 missed that fit by +214 and
+-457 uV, the same pattern as the 80 and -95 uV of the working circuit at
+ff_hot (7.4). A scratch run of the model on the same block figures with
+the bound lifted gave dnl_lsb = 0.667 and sndr_db = 58.47, and with the
+row's one gain error and three offsets in place of the level fit
+dnl_lsb = 0.653, so the fault also passes the 0.5 LSB row by its figure.
+tt and ss_cold were not run with the fault.
+
+Whether the middle cycles of D = +1 and -1 depart because of their level
+(x near +-0.33 V) or because each follows a cycle of the same decision
+was not settled, since the deck holds three cycles of each decision.
 
 8 Layout
 ========
