@@ -1370,11 +1370,11 @@ The offset row compares the check of commit 5c12e39 with the 30 samples
 above (run with -j 3 on commit 73449fb).
 
 The timed decks change the step sequence of every held-step run, so their
-stops were counted again. Besides the runs above (30 offset samples at tt,
-each loop bench and ota_ac at the three corners, the drawn core's hold
-bench at the three corners), 20 offset samples at ss_cold and 20 at ff_hot
-with seeds that the check never uses (`--seed 7`, commit 73449fb) all
-finished, 86 runs and no stop. In those samples the common mode at a read
+stops were counted again over every run of the final decks made here: 32
+offset samples at tt, each loop bench and ota_ac twice at each corner, the
+drawn core's hold bench at each corner, and 20 offset samples at ss_cold
+and 20 at ff_hot with seeds that the check never uses (`--seed 7`, commit
+73449fb). All 99 runs finished. In those samples the common mode at a read
 point reached 44 mV at ss_cold, within the bench's 50 mV bound (5.12). The drawn core's hold bench
 (signoff/core.toml) gave 70.35, 73.00 and 79.62 degrees with timed lines
 against 70.31, 72.96 and 79.59 with the transistor driver, in 264 against
