@@ -125,6 +125,21 @@ gate-timing:
 	$(PYTHON) tools/gatetime.py table $(SETTLE)/tt/gates.txt $(SETTLE)/ss_cold/gates.txt \
 	  $(SETTLE)/ff_hot/gates.txt --source "$(SOURCE)" -o $(TIMING)
 
+# Long records, outside CI: the offset bench over 200 mismatch samples, and
+# the model's ramp with about 1,024 samples a code at every corner
+JOBS     ?= 4
+.PHONY: mismatch linearity
+mismatch: build
+	-signoff sim signoff/cricyc.toml offset --corner tt --samples 200 -j $(JOBS) --out build/mismatch
+	$(PYTHON) tools/records.py mismatch build/mismatch -o doc/mismatch.rst \
+	  --source "signoff sim signoff/cricyc.toml offset --samples 200, commit $$(git rev-parse --short HEAD), schematic"
+
+linearity: build
+	-MODEL_RAMP_SAMPLES=1100000 signoff sim signoff/cricyc.toml model --corner tt,ss_cold,ff_hot \
+	  -j $(JOBS) --out build/linearity
+	$(PYTHON) tools/records.py linearity build/linearity -o doc/linearity.rst \
+	  --source "model with block parameters of the schematic, commit $$(git rev-parse --short HEAD)"
+
 # Datasheet curves from a finished check, outside CI
 RUN      ?= build/signoff/cricyc
 plots:

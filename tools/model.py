@@ -268,6 +268,18 @@ def measure(root, tool, path):
     return figures(status.stdout)
 
 
+def ramp_samples():
+    """Length of the ramp record; make linearity asks for a longer one."""
+    text = os.environ.get("MODEL_RAMP_SAMPLES", str(RAMP_SAMPLES))
+    try:
+        samples = int(text)
+    except ValueError:
+        raise ModelError(f"MODEL_RAMP_SAMPLES is no integer: {text}")
+    if samples < RAMP_SAMPLES:
+        raise ModelError(f"MODEL_RAMP_SAMPLES is below the check's {RAMP_SAMPLES}")
+    return samples
+
+
 def environment():
     try:
         return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
@@ -321,7 +333,8 @@ def main():
         binary = compile_model(folder, root)
         arguments = plusargs(parameters, vref)
         sine_path, _ = convert(folder, binary, "sine", sine(), arguments)
-        ramp_path, _ = convert(folder, binary, "ramp", ramp(), arguments)
+        samples = ramp_samples()
+        ramp_path, _ = convert(folder, binary, "ramp", ramp(samples), arguments)
         spectrum = measure(root, "spectrum.py", sine_path)
         linearity = measure(root, "linearity.py", ramp_path)
         for name, found in (("sndr_db", spectrum), ("dnl_lsb", linearity)):
@@ -342,6 +355,7 @@ def main():
     print(f"dnl_lsb = {linearity['dnl_lsb']:.4f}")
     print(f"inl_lsb = {linearity['inl_lsb']:.4f}")
     print(f"missing_codes = {linearity['missing_codes']:g}")
+    print(f"ramp_samples = {samples}")
     print(f"threshold_shift_lsb = {shift}")
     return 0
 
