@@ -140,10 +140,13 @@ linearity: build
 	$(PYTHON) tools/records.py linearity build/linearity -o doc/linearity.rst \
 	  --source "model with block parameters of the schematic, commit $$(git rev-parse --short HEAD)"
 
-# Datasheet curves from a finished check, outside CI
-RUN      ?= build/signoff/cricyc
+# Datasheet curves from finished runs, outside CI
+RUN          ?= build/signoff/cricyc
+MODEL_RUN    ?= $(RUN)
+MODEL_SOURCE ?= $(SOURCE)
 plots:
-	$(PYTHON) tools/plots.py $(RUN) --source "$(SOURCE)"
+	$(PYTHON) tools/plots.py $(RUN) --source "$(SOURCE)" \
+	  --model-run $(MODEL_RUN) --model-source "$(MODEL_SOURCE)"
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v

@@ -2,12 +2,13 @@
 # ----------------------------------------------------------------------------
 # plots.py    datasheet curves from a finished signoff run
 # ----------------------------------------------------------------------------
-"""Draw the datasheet's curves from the run folders of one `signoff run`.
+"""Draw the datasheet's curves from finished signoff run folders.
 
 The hold-loop gain comes from the loop files of hold_loop at tt, the
-spectrum and the DNL from the codes that the model bench wrote at tt. A
-folder or file that is missing stops the script, and no picture is kept
-from an incomplete run.
+spectrum, the DNL and the INL from the codes that the model bench wrote at
+tt. The model's curves may come from another run folder than the loop's
+(--model-run). A folder or file that is missing stops the script before
+any picture is written.
 """
 
 import argparse
@@ -19,6 +20,7 @@ import sys
 import numpy
 
 import codes
+import linearity
 import loopgain
 
 FULL_SCALE = 1.0
@@ -95,39 +97,75 @@ def model_spectrum(folder, path, source):
     save(pyplot, fig, path, source)
 
 
-def model_dnl(folder, path, source):
+def ramp_linearity(folder):
+    """DNL of the inner codes and INL at the transitions of the model's ramp."""
     record = read_codes(os.path.join(folder, "ramp_codes.txt"))
-    counts = numpy.bincount(record, minlength=1024).astype(float)
-    inner = counts[1:-1]
-    if inner.min() <= 0:
-        raise PlotError("the ramp record misses codes")
-    dnl = inner / inner.mean() - 1
-    pyplot, fig, axes = figure()
-    axes.plot(numpy.arange(1, 1023), dnl, linewidth=0.5)
-    axes.axhline(0.5, color="0.6", linewidth=0.8)
-    axes.axhline(-0.5, color="0.6", linewidth=0.8)
+    try:
+        figures = linearity.measure(record, 10)
+    except linearity.LinearityError as error:
+        raise PlotError(f"{folder}: {error}")
+    if figures["missing_codes"]:
+        raise PlotError(f"{folder}: the ramp record misses {figures['missing_codes']} codes")
+    figures["samples"] = len(record)
+    return figures
+
+
+def limit_lines(axes, limit):
+    axes.axhline(limit, color="0.6", linewidth=0.8)
+    axes.axhline(-limit, color="0.6", linewidth=0.8)
     axes.set_xlim(0, 1023)
+
+
+def model_dnl(folder, path, source):
+    figures = ramp_linearity(folder)
+    pyplot, fig, axes = figure()
+    axes.plot(numpy.arange(1, 1023), figures["dnl"], linewidth=0.5)
+    limit_lines(axes, 0.5)
     axes.set_xlabel("Code")
     axes.set_ylabel("DNL (LSB)")
-    axes.set_title(f"Model DNL at tt, ramp histogram of {len(record)} conversions", fontsize=9)
+    axes.set_title(f"Model DNL at tt, ramp histogram of {figures['samples']} conversions, "
+                   f"largest {figures['dnl_lsb']:.3f} LSB", fontsize=9)
+    save(pyplot, fig, path, source)
+
+
+def model_inl(folder, path, source):
+    figures = ramp_linearity(folder)
+    pyplot, fig, axes = figure()
+    axes.plot(numpy.arange(1, 1024), figures["inl"], linewidth=0.6)
+    limit_lines(axes, 1.0)
+    axes.set_xlabel("Code (its lower transition)")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title(f"Model INL at tt, end-point fit of the ramp histogram, "
+                   f"largest {figures['inl_lsb']:.3f} LSB", fontsize=9)
     save(pyplot, fig, path, source)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="signoff's output folder, such as build/signoff/cricyc")
+    parser.add_argument("run", help="signoff's output folder of hold_loop, such as build/signoff/cricyc")
     parser.add_argument("--source", required=True, help="the run's name on the pictures")
+    parser.add_argument("--model-run", help="signoff's output folder of the model bench, if not RUN")
+    parser.add_argument("--model-source", help="the model run's name on the pictures, if not SOURCE")
     parser.add_argument("-o", "--out", default="doc")
     args = parser.parse_args(argv)
-    spec = os.path.join(args.run, "spec")
+    loop_folder = os.path.join(args.run, "spec", "hold_loop", "tt")
+    model_folder = os.path.join(args.model_run or args.run, "spec", "model", "tt")
+    model_source = args.model_source or args.source
     jobs = [
-        (hold_loop, os.path.join(spec, "hold_loop", "tt"), "plot_hold_loop.png"),
-        (model_spectrum, os.path.join(spec, "model", "tt"), "plot_spectrum.png"),
-        (model_dnl, os.path.join(spec, "model", "tt"), "plot_dnl.png"),
+        (hold_loop, loop_folder, "plot_hold_loop.png", args.source),
+        (model_spectrum, model_folder, "plot_spectrum.png", model_source),
+        (model_dnl, model_folder, "plot_dnl.png", model_source),
+        (model_inl, model_folder, "plot_inl.png", model_source),
     ]
     try:
-        for draw, folder, name in jobs:
-            draw(require(folder), os.path.join(args.out, name), args.source)
+        for _, folder, _, _ in jobs:
+            require(folder)
+        ramp_linearity(model_folder)
+        read_codes(os.path.join(model_folder, "sine_codes.txt"))
+        require(os.path.join(loop_folder, "loop_setup.txt"))
+        require(os.path.join(loop_folder, "loop.txt"))
+        for draw, folder, name, source in jobs:
+            draw(folder, os.path.join(args.out, name), source)
     except (PlotError, loopgain.LoopError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
