@@ -158,6 +158,7 @@ def main(argv=None):
         (model_inl, model_folder, "plot_inl.png", model_source),
     ]
     try:
+        # Every input is read before the first picture
         for _, folder, _, _ in jobs:
             require(folder)
         ramp_linearity(model_folder)

@@ -125,7 +125,7 @@ The main commands are given in the following table.
 | `make layout` | draws the core into build/gds/core.gds and writes the schematic that it is compared with (build/schematic/core.sp) |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make fsm-check`, `make reset`, `make flow` | the FSM's self-checking and reset benches in Icarus, and the OpenROAD flow of the FSM |
-| `make plots RUN=build/signoff/cricyc SOURCE=...` | draws the datasheet's curves from a finished check into doc/ (tools/plots.py) |
+| `make plots RUN=build/signoff/cricyc SOURCE=...` | draws the datasheet's curves (hold-loop gain, spectrum, DNL and INL) from a finished check into doc/ (tools/plots.py), the model's from MODEL_RUN if it is given |
 
 The ideal code is (1024 + S) >> 1 with S = round(1024 vin / Vref), which is
 floor(1024 vin / 1.0 V + 512.25), clamped to 0 and 1023. `make convert
