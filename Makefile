@@ -12,7 +12,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 RTL      := rtl/cyclic_fsm.sv rtl/fsm_top.sv
 COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/limit_ramp_500ns.inc
-SEQUENCES := settle residue offset ota_ac hold_loop unity_loop cmfb_loop
+SEQUENCES := settle residue offset ota_ac hold_loop unity_loop cmfb_loop noise
 
 # Held-step plans, one word a step (tools/stepgen.py)
 PLAN_settle     := sample*6 hold compare store transfer:+1 restore residue \
@@ -28,6 +28,7 @@ PLAN_ota_ac     := sample*6 hold*2 sample*3 hold*2
 PLAN_hold_loop  := sample*8 hold compare store transfer:0 restore residue*6 store*6
 PLAN_unity_loop := sample*14 hold compare store transfer:0 restore*6
 PLAN_cmfb_loop  := sample*2 residue*8 restore*8 sample*20 residue*8 restore*8
+PLAN_noise      := sample*6 hold compare store transfer:0 restore
 
 .PHONY: all build convert test check crossings plots clean
 

@@ -12,9 +12,9 @@ the nominal sample. model/cricyc_model.sv then converts a coherent sine and
 a slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
 tools/linearity.py measure the two records.
 
-The noise of the model (kT/C and the sampled OTA noise) must come from
-.noise decks, which are not built yet, so the model runs without noise and
-says so in its output.
+The noise of the model (kT/C and the sampled OTA noise) comes from the
+.noise decks of tools/noise.py at the same corner, as noise_sample and
+noise_store.
 
 signoff runs this with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set,
 from the project's root.
@@ -26,6 +26,7 @@ import re
 import subprocess
 import sys
 
+import noise
 import residue
 from deck import DeckError, assemble, simulate
 
@@ -216,8 +217,10 @@ def main():
     try:
         folder, header, netlist, vref = environment()
         parameters = block_parameters(folder, root, header, netlist, stdcells())
+        noise_sample, noise_store, noise_figures = noise.run(
+            os.path.join(folder, "noise"), root, [header, netlist, stdcells()], noise.temperature())
         binary = compile_model(folder, root)
-        arguments = plusargs(parameters, vref)
+        arguments = plusargs(parameters, vref, noise_sample, noise_store)
         sine_path, _ = convert(folder, binary, "sine", sine(), arguments)
         ramp_path, _ = convert(folder, binary, "ramp", ramp(), arguments)
         spectrum = measure(root, "spectrum.py", sine_path)
@@ -225,11 +228,11 @@ def main():
         for name, found in (("sndr_db", spectrum), ("dnl_lsb", linearity)):
             if name not in found:
                 raise ModelError(f"no {name} was measured")
-    except (ModelError, DeckError, residue.ResidueError) as error:
+    except (ModelError, DeckError, residue.ResidueError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("model: noise missing, no .noise deck yet; the records hold no kT/C or sampled OTA noise")
     print_parameters(parameters)
+    noise.print_figures(noise_figures)
     print(f"sndr_db = {spectrum['sndr_db']:.3f}")
     print(f"sfdr_db = {spectrum['sfdr_db']:.3f}")
     print(f"enob = {spectrum['enob']:.3f}")
