@@ -54,20 +54,34 @@ set num_threads=1
 
 * Leakage
 * Gate and junction leakage into the DC paths moves the common mode and the
-* summing nodes by several mV. One correction of each source brings them
-* back to the transient's levels. The summing nodes follow half of the
-* common-mode step, which their correction takes in advance.
+* summing nodes by several mV, more at ff_hot. Up to four corrections of
+* the sources bring them within 0.2 mV of the transient's levels. The
+* summing nodes follow half of each common-mode step, which their
+* correction takes in advance.
+let pin_cms = cms_level
+let pin_p = xpin_p
+let pin_n = xpin_n
+let round = 0
 op
-let cm_error = (v(yp) + v(yn))/2 - (lvl_yp + lvl_yn)/2
-let cms_new = cms_level + cm_error
-alter vcms dc = $&cms_new
-if pin_x > 0
-  let xp_new = xpin_p + 2*(lvl_xp - v(xdut.xcore.xnet.xp)) + cm_error
-  let xn_new = xpin_n + 2*(lvl_xn - v(xdut.xcore.xnet.xn)) + cm_error
-  alter vdc_xp dc = $&xp_new
-  alter vdc_xn dc = $&xn_new
+while round < 4
+  let cm_error = (v(yp) + v(yn))/2 - (lvl_yp + lvl_yn)/2
+  let xp_error = pin_x*(lvl_xp - v(xdut.xcore.xnet.xp))
+  let xn_error = pin_x*(lvl_xn - v(xdut.xcore.xnet.xn))
+  let within = (abs(cm_error) < 2e-4)*(abs(xp_error) < 2e-4)*(abs(xn_error) < 2e-4)
+  if within > 0
+    break
+  end
+  let pin_cms = pin_cms + cm_error
+  alter vcms dc = $&pin_cms
+  if pin_x > 0
+    let pin_p = pin_p + 2*xp_error + cm_error
+    let pin_n = pin_n + 2*xn_error + cm_error
+    alter vdc_xp dc = $&pin_p
+    alter vdc_xn dc = $&pin_n
+  end
+  op
+  let round = round + 1
 end
-op
 
 * Operating point and switch gates
 let q_yp    = v(yp)

@@ -9,7 +9,9 @@ noise_sample: charge that C1 and C2 keep when U opens after step 1
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/noise_bench.inc
 
-.csparam pin_x = 0
+.csparam pin_x  = 0
+.csparam xpin_p = 0
+.csparam xpin_n = 0
 
 * DC paths of the floating CD
 Rdc_cdtp xdut.xcore.xnet.cdtp dc_cdtp {rdc} noisy=0
