@@ -57,7 +57,8 @@ set num_threads=1
 * summing nodes by several mV, more at ff_hot. Up to four corrections of
 * the sources bring them within 0.2 mV of the transient's levels. The
 * summing nodes follow half of each common-mode step, which their
-* correction takes in advance.
+* correction takes in advance. A let line reads < as a redirection, so the
+* comparisons are spelled lt.
 let pin_cms = cms_level
 let pin_p = xpin_p
 let pin_n = xpin_n
@@ -67,7 +68,7 @@ while round < 4
   let cm_error = (v(yp) + v(yn))/2 - (lvl_yp + lvl_yn)/2
   let xp_error = pin_x*(lvl_xp - v(xdut.xcore.xnet.xp))
   let xn_error = pin_x*(lvl_xn - v(xdut.xcore.xnet.xn))
-  let within = (abs(cm_error) < 2e-4)*(abs(xp_error) < 2e-4)*(abs(xn_error) < 2e-4)
+  let within = (abs(cm_error) lt 2e-4)*(abs(xp_error) lt 2e-4)*(abs(xn_error) lt 2e-4)
   if within > 0
     break
   end

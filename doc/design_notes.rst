@@ -1457,7 +1457,7 @@ g, o\_-1, o\_0, o\_+1    benches/model_residue.sp, 7 cycles        least-squares
 settling time constant   the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
                          the rising edge of step 7
 thresholds               benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
-noise                    not built                                 zero
+noise                    benches/noise_*.sp, four held steps       .noise, 10 kHz to 100 GHz (7.4)
 =======================  ========================================  =====================================
 
 The records are a sine of 0.49 V amplitude in bin 127 of 4,096 samples and
