@@ -201,7 +201,10 @@ def group_of(name):
 def sources(densities):
     """Names of single noise sources, without the sums that ngspice adds per device."""
     names = [name for name in densities if name.startswith("onoise_") and name != "onoise_spectrum"]
-    return [name for name in names if not any(other.startswith(name + "_") for other in names)]
+    # A sum is a name that another name extends by "_"; a set of every such
+    # prefix keeps this linear in the 10,000 names of a deck.
+    extended = {name[:k] for name in names for k, letter in enumerate(name) if letter == "_"}
+    return [name for name in names if name not in extended]
 
 
 def split(frequencies, densities, band=BAND):
