@@ -95,17 +95,20 @@ Output common mode after start-up (mV)         20            4.4          10.5  
 Residue gain error (%)                         0.1           -0.080       -0.047       -0.118       schematic
 Comparator threshold, 3 sigma (mV)             60            23.5                                   schematic
 Total power (uW)                               60            27.69                                  schematic
-SNDR without noise (dB)                        56 min        61.4         61.6         60.9         model
-DNL (LSB)                                      0.5           0.20         0.17         0.28         model
+SNDR with .noise estimate (dB)                 56 min        57.1         58.2         55.5         model
+DNL (LSB)                                      0.5           0.30         0.26         0.33         model
 Model against transistor codes (LSB)           1             0            0            0            model
 =============================================  ============  ===========  ===========  ===========  ==========
 
 The residue gain error misses its 0.1% at ff_hot. Of the 27.69 uW at tt,
 the OTA with its bias takes 21.52 uW, the comparators 2.07 uW, the FSM
 1.94 uW, the CMFB with its reference 1.20 uW and the phase driver 0.90 uW.
-The model's SNDR leaves out kT/C and the sampled OTA noise, which the budget
-puts at about 270 uV rms, or about 58 dB. The drawn core is not part of
-these figures.
+The SNDR and DNL rows come from `signoff sim` of the model bench on commit
+d425228, with kT/C and the sampled OTA noise estimated from .noise decks of
+the held steps: 376, 314 and 490 uV rms referred to the input at tt,
+ss_cold and ff_hot. SNDR misses its 56 dB at ff_hot. Without that noise the
+model gave 61.4, 61.6 and 60.9 dB. The drawn core is not part of these
+figures.
 
 6 Curves
 ========

@@ -1487,7 +1487,7 @@ inl_lsb                  0.2543
 The SNDR holds no noise, because the .noise decks of the model are not
 built. The budget's 270 uV rms of thermal noise would bring a noiseless
 61.4 dB to about 58 dB, so sndr stays pending until the noise is measured.
-Only tt was run.
+Only tt was run. The figures with the noise of the .noise decks are in 7.4.
 
 The agree bench converts the two inputs of conv2 with the whole macro on
 transistors and then with the model at the parameters of its own block runs.
@@ -1557,3 +1557,125 @@ agree.code_diff_lsb      0       0       0
 
 With the fault dnl_lsb was 0.464, 0.5801 and 0.5947 at tt, ss_cold and
 ff_hot, so the fault passes the 0.5 LSB row at two corners and is caught.
+
+7.4 Noise of the sampling steps
+-------------------------------
+
+Four openings freeze a charge that the later steps use, and tools/noise.py
+estimates the noise of each from a .noise run of that step held with static
+enables. The output q of each deck is the frozen charge over its capacitor,
+differential, so it is a voltage at the level of the sample. The steps are
+given in the following table.
+
+================  ===========  ===============================  ==========================
+Step held         Opens first  q                                Enters the model as
+================  ===========  ===============================  ==========================
+1 sample          U            (C1.r - C1.l) + (C2.a - C2.b)    noise_sample
+4 and 8 store     CDCM         CD.b - CD.t                      noise_store
+5 transfer        X            C2.a - C2.b                      noise_store, half the rms
+6 restore         C1CM         C1.r - C1.l                      noise_store, half the rms
+================  ===========  ===============================  ==========================
+
+C2 and C1 carry the charges of steps 5 and 6 into y = 2x - D Vref at unity
+gain, so they count at the stored x with half their rms, and noise_store is
+the square root of store^2 + (transfer^2 + restore^2)/4. The C2 term of the
+sample step is there because C2 sits on X in step 1 as well, which doubles
+the OTA noise that the hold step sees. The input-referred total adds the
+nine stores with weights 4^-k, 0 to 8, to the sample.
+
+benches/noise_settle.sp runs one sample and one cycle at vin = 0 and D = 0
+in transient (11 periods) and writes the levels of y, X, cmc, the floating
+plates and the tail current (XMT and XMB) 5 ns before the clock falls in
+the last period of each of the four steps. Each .noise deck holds the clock
+high and takes these levels for its DC paths, all noiseless resistors
+(noisy=0): 1 Gohm from each floating plate to its level, 2 Gohm from each
+output and 1 Gohm from a source to cmc for the common mode, and 100 Mohm
+across the capacitor that closes the loop and from X to a source at
+2 X - y. The control block corrects these sources until y, X and the output
+common mode lie within 0.2 mV of the transient, in at most four rounds
+(one at tt and ss_cold, three at ff_hot). The run fails unless every gate pair of the 18 checked
+groups sits at its rails as the step's enables say, y, X and cmc lie within
+2 mV of the transient and the tail current within 5%.
+
+The density is integrated from 10 kHz to 100 GHz, 10 points a decade, by
+the trapezoid over ln f. The offset cancellation removes the OTA's slower
+noise, and at tt 1.2 to 2.2% of each variance lies below 100 kHz, where the
+flicker noise is counted in full, so the figures are upper estimates. 1.7
+to 4.0% lies above 1 GHz. The contributions are summed by instance: the
+switch network (switch channels and the MIM series resistance, as the loop
+shapes them), the OTA (with its rppd nulling resistors, which give 86 uV of
+the 228 uV of OTA noise of the sample step at tt, so the kit's poly
+resistors make noise), the CMFB and the rest of the macro. The bench's own
+source resistors are left out.
+
+Four failures were met on the way. With the clock held low, the phase
+driver's set/reset gates only hold their state, so the operating point left
+switches at random, and the first restore deck showed noise from
+the NRM switches, which are open in step 6, and no OTA noise at q. The clock is now high and every gate pair is
+checked. With 1 Gohm at X, leakage into X (the OTA's input gates and the
+switch junctions) held it 20 mV below the transient at tt. The paths at X are 100 Mohm (corner near 800 Hz with 2 pF),
+and after one correction the sample step at ff_hot was still 3.6 mV off,
+so the correction repeats. In a let line ngspice reads < as a redirection,
+so the first loop never saw its end and always made four rounds, about
+24 CPU s a deck more. Finding the sums of each device among the 10,000
+names of a deck by pairwise comparison took about 40 s of Python a deck,
+and a set of prefixes now takes about 1 s. ngspice numbers its plots across analyses, so the
+spectra are the plot before the integrated one, and some noise sources of
+the rppd model have spaces in their names, which tools/noise.py joins.
+
+The noise budget is given in the following table, in uV rms, differential,
+at the level of the sample. `signoff sim signoff/cricyc.toml model
+--corner CORNER` on an export of commit d425228 made it (schematic blocks,
+estimate from .noise). 2kT/C of 1 pF is printed as a scale. The bench's
+1 kohm input resistors and 500 ohm reference resistors add 32.7, 20.1 and
+45.1 uV to the sample step at tt, ss_cold and ff_hot, which are left out.
+
+=================================  ===========  ===========  ===========
+Source                             tt           ss_cold      ff_hot
+=================================  ===========  ===========  ===========
+sample, switch network             80.1         112.9        80.1
+sample, OTA                        227.8        163.2        309.8
+sample, CMFB                       9.9          7.1          9.9
+store, switch network              84.5         110.7        102.4
+store, OTA                         206.0        151.8        263.6
+store, CMFB                        7.0          5.0          7.5
+transfer, switch network           56.9         76.5         79.7
+transfer, OTA                      140.5        101.1        187.6
+transfer, CMFB                     8.8          6.5          9.5
+restore, switch network            71.4         86.5         91.3
+restore, OTA                       151.4        108.4        208.8
+restore, CMFB                      8.2          5.8          8.8
+noise_sample                       241.6        198.6        320.2
+noise_store                        249.9        210.2        321.6
+input-referred total               376.3        313.6        490.3
+2kT/C of 1 pF                      91.0         83.6         99.4
+=================================  ===========  ===========  ===========
+
+The OTA dominates every step, and the sample step most, because C1 and C2
+both sit on X when U opens. The input-referred total is 1.2 to 1.8 times
+the 270 uV of the architecture's budget. The switch network reads more at
+ss_cold than at tt although it is colder, because the higher on-resistance
+there lies inside the loop, whose noise gain shapes it.
+
+The model figures with this noise are given in the following table beside
+the model bench without noise, `signoff sim signoff/cricyc.toml model
+--corner CORNER` on an export of commit c4dc860. CPU seconds are user and
+system time from /usr/bin/time on this 8-core machine ("AMD EPYC"), which
+other simulations shared throughout, so they differ by up to about 10%
+between runs of the same work.
+
+=============================  ===========  ===========  ===========
+Figure                         tt           ss_cold      ff_hot
+=============================  ===========  ===========  ===========
+sndr_db without noise          61.412       61.601       60.886
+sndr_db with noise             57.114       58.158       55.477
+dnl_lsb without noise          0.2025       0.1736       0.2755
+dnl_lsb with noise             0.3041       0.2611       0.3337
+inl_lsb with noise             0.4629       0.3604       0.6134
+CPU s without noise            402          396          427
+CPU s with noise (d425228)     798          754          727
+=============================  ===========  ===========  ===========
+
+The sndr row (56 dB) is met at tt and ss_cold and missed at ff_hot by
+0.52 dB, and sndr_stretch (59 dB) is missed at every corner, so the row
+stands in signoff/pending. The DNL row holds at every corner.

@@ -66,7 +66,11 @@ The findings of the first review are given in the following table.
        was lost.
      - serious for the stretch row
      - Cc 0.8 pF and about 2 uA per input device (gm1 about 60 uS).
-     - The model and its .noise runs are not built yet (signoff/pending).
+     - model with the .noise estimate of tools/noise.py (doc/design_notes.rst
+       7.4, commit d425228): 376, 314 and 490 uV rms referred to the input at
+       tt, ss_cold and ff_hot, most of it sampled OTA noise, and SNDR 57.1,
+       58.2 and 55.5 dB, so the stretch is lost and sndr misses at ff_hot
+       (signoff/pending).
    * - R6
      - Half of one residue understates the input-referred offset.
      - minor
@@ -130,7 +134,10 @@ The cases of the second reading are given in the following table.
        and summing nodes DC paths through large noiseless bench elements
        and fails unless its node voltages and device currents match the
        settled transient.
-     - Not built yet: listed in signoff/pending with the model.
+     - tools/noise.py: every .noise deck fails unless its gate pairs match
+       the step's enables, y, X and cmc lie within 2 mV of the settled
+       transient and the tail current within 5%; all four steps passed at
+       the three corners (commit d425228).
    * - S3
      - B opens with CDCM at the 4 to 5 and 8 to 5 edges and disturbs the
        voltage that CD stores.

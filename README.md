@@ -72,8 +72,8 @@ following table.
 | startup (output common mode from 10 us after the ramp to D2) | 20 mV | 4.4 | 10.5 | 3.3 | schematic |
 | power (analog run and logic run) | 60 uW | 27.69 | | | schematic |
 | power_stretch | 35 uW | 27.69 | | | schematic |
-| sndr (model, no noise yet) | 56 dB min | 61.4 | 61.6 | 60.9 | model |
-| dnl (model, no noise yet) | 0.5 LSB | 0.20 | 0.17 | 0.28 | model |
+| sndr (model with its .noise estimate, commit d425228) | 56 dB min | 57.1 | 58.2 | 55.5 (missed) | model |
+| dnl (model with its .noise estimate, commit d425228) | 0.5 LSB | 0.30 | 0.26 | 0.33 | model |
 | model_agreement (conv2, its two inputs) | 1 LSB | 0 | 0 | 0 | model and schematic |
 | fsm_self_check (fsm_check, Icarus) | 0 failures | 0 | | | RTL |
 | fsm_reset (fsm_reset, Icarus) | 0 unknown outputs | 0 | | | RTL |
@@ -89,9 +89,11 @@ ideal conversion of +0.3 V does. Of the 27.69 uW at tt, the OTA with its
 bias takes 21.52 uW, the comparators 2.07 uW, the FSM 1.94 uW, the CMFB
 with its reference 1.20 uW and the phase driver 0.90 uW, and the logic run
 took the analog run's code, decisions and enables (doc/design_notes.rst
-5.8 and 5.9). The model runs without its noise, because the .noise decks
-are not built, so its SNDR is an upper bound (signoff/pending,
-model_noise). The planted faults were all caught in that check: the CMFB
+5.8 and 5.9). The sndr and dnl rows come from `signoff sim
+signoff/cricyc.toml model` at each corner on commit d425228, whose model
+takes kT/C and the sampled OTA noise from the .noise decks of tools/noise.py
+(doc/design_notes.rst 7.4). Without that noise the same bench gave 61.4,
+61.6 and 60.9 dB, and with it sndr misses at ff_hot (signoff/pending). The planted faults were all caught in that check: the CMFB
 sign error drives the common mode 600 mV off and D1 and D2 to 0, which
 fails startup at every corner, the misweighted decision gives 928 failures
 in fsm_check, C1CM and CDX dropped from the restore step give 21,906
