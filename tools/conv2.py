@@ -94,7 +94,7 @@ def main():
     except (model.ModelError, DeckError, residue.ResidueError) as error:
         print(f"conv2: model run: {error}", file=sys.stderr)
         return 1
-    print("conv2: the model runs without noise, no .noise deck yet")
+    print("conv2: the model runs without noise, because devices are silent in the transistor run")
     model.print_parameters(parameters)
     for k, level in enumerate(modelled):
         print(f"conv2: input {k} model code {level}")
