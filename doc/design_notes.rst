@@ -1678,9 +1678,10 @@ CPU s with noise (d425228)     798          754          727
 
 On commit 2d25142, which finds the sums of each device in 1 s in place of
 40 s, tools/noise.py alone (run with the signoff environment of these runs)
-took 186, 159 and 209 CPU s at tt, ss_cold and ff_hot, of which the
-transient took about 75 to 86 s and each .noise deck 14 to 21 s, and the
-model bench at tt took 610 CPU s with the same figures.
+took 186, 159 and 209 CPU s at tt, ss_cold and ff_hot. Of these the
+transient took 86 to 101 s and each .noise deck 14 to 32 s (file times of
+the single process), and the model bench at tt took 610 CPU s with the same
+figures.
 
 The sndr row (56 dB) is met at tt and ss_cold and missed at ff_hot by
 0.52 dB, and sndr_stretch (59 dB) is missed at every corner, so the row
