@@ -1585,43 +1585,44 @@ nine stores with weights 4^-k, 0 to 8, to the sample.
 
 benches/noise_settle.sp runs one sample and one cycle at vin = 0 and D = 0
 in transient (11 periods) and writes the levels of y, X, cmc, the floating
-plates and the tail current (XMT and XMB) 5 ns before the clock falls in
-the last period of each of the four steps. Each .noise deck holds the clock
-high and takes these levels for its DC paths, all noiseless resistors
-(noisy=0): 1 Gohm from each floating plate to its level, 2 Gohm from each
-output and 1 Gohm from a source to cmc for the common mode, and 100 Mohm
-across the capacitor that closes the loop and from X to a source at
-2 X - y. The control block corrects these sources until y, X and the output
-common mode lie within 0.2 mV of the transient, in at most four rounds
-(one at tt and ss_cold, three at ff_hot). The run fails unless every gate pair of the 18 checked
-groups sits at its rails as the step's enables say, y, X and cmc lie within
-2 mV of the transient and the tail current within 5%.
+plates and the tail current (XMT and XMB) 5 ns before the clock falls in the
+last period of each of the four steps. Each .noise deck holds the clock high
+and takes these levels for its DC paths, all noiseless resistors (noisy=0):
+1 Gohm from each floating plate to its level, 2 Gohm from each output and 1
+Gohm from a source to cmc for the common mode, and 100 Mohm across the
+capacitor that closes the loop and from X to a source at 2 X - y. The
+control block corrects these sources until y, X and the output common mode
+lie within 0.2 mV of the transient, in at most four rounds (one at tt and
+ss_cold, three at ff_hot). The run fails unless every gate pair of the 18
+checked groups sits at its rails as the step's enables say, y, X and cmc lie
+within 2 mV of the transient and the tail current within 5%.
 
-The density is integrated from 10 kHz to 100 GHz, 10 points a decade, by
-the trapezoid over ln f. The offset cancellation removes the OTA's slower
-noise, and at tt 1.2 to 2.2% of each variance lies below 100 kHz, where the
-flicker noise is counted in full, so the figures are upper estimates. 1.7
-to 4.0% lies above 1 GHz. The contributions are summed by instance: the
-switch network (switch channels and the MIM series resistance, as the loop
-shapes them), the OTA (with its rppd nulling resistors, which give 86 uV of
-the 228 uV of OTA noise of the sample step at tt, so the kit's poly
-resistors make noise), the CMFB and the rest of the macro. The bench's own
-source resistors are left out.
+The density is integrated from 10 kHz to 100 GHz, 10 points a decade, by the
+trapezoid over ln f. The offset cancellation removes the OTA's slower noise,
+and at tt 1.2 to 2.2% of each variance lies below 100 kHz, where the flicker
+noise is counted in full, so the figures are upper estimates. 1.7 to 4.0%
+lies above 1 GHz. The contributions are summed by instance: the switch
+network (switch channels and the MIM series resistance, as the loop shapes
+them), the OTA (with its rppd nulling resistors, which give 86 uV of the 228
+uV of OTA noise of the sample step at tt, so the kit's poly resistors make
+noise), the CMFB and the rest of the macro. The bench's own source resistors
+are left out.
 
 Four failures were met on the way. With the clock held low, the phase
 driver's set/reset gates only hold their state, so the operating point left
-switches at random, and the first restore deck showed noise from
-the NRM switches, which are open in step 6, and no OTA noise at q. The clock is now high and every gate pair is
-checked. With 1 Gohm at X, leakage into X (the OTA's input gates and the
-switch junctions) held it 20 mV below the transient at tt. The paths at X are 100 Mohm (corner near 800 Hz with 2 pF),
-and after one correction the sample step at ff_hot was still 3.6 mV off,
-so the correction repeats. In a let line ngspice reads < as a redirection,
-so the first loop never saw its end and always made four rounds, about
-24 CPU s a deck more. Finding the sums of each device among the 10,000
-names of a deck by pairwise comparison took about 40 s of Python a deck,
-and a set of prefixes now takes about 1 s. ngspice numbers its plots across analyses, so the
-spectra are the plot before the integrated one, and some noise sources of
-the rppd model have spaces in their names, which tools/noise.py joins.
+switches at random, and the first restore deck showed noise from the NRM
+switches, which are open in step 6, and no OTA noise at q. The clock is now
+high and every gate pair is checked. With 1 Gohm at X, leakage into X (the
+OTA's input gates and the switch junctions) held it 20 mV below the
+transient at tt. The paths at X are 100 Mohm (corner near 800 Hz with 2 pF),
+and after one correction the sample step at ff_hot was still 3.6 mV off, so
+the correction repeats. In a let line ngspice reads < as a redirection, so
+the first loop never saw its end and always made four rounds, about 24 CPU s
+a deck more. Finding the sums of each device among the 10,000 names of a
+deck by pairwise comparison took about 40 s of Python a deck, and a set of
+prefixes now takes about 1 s. ngspice numbers its plots across analyses, so
+the spectra are the plot before the integrated one, and some noise sources
+of the rppd model have spaces in their names, which tools/noise.py joins.
 
 The noise budget is given in the following table, in uV rms, differential,
 at the level of the sample. `signoff sim signoff/cricyc.toml model
@@ -1652,17 +1653,16 @@ input-referred total               376.3        313.6        490.3
 =================================  ===========  ===========  ===========
 
 The OTA dominates every step, and the sample step most, because C1 and C2
-both sit on X when U opens. The input-referred total is 1.2 to 1.8 times
-the 270 uV of the architecture's budget. The switch network reads more at
-ss_cold than at tt although it is colder, because the higher on-resistance
-there lies inside the loop, whose noise gain shapes it.
+both sit on X when U opens. The input-referred total is 1.2 to 1.8 times the
+270 uV of the architecture's budget. The switch network reads more at
+ss_cold than at tt although it is colder. Its switches lie inside the loop,
+which shapes their noise, and this was not traced further.
 
 The model figures with this noise are given in the following table beside
 the model bench without noise, `signoff sim signoff/cricyc.toml model
 --corner CORNER` on an export of commit c4dc860. CPU seconds are user and
 system time from /usr/bin/time on this 8-core machine ("AMD EPYC"), which
-other simulations shared throughout, so they differ by up to about 10%
-between runs of the same work.
+other simulations shared throughout.
 
 =============================  ===========  ===========  ===========
 Figure                         tt           ss_cold      ff_hot
@@ -1676,13 +1676,13 @@ CPU s without noise            402          396          427
 CPU s with noise (d425228)     798          754          727
 =============================  ===========  ===========  ===========
 
-On commit 2d25142, which finds the sums of each device in 1 s in place of
-40 s, tools/noise.py alone (run with the signoff environment of these runs)
+On commit 2d25142, which finds the sums of each device in 1 s in place of 40
+s, tools/noise.py alone (run with the signoff environment of these runs)
 took 186, 159 and 209 CPU s at tt, ss_cold and ff_hot. Of these the
 transient took 86 to 101 s and each .noise deck 14 to 32 s (file times of
 the single process), and the model bench at tt took 610 CPU s with the same
 figures.
 
-The sndr row (56 dB) is met at tt and ss_cold and missed at ff_hot by
-0.52 dB, and sndr_stretch (59 dB) is missed at every corner, so the row
-stands in signoff/pending. The DNL row holds at every corner.
+The sndr row (56 dB) is met at tt and ss_cold and missed at ff_hot by 0.52
+dB, and sndr_stretch (59 dB) is missed at every corner, so the row stands in
+signoff/pending. The DNL row holds at every corner.
