@@ -18,9 +18,9 @@ tools/linearity.py measure the two records. A sweep is converted once more
 with each threshold moved by the comparator_threshold row's limit in both
 directions, and its codes may move by no more than SHIFT_BOUND.
 
-The noise of the model (kT/C and the sampled OTA noise) must come from
-.noise decks, which are not built yet, so the model runs without noise and
-says so in its output.
+The noise of the model (kT/C and the sampled OTA noise) comes from the
+.noise decks of tools/noise.py at the same corner, as noise_sample and
+noise_store.
 
 signoff runs this with SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST set,
 from the project's root.
@@ -33,6 +33,7 @@ import subprocess
 import sys
 import tomllib
 
+import noise
 import residue
 from deck import DeckError, assemble, simulate
 
@@ -330,8 +331,10 @@ def main():
         folder, header, netlist, vref = environment()
         parameters = block_parameters(folder, root, header, netlist, stdcells())
         limit = threshold_limit(root)
+        noise_sample, noise_store, noise_figures = noise.run(
+            os.path.join(folder, "noise"), root, [header, netlist, stdcells()], noise.temperature())
         binary = compile_model(folder, root)
-        arguments = plusargs(parameters, vref)
+        arguments = plusargs(parameters, vref, noise_sample, noise_store)
         sine_path, _ = convert(folder, binary, "sine", sine(), arguments)
         samples = ramp_samples()
         ramp_path, _ = convert(folder, binary, "ramp", ramp(samples), arguments)
@@ -344,11 +347,11 @@ def main():
         if shift > SHIFT_BOUND:
             raise ModelError(f"thresholds moved by {limit * 1e3:.0f} mV move codes by {shift} LSB, "
                              f"more than the {SHIFT_BOUND} LSB that the redundancy allows")
-    except (ModelError, DeckError, residue.ResidueError) as error:
+    except (ModelError, DeckError, residue.ResidueError, noise.NoiseError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print("model: noise missing, no .noise deck yet; the records hold no kT/C or sampled OTA noise")
     print_parameters(parameters)
+    noise.print_figures(noise_figures)
     print(f"sndr_db = {spectrum['sndr_db']:.3f}")
     print(f"sfdr_db = {spectrum['sfdr_db']:.3f}")
     print(f"enob = {spectrum['enob']:.3f}")
