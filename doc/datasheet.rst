@@ -310,25 +310,24 @@ from the block runs of the model bench.
 
 The model converts a sine of 0.49 V amplitude in bin 127 of 4,096 samples
 and a ramp of 72,000 samples from -0.51 to +0.51 V, with the block
-parameters of each corner. It holds no noise yet, so its SNDR is a
-noiseless upper bound. The figures are given in the following table.
+parameters of each corner and the noise that the .noise decks estimate for
+each sampling step (section 7). The figures are given in the following
+table.
 
 =============================  ===============  ======  ===============  ====  ========  ===
 Parameter                      Min              Typ     Max              Unit  Limit     Run
 =============================  ===============  ======  ===============  ====  ========  ===
-SNDR, no noise (upper bound)   60.73 (ff_hot)   61.21   61.54 (ss_cold)  dB    56 min    R4
-SFDR                           72.40 (tt)       72.40   79.66 (ss_cold)  dB              R4
-ENOB, no noise                 9.88 (tt)        9.88    9.93 (ss_cold)   bit             R4
-Largest abs(DNL)               0.159 (ss_cold)  0.188   0.319 (ff_hot)   LSB   0.5 max   R4
-Largest abs(INL)               0.229 (ss_cold)  0.364   0.426 (ff_hot)   LSB             R4
+SNDR                           55.42 (ff_hot)   57.07   58.17 (ss_cold)  dB    56 min    R4
+SFDR                           68.79 (ff_hot)   73.18   79.19 (ss_cold)  dB              R4
+ENOB                           8.91 (ff_hot)    9.19    9.37 (ss_cold)   bit             R4
+Largest abs(DNL)               0.275 (ss_cold)  0.304   0.305 (ff_hot)   LSB   0.5 max   R4
+Largest abs(INL)               0.417 (ss_cold)  0.562   0.656 (ff_hot)   LSB             R4
 Missing codes                  0                0       0                                R4
 =============================  ===============  ======  ===============  ====  ========  ===
 
-SFDR and ENOB were not recorded at ff_hot, so their min and max cover tt
-and ss_cold only. No code is missing at ff_hot because its DNL stays above
--1 LSB. The thermal noise budget of 270 uV rms would bring a noiseless
-61.2 dB to about 58 dB (section 7). INL is an end-point fit of the ramp's
-transitions.
+SNDR misses its 56 dB at ff_hot, where the estimated noise is largest
+(signoff/pending). Without noise the same model parameters gave about
+61 dB at every corner. INL is an end-point fit of the ramp's transitions.
 
 6.5 Start-up and power
 ----------------------
@@ -366,11 +365,9 @@ R1   ota_ac, hold_loop, unity_loop,     73449fb             tt, ss_cold, ff_hot,
 R2   settle                             73449fb             tt, ss_cold, ff_hot, schematic, phase driver on
                                                             transistors
 R3   offset, 30 samples                 73449fb             tt, schematic, gate lines as timed sources
-R4   model                              c465dda             tt and ss_cold, block runs on the schematic
-                                                            (nine-cycle residue deck, thresholds) and the
-                                                            model with their parameters and no noise, ff_hot
-                                                            from a copy of commit 8db7c28 with the residue
-                                                            input of c465dda (doc/design_notes.rst 7.4)
+R4   model                              e743ab1             tt, ss_cold, ff_hot, block runs on the schematic
+                                                            (nine-cycle residue deck, thresholds, .noise
+                                                            decks) and the model with their parameters
 R5   power                              c4dc860             tt, schematic, Sparse solver
 R6   conv4, startup                     c4dc860             tt, schematic
 R7   conv2, model agreement,            5c12e39, and        conv2 and the agreement at tt and ss_cold,
@@ -389,12 +386,30 @@ estimates (signoff/pending, core_layout).
 =======
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient run, so the noise of the macro is to be estimated from .noise
-runs of its blocks (kT/C of C1 and CD and the sampled OTA noise). Those
-estimates are being added to the model and are not in this revision. The
-budget puts the input-referred thermal noise at 270 uV rms at 85 C, which
-together with the quantisation noise of 1 LSB / sqrt(12) gives an SNR of
-59.2 dB for a full-scale sine.
+transient run, so the noise of each sampling step is estimated from a
+.noise run of that step held with static enables (tools/noise.py,
+doc/design_notes.rst 7.8), integrated from 10 kHz to 100 GHz. The model
+adds the sample step's noise to every sample and the store steps' noise to
+every stored residue. The estimates of run R4 are given in the following
+table, in uV rms, differential.
+
+==============================  ===========  ===========  ===========
+Source                          tt           ss_cold      ff_hot
+==============================  ===========  ===========  ===========
+Sample step, switches           80.1         112.9        80.1
+Sample step, OTA                227.8        163.2        309.8
+Store step, switches            84.5         110.7        102.4
+Store step, OTA                 206.0        151.8        263.6
+Transfer step, total            151.9        126.9        204.1
+Restore step, total             167.7        138.9        228.0
+Noise at each sample            241.6        198.6        320.2
+Noise at each stored residue    222.8        187.9        282.9
+Referred to the input           376.3        313.6        490.3
+==============================  ===========  ===========  ===========
+
+The CMFB adds 5 to 10 uV to each step. Most of the noise is OTA noise that
+the sample and store steps freeze, and it exceeds the budget of 270 uV rms
+at every corner, so the SNDR row is missed at ff_hot.
 
 8 Power by block
 ================
@@ -455,7 +470,7 @@ The curves are drawn by tools/plots.py from the output files of runs R1
 ::
 
    make plots PYTHON=<python> RUN=<hold_loop run> SOURCE="commit 73449fb, hold_loop, tt, schematic" \
-     MODEL_RUN=<model run> MODEL_SOURCE="commit c465dda, model bench, tt, model with schematic block parameters, no noise"
+     MODEL_RUN=<model run> MODEL_SOURCE="commit e743ab1, model bench, tt, model with schematic block parameters and .noise estimates"
 
 Each run is the output folder of `signoff sim` for that bench and PYTHON
 names an interpreter with matplotlib. Each picture names its run in its
@@ -464,7 +479,8 @@ shown below (schematic).
 
 .. image:: plot_hold_loop.png
 
-The model's output spectrum at tt, without noise, is shown below.
+The model's output spectrum at tt, with the noise of section 7, is shown
+below.
 
 .. image:: plot_spectrum.png
 
