@@ -326,8 +326,9 @@ Missing codes                  0                0       0                       
 =============================  ===============  ======  ===============  ====  ========  ===
 
 SNDR misses its 56 dB at ff_hot, where the estimated noise is largest
-(signoff/pending). Without noise the same model parameters gave about
-61 dB at every corner. INL is an end-point fit of the ramp's transitions.
+(signoff/pending). Without noise the model bench of commit c465dda gave
+61.21 and 61.54 dB at tt and ss_cold. INL is an end-point fit of the
+ramp's transitions.
 
 6.5 Start-up and power
 ----------------------
