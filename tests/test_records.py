@@ -25,13 +25,14 @@ class MismatchTest(unittest.TestCase):
             for number, value in ((1, 0.1), (2, -0.1), (3, 0.3), (10, -0.3)):
                 sample(run, number, f"y2_v = 1e-5\nvos_lsb = {value}\n")
             sample(run, 4, "vos_lsb = 1000\n")
-            sample(run, 5, "ngspice stopped\n")
+            sample(run, 5, "Error: ngspice stopped\n")
             values, failed = records.mismatch(run)
             self.assertEqual(sorted(values), [1, 2, 3, 10])
-            self.assertEqual(failed, [4, 5])
+            self.assertEqual([number for number, _ in failed], [4, 5])
             text = records.mismatch_table(values, failed, "a test")
             self.assertIn("Sigma (LSB)                0.2582", text)
-            self.assertIn("4, 5", text)
+            self.assertIn("- sample 4: the bench's failure value", text)
+            self.assertIn("- sample 5: Error: ngspice stopped", text)
 
     def test_no_samples_fail(self):
         with tempfile.TemporaryDirectory() as run:
