@@ -1378,9 +1378,9 @@ and 20 at ff_hot with seeds that the check never uses (`--seed 7`, commit
 point reached 44 mV at ss_cold, within the bench's 50 mV bound (5.12).
 `make mismatch` on commit 46e3c13 (200 samples at tt, seeds 1 to 200) then
 stopped one run, sample 72 at 6.40 us ('timestep too small', node vcm),
-about the rate of one in 200 that the 0.5 ns comb gave with the phase
-driver on transistors (shared with the check's samples 1 to 30, which
-finished). The record is doc/mismatch.rst. The drawn core's hold bench
+about the rate of one in 200 that 200 offset runs of commit b473673 gave
+with the phase driver on transistors. The check's samples, 1 to 30, all
+finished. The record is doc/mismatch.rst. The drawn core's hold bench
 (signoff/core.toml) gave 70.35, 73.00 and 79.62 degrees with timed lines
 against 70.31, 72.96 and 79.59 with the transistor driver, in 264 against
 833 CPU s for the three corners.
