@@ -49,7 +49,7 @@ class LinearityTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as run:
             folder = os.path.join(run, "spec", "model", "tt")
             os.makedirs(folder)
-            with open(os.path.join(folder, "run.log"), "w") as out:
+            with open(os.path.join(folder, "command.log"), "w") as out:
                 out.write("dnl_lsb = 0.21\ninl_lsb = 0.4\nmissing_codes = 0\nsndr_db = 60.5\n")
             text = records.linearity_table(records.linearity(run), "a test", 1024)
             self.assertIn("0.21", text)

@@ -8,8 +8,8 @@
     python3 tools/records.py linearity RUN -o doc/linearity.rst
 
 RUN is the --out folder of `signoff sim`. The mismatch table reads vos_lsb
-from every sample of the offset bench, and the linearity table reads the
-model bench's figures at each corner. A run that printed no figure, or the
+from every sample of the offset bench (run.log), and the linearity table
+reads the model bench's figures at each corner (command.log). A run that printed no figure, or the
 bench's failure value, is listed as a failure and left out of the
 statistics.
 """
@@ -123,7 +123,7 @@ def linearity(run):
     """{corner: figures} of the model bench at each corner."""
     found = {}
     for corner in CORNERS:
-        path = os.path.join(run, "spec", "model", corner, "run.log")
+        path = os.path.join(run, "spec", "model", corner, "command.log")
         if os.path.exists(path):
             found[corner] = figures(read_log(path))
     if not found:
