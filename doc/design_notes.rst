@@ -1585,7 +1585,7 @@ Parameter                     Block run                                 Taken as
 ============================  ========================================  ==========================================
 g, o\_-1, o\_0, o\_+1, a, w   benches/model_residue.sp, 9 cycles        level fit of tools/residue.py, w from a
                                                                         grid of 10 to 300 mV, worst residual
-                                                                        within 0.1 LSB (97.7 uV)
+                                                                        held by the row residue_fit (97.7 uV)
 settling time constant        the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
                               the rising edge of step 7
 thresholds                    benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
@@ -1871,18 +1871,29 @@ copy whose model tests fail.
 7.7 The model_dnl fault under the level fit
 -------------------------------------------
 
-With tests/faults/model_dnl.patch applied to a copy of commit c465dda,
-`signoff sim signoff/cricyc.toml model --corner ff_hot --samples 0` stopped
-with "the level fit of the residue leaves 0.4439 mV, more than its bound
-of 0.0977 mV", so sndr, dnl and residue_gain had no figure and the dnl row
-fails, which catches the fault. Its cycles gave -0.274% in the row's fit,
-and the middle cycles of D = +1 and D = -1 missed that fit by +214 and
--457 uV, the same pattern as the 80 and -95 uV of the working circuit at
-ff_hot (7.4). A scratch run of the model on the same block figures with
-the bound lifted gave dnl_lsb = 0.667 and sndr_db = 58.47, and with the
-row's one gain error and three offsets in place of the level fit
-dnl_lsb = 0.653, so the fault also passes the 0.5 LSB row by its figure.
-tt and ss_cold were not run with the fault.
+Cause. With tests/faults/model_dnl.patch applied to a copy of commit
+c465dda, `signoff sim signoff/cricyc.toml model --corner ff_hot --samples 0`
+stopped with "the level fit of the residue leaves 0.4439 mV, more than its
+bound of 0.0977 mV", so sndr, dnl and residue_gain had no figure. In the
+.ci/run of commit 1e1f243 signoff therefore did not count the fault as
+caught: a run that gives no value is an error of the row, not a fail, and
+the faults check failed with "no item of spec:dnl went from pass to fail".
+Its cycles gave -0.274% in the row's fit, and the middle cycles of D = +1
+and D = -1 missed that fit by +214 and -457 uV, the same pattern as the 80
+and -95 uV of the working circuit at ff_hot (7.4).
+
+Fix. The model bench no longer stops on the level fit's residual. It prints
+it as fit_residual_mv, and the project row residue_fit fails it beyond
+LEVEL_RESIDUAL (0.1 LSB, 0.09765625 mV; tests/test_model.py holds the row's
+limit equal to the constant of tools/model.py). The bench goes on with the
+fit, so a residue that the fit cannot follow reaches the SNDR and DNL rows.
+With the fault in a copy of the working tree on commit 1e1f243, `signoff sim
+signoff/cricyc.toml model --corner ff_hot` gave dnl_lsb = 0.5658,
+sndr_db = 54.55 and fit_residual_mv = 0.4439, so dnl, sndr and residue_fit
+fail, and at tt dnl_lsb = 0.4786, sndr_db = 56.41 and fit_residual_mv =
+0.0125, which pass. ss_cold was not run with the fault. The working circuit
+at tt gave the figures of commit e743ab1 again (sndr 57.073 dB, dnl 0.3043
+LSB, residue_fit 0.0152 mV), in 339 CPU s.
 
 Whether the middle cycles of D = +1 and -1 depart because of their level
 (x near +-0.33 V) or because each follows a cycle of the same decision

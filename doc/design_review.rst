@@ -287,8 +287,8 @@ on the schematic.
      - benches/model_residue.sp holds three cycles for each decision at
        levels from -0.42 to +0.41 V. The model takes a gain error, an offset
        for each decision and a saturating step in the transfer step's
-       output, and the model bench fails when that fit leaves more than
-       0.1 LSB (doc/design_notes.rst 7.4, 7.5). The circuit's cause is not
+       output, and the project row residue_fit fails when that fit leaves
+       more than 0.1 LSB (doc/design_notes.rst 7.4, 7.5, 7.7). The circuit's cause is not
        fixed.
      - model at tt, ss_cold and ff_hot: the level fit leaves 15, 7 and 70 uV
        against 180, 118 and 95 uV for one gain error, and dnl_lsb is 0.188,

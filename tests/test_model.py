@@ -281,11 +281,18 @@ class Parameters(unittest.TestCase):
         self.assertAlmostEqual(found["threshold_hi"], 0.123906, places=9)
         self.assertAlmostEqual(found["settle_tau"], 25.0, places=4)
 
-    def test_residual_beyond_the_bound_fails(self):
+    def test_residual_beyond_the_bound_is_reported(self):
         self.assertLess(self.mapped(bend=1e-4)["level_residual"], model.LEVEL_RESIDUAL)
-        with self.assertRaises(model.ModelError) as caught:
-            self.mapped(bend=3e-3)
-        self.assertIn("level fit", str(caught.exception))
+        self.assertGreater(self.mapped(bend=3e-3)["level_residual"], model.LEVEL_RESIDUAL)
+
+    def test_residue_fit_row_holds_the_bound_of_the_code(self):
+        import tomllib
+        with open(os.path.join(ROOT, "signoff", "cricyc.toml"), "rb") as handle:
+            rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+        row = rows["residue_fit"]
+        self.assertEqual(row["figure"], "model.fit_residual_mv")
+        self.assertEqual(row["unit"], "mV")
+        self.assertAlmostEqual(row["max"], model.LEVEL_RESIDUAL * 1e3, places=12)
 
     def test_missing_or_wrong_state_fails(self):
         for cm in (None, 60.0, -1.0):

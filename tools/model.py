@@ -9,8 +9,12 @@ holds nine cycles on the transistor core, three for each decision at
 levels over +-0.41 V. tools/residue.py fits them twice: one gain error and
 an offset for each decision give the residue_gain row, and the level fit,
 which adds a saturating step in the output of the transfer step, gives
-the model's residue. The level fit's worst residual must stay within
-LEVEL_RESIDUAL. The same run gives the settling of the hold step.
+the model's residue. The level fit's worst residual is printed as
+fit_residual_mv, and the project row residue_fit fails it beyond
+LEVEL_RESIDUAL. The bench does not stop there: it still converts with the
+fit, so that a residue the fit cannot follow reaches the SNDR and DNL rows
+as well (the model_dnl fault). The same run gives the settling of the hold
+step.
 benches/cmp_threshold.sp searches both comparator thresholds at the
 nominal sample. model/cricyc_model.sv then converts a coherent sine and a
 slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
@@ -125,10 +129,6 @@ def parameters_from(cycles, rows, residue_figures, threshold_figures):
     """Model parameters from the cycles, settle rows and printed figures."""
     gain_error, _, gain_residual = residue.fit(cycles)
     gain, offsets, step, width, level_residual = residue.fit_step(cycles)
-    if level_residual > LEVEL_RESIDUAL:
-        raise ModelError(f"the level fit of the residue leaves {level_residual * 1e3:.4f} mV, "
-                         f"more than its bound of {LEVEL_RESIDUAL * 1e3:.4f} mV, so the model's "
-                         "residue does not describe the cycles")
     if "cm_error_mv" not in residue_figures:
         raise ModelError("the residue run printed no cm_error_mv")
     cm_error = residue_figures["cm_error_mv"] * 1e-3
