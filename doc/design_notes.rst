@@ -1842,7 +1842,7 @@ Every earlier model test ran with a gain error of zero and one offset
 shared by the three decisions, so the residue written with (1 - 2g) in
 place of (1 + g), the offsets of D = +1 and -1 swapped, and a threshold
 scaled by 1e-2 all passed them (design review G7). tests/test_model.py now
-converts about 240 inputs over the whole range with the model in Icarus and
+converts about 240 inputs over the whole range with the model and
 compares every code with a conversion in Python of the same algorithm and
 parameters, with gain errors of each sign, unequal offsets, a level step of
 each sign and measured thresholds. Inputs whose conversion passes within

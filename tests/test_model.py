@@ -5,7 +5,6 @@
 import io
 import math
 import os
-import shutil
 import sys
 import tempfile
 import unittest
@@ -124,15 +123,22 @@ class Records(unittest.TestCase):
         self.assertGreaterEqual(per_code, 64)
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus")
 class Model(unittest.TestCase):
 
     INPUTS = [0.0, 0.3, -0.3, 0.1255, -0.47, 0.5, -0.5, 0.525, -0.525, 0.12, -0.13]
 
+    @classmethod
+    def setUpClass(cls):
+        cls.build = tempfile.TemporaryDirectory()
+        cls.binary = model.compile_model(cls.build.name, ROOT)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.build.cleanup()
+
     def run_model(self, parameters, inputs):
         with tempfile.TemporaryDirectory() as folder:
-            binary = model.compile_model(folder, ROOT)
-            _, codes = model.convert(folder, binary, "case", inputs,
+            _, codes = model.convert(folder, self.binary, "case", inputs,
                                      model.plusargs(parameters, 0.5))
         return codes
 
@@ -207,16 +213,17 @@ class Model(unittest.TestCase):
         parameters = model.ideal_parameters()
         parameters.update(gain=-0.001, step=-0.6e-3, step_width=0.15)
         with tempfile.TemporaryDirectory() as folder, redirect_stdout(io.StringIO()):
-            binary = model.compile_model(folder, ROOT)
-            within = model.threshold_shift(folder, binary, parameters, VREF, 0.06, samples=600)
-            beyond = model.threshold_shift(folder, binary, parameters, VREF, 0.15, samples=600)
+            within = model.threshold_shift(folder, self.binary, parameters, VREF, 0.06,
+                                           samples=600)
+            beyond = model.threshold_shift(folder, self.binary, parameters, VREF, 0.15,
+                                           samples=600)
         self.assertEqual(within, 1)
         self.assertGreater(beyond, 8)
 
     def test_missing_model_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(model.ModelError):
-                model.convert(folder, os.path.join(folder, "none.vvp"), "case", [0.1],
+                model.convert(folder, os.path.join(folder, "none"), "case", [0.1],
                               model.plusargs(model.ideal_parameters(), 0.5))
 
 

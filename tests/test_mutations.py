@@ -29,8 +29,11 @@ def model_tests(tree):
     return status.returncode, status.stdout + status.stderr
 
 
-@unittest.skipUnless(shutil.which("iverilog") and shutil.which("patch"), "needs Icarus and patch")
 class Mutations(unittest.TestCase):
+
+    def test_tools_are_there(self):
+        for tool in ("verilator", "patch"):
+            self.assertIsNotNone(shutil.which(tool), msg=f"{tool} is needed")
 
     def test_every_mutation_is_there(self):
         found = sorted(os.path.basename(p)[:-6] for p in glob.glob(os.path.join(MUTATIONS, "*.patch")))

@@ -16,9 +16,9 @@ fit, so that a residue the fit cannot follow reaches the SNDR and DNL rows
 as well (the model_dnl fault). The same run gives the settling of the hold
 step.
 benches/cmp_threshold.sp searches both comparator thresholds at the
-nominal sample. model/cricyc_model.sv then converts a coherent sine and a
-slow ramp in Icarus around rtl/cyclic_fsm.sv, and tools/spectrum.py and
-tools/linearity.py measure the two records. A sweep is converted once more
+nominal sample. model/cricyc_model.sv, built with Verilator around
+rtl/cyclic_fsm.sv, then converts a coherent sine and a slow ramp, and
+tools/spectrum.py and tools/linearity.py measure the two records. A sweep is converted once more
 with each threshold moved by the comparator_threshold row's limit in both
 directions, and its codes may move by no more than SHIFT_BOUND.
 
@@ -231,12 +231,15 @@ def plusargs(parameters, vref, noise_sample=0.0, noise_store=0.0, seed=SEED):
 
 
 def compile_model(folder, root):
-    binary = os.path.join(folder, "cricyc_model.vvp")
-    status = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", binary]
+    """Build the model bench with Verilator; warnings stop the build."""
+    objects = os.path.join(folder, "model_obj")
+    status = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1",
+                             "--top-module", "cricyc_bench", "-Mdir", objects, "-CFLAGS", "-O2"]
                             + [os.path.join(root, path) for path in SOURCES],
                             capture_output=True, text=True)
-    if status.returncode != 0:
-        raise ModelError(f"the model does not compile:\n{status.stderr}")
+    binary = os.path.join(objects, "Vcricyc_bench")
+    if status.returncode != 0 or not os.path.isfile(binary):
+        raise ModelError(f"the model does not compile:\n{status.stdout}{status.stderr}")
     return binary
 
 
@@ -246,9 +249,12 @@ def convert(folder, binary, name, inputs, arguments):
     target = os.path.join(folder, f"{name}_codes.txt")
     with open(source, "w") as handle:
         handle.write("".join(f"{value:.12e}\n" for value in inputs))
-    status = subprocess.run(["vvp", "-n", binary, f"+inputs={source}", f"+codes={target}",
-                             f"+count={len(inputs)}"] + arguments,
-                            capture_output=True, text=True)
+    try:
+        status = subprocess.run([binary, f"+inputs={source}", f"+codes={target}",
+                                 f"+count={len(inputs)}"] + arguments,
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"the {name} run of the model did not start: {error}")
     if status.returncode != 0 or "model_bench: done" not in status.stdout:
         raise ModelError(f"the {name} run of the model failed:\n{status.stdout}{status.stderr}")
     try:
