@@ -1396,6 +1396,26 @@ total of 27.694 uW. Both power decks now select Sparse with `.option
 sparse`. The same pair of copies gave 238 against 254 CPU s for startup at
 tt and 1,611 against 1,671 s for conv4, so those benches keep KLU.
 
+5.20 Model built with Verilator
+-------------------------------
+
+The model bench converted its records (a sine of 4,096 samples, a ramp of
+72,000 and five sweeps of 8,192) in Icarus at about 0.54 ms a conversion,
+about 65 s of each run, and make linearity's ramp of 1,100,000 samples
+would take about 10 minutes more. tools/model.py now builds the model
+bench with Verilator (--binary --timing, -O2, one build job, warnings
+fatal), which takes about 10 CPU s. The same model sources and plusargs,
+with a gain error, three offsets, a level step, moved thresholds, settling
+and both noise draws, gave the same codes in both simulators, 4,096 of the
+sine and 300,000 of a ramp, and the ramp took 5.6 CPU s against 160.8 s in
+vvp ($dist_normal draws the same sequence in both). The model bench at tt
+printed the figures of commit e743ab1 again (sndr_db 57.073, dnl_lsb
+0.3043, gain_error_pct -0.08765, fit_residual_mv 0.0152) and took 264 CPU s
+against 341 s for the Icarus build of commit a9e47f5, side by side on this
+machine (AMD EPYC, `signoff sim signoff/cricyc.toml model --corner tt`,
+/usr/bin/time). conv2 builds the same model for its two inputs, about 10 s
+more at each corner. The model tests build the model once for their class.
+
 6 Logic and flow
 ================
 
