@@ -94,18 +94,16 @@ let high[1] = -vrefv/4 + window
 let ok = 1
 
 * Both polarities at once, +Vref/4 on xhi and -Vref/4 on xlo. A trial that
-* ends early, leaves an output between logic levels or does not bracket the
-* threshold at the window ends echoes an Error line and stops the search, so
-* that no figure is printed and the run fails.
+* ends early or leaves an output between logic levels echoes an Error line
+* and stops the search, so that no figure is printed and the run fails. A
+* search that never decided high, or never low, has not bracketed its
+* threshold inside the window and fails the same way, because the window
+* ends themselves are not simulated.
+let bottom = low
+let top    = high
 let trial = 0
-while trial lt steps + 2
+while trial lt steps
   let level = (low + high)/2
-  if trial = 0
-    let level = low
-  end
-  if trial = 1
-    let level = high
-  end
   let level_hi = level[0]
   let level_lo = level[1]
   alterparam vxhi = $&level_hi
@@ -134,24 +132,10 @@ while trial lt steps + 2
       echo "Error: output at $&outend V is no logic level, trial $&trial of polarity $&polarity"
       let ok = 0
     end
-    if trial = 0
-      if decision = 1
-        echo "Error: decides high at the low end of the window, polarity $&polarity"
-        let ok = 0
-      end
-    end
-    if trial = 1
-      if decision = 0
-        echo "Error: decides low at the high end of the window, polarity $&polarity"
-        let ok = 0
-      end
-    end
-    if trial gt 1
-      if decision = 1
-        let high[polarity] = level[polarity]
-      else
-        let low[polarity] = level[polarity]
-      end
+    if decision = 1
+      let high[polarity] = level[polarity]
+    else
+      let low[polarity] = level[polarity]
     end
     let polarity = polarity + 1
   end
@@ -160,6 +144,22 @@ while trial lt steps + 2
   end
   destroy all
   let trial = trial + 1
+end
+
+* Bracket of each search
+if ok = 1
+  let polarity = 0
+  while polarity lt 2
+    if high[polarity] = top[polarity]
+      echo "Error: never decides high below the top of the window, polarity $&polarity"
+      let ok = 0
+    end
+    if low[polarity] = bottom[polarity]
+      echo "Error: never decides low above the bottom of the window, polarity $&polarity"
+      let ok = 0
+    end
+    let polarity = polarity + 1
+  end
 end
 
 * Figures, the worse polarity with its sign

@@ -1416,6 +1416,24 @@ machine (AMD EPYC, `signoff sim signoff/cricyc.toml model --corner tt`,
 /usr/bin/time). conv2 builds the same model for its two inputs, about 10 s
 more at each corner. The model tests build the model once for their class.
 
+5.21 Threshold search without the window trials
+-----------------------------------------------
+
+The threshold search of 5.6 spent two of its eight trials at the window
+ends, only to show that the window brackets each threshold. The six
+halvings show the same, because a search that brackets its threshold
+decides high at least once and low at least once, so the deck now runs the
+halvings alone and fails (an Error line, no figure) when a polarity never
+moved its upper or its lower bound. The halvings see the same levels as
+before, so the thresholds are the same. Side by side on this machine (AMD
+EPYC, `signoff sim signoff/cricyc.toml cmp_threshold --corner tt --samples
+4 -j 1` on two copies of commit 8fd613b, schematic), the four samples gave
+the same thresholds to the last digit (+132.656/-132.656, +119.531/-128.281,
++121.719/-128.281 and +126.094/-130.469 mV) and took 50.2 CPU s against
+61.5 s. With the window cut to 2 mV in a scratch copy both samples failed
+with "never decides high below the top of the window" and "never decides
+low above the bottom of the window".
+
 6 Logic and flow
 ================
 
@@ -1608,7 +1626,7 @@ g, o\_-1, o\_0, o\_+1, a, w   benches/model_residue.sp, 9 cycles        level fi
                                                                         held by the row residue_fit (97.7 uV)
 settling time constant        the same run, y 100 and 200 ns after      slowest cycle with a step over 50 mV
                               the rising edge of step 7
-thresholds                    benches/cmp_threshold.sp, 8 trials        nominal sample, 2.2 mV resolution
+thresholds                    benches/cmp_threshold.sp, 6 trials        nominal sample, 2.2 mV resolution
 noise                         benches/noise_*.sp, four held steps       .noise, 10 kHz to 100 GHz (7.8)
 ============================  ========================================  ==========================================
 
