@@ -2232,3 +2232,19 @@ capacitors are now drawn flipped, so that cmc runs in the channel below
 its row, where no gate line of the network runs. Its largest couplings are
 now vss (8.15 fF), vcm (4.72 fF) and vcn (4.26 fF), and the tt run holds the
 common mode at 0.604 V.
+
+8.8 Residue step of the extracted core
+--------------------------------------
+
+The settle bench was run on the extracted core of commit 579df52, from a
+scratch copy whose signoff/core.toml adds the settle bench and includes
+spice/phasegen.sp (`signoff sim signoff/core.toml settle --corner C`). The
+project's signoff/core.toml does not hold this bench. The D = -1 cycle
+settled to 0.25 mV in 283.2, 294.1 and 209.6 ns at tt, ss_cold and ff_hot
+and ended 0.25, 0.16 and 0.45 mV from 2x - D Vref, but the D = +1 cycle
+ended 2.23, 2.55 and 2.39 mV from it, beyond the bench's 1 mV, so
+t_settle_ns reads the failure value at every corner. On the schematic core
+both cycles end within 1 mV. A shift of about 2.4 mV that appears only with
+D = +1 points at the reference branch that the D = +1 transfer step uses
+(RP and the C2Y side of the crossbar), whose extracted wiring is not yet
+compared side by side with the D = -1 branch. The cause has not been traced.
