@@ -2244,7 +2244,38 @@ settled to 0.25 mV in 283.2, 294.1 and 209.6 ns at tt, ss_cold and ff_hot
 and ended 0.25, 0.16 and 0.45 mV from 2x - D Vref, but the D = +1 cycle
 ended 2.23, 2.55 and 2.39 mV from it, beyond the bench's 1 mV, so
 t_settle_ns reads the failure value at every corner. On the schematic core
-both cycles end within 1 mV. A shift of about 2.4 mV that appears only with
-D = +1 points at the reference branch that the D = +1 transfer step uses
-(RP and the C2Y side of the crossbar), whose extracted wiring is not yet
-compared side by side with the D = -1 branch. The cause has not been traced.
+both cycles end within 1 mV.
+
+The tt run was repeated with groups of the extracted wiring capacitors
+removed from its netlist (ngspice on copies of the run folder, same deck).
+The extracted netlist holds 1,464 wiring capacitors and no wire resistance.
+The runs are given in the following table, where y6 is the output at the
+end of the restore step, whose ideal value is x (+20 and -20 mV).
+
+==============================================  =====  ======  ============  ============  ===========
+Capacitors removed                              Count  fF      y6 (mV)       miss (mV)     t (ns)
+==============================================  =====  ======  ============  ============  ===========
+none                                            0      0       12.7, -11.6   2.23, -0.25   fail, 283.2
+every wiring capacitor                          1,464  all     20.0, -19.9   0.26, -0.17   210.4, 211.6
+every coupling between two nets                 1,362          20.0, -19.9   0.20, -0.17   197.6, 198.5
+couplings to a gate or phase line               760            12.5, -11.7   2.21, -0.60   fail, 278.9
+couplings between two signal nets               602            20.0, -19.9   0.18, -0.17   194.3, 192.3
+couplings between the two sides only            44             14.7, -14.0   8.74, -7.55   fail, fail
+outputs (y, oa, on) to plates and summing nets  50      157.0  20.8, -19.8   0.02, 1.78    267.8, fail
+plate and summing nets among themselves         76      281.7  13.2, -12.8   0.28, 0.48    260.5, 278.6
+references, input and vcm to plates             52      171.8  12.6, -11.5   2.36, -0.27   fail, 279.0
+==============================================  =====  ======  ============  ============  ===========
+
+The couplings between signal nets set both errors, and the gate lines and
+the references do not. The outputs' couplings to the capacitor plates and
+summing nets (about 157 fF, the largest being y to C1's left plate, 18 fF a
+side, y to CD's top plate, 17.7 fF, and y to C2's bottom plate, 15.3 fF)
+leave y6 at about 0.6 x, and the couplings among the plates of different
+capacitors (for example C2.b to CD.t, 17.0 fF, and the X node to C1.r,
+17.1 fF) add a residue offset whose sign follows D. Each such capacitor
+joins a plate that the algorithm lets float to a line that moves, so the
+charge that C1, C2 and CD carry from one step to the next is no longer the
+charge of one capacitor, and the ratio independence is lost. The fix is in
+the drawing: output lines kept off the capacitor array or shielded by a
+grounded or vcm track, and the plates of different capacitors kept apart.
+It has not been drawn yet.
