@@ -15,8 +15,9 @@ COMBS    := build/comb_edge.inc build/comb_ramp_1us.inc build/limit_ramp_500ns.i
 SEQUENCES := settle model_residue offset ota_ac hold_loop unity_loop cmfb_loop noise
 TIMING   := benches/gate_timing.csv
 # Held-step benches whose gate lines are timed sources. settle keeps the
-# phase driver on transistors and checks the timing.
-TIMED    := offset ota_ac hold_loop unity_loop cmfb_loop model_residue
+# phase driver on transistors and checks the timing, and the model's residue
+# deck keeps it because its figure follows the switches' charge at openings.
+TIMED    := offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
 PLAN_settle        := sample*6 hold compare store transfer:+1 restore residue \

@@ -17,12 +17,13 @@ model_residue: held cycles for the model's residue and settling parameters
 * enables of its transfer step, so the file follows the plan of the
 * Makefile.
 *
-* The gate lines are the timed sources of benches/held.inc, which replace
-* the phase driver and its enable buffers. The lines of RZ take the timing
-* of RP, because the settle run that timed the driver never switches RZ.
+* The phase driver stays on transistors, because the residue errors follow
+* the charge that the switches leave at their openings. The timed gate lines
+* of benches/held.inc moved the error of a cycle by up to 0.11 mV
+* (doc/design_notes.rst 5.18).
 .param tramp = 0.2u
 .param vin   = 0.1031
-.include $ROOT/benches/held.inc
+.include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
@@ -35,7 +36,7 @@ Rinn vinn_s vinn 1k
 
 xdut vdd vss ibias vinp vinn vrefp vrefn vcm clk oap oan oap oan yp yn hi lo
 + f_a f_b f_rp f_rn f_rz f_x f_c1cm f_u f_c2cm f_c2y f_cdy f_cdcm f_cdx f_nrm f_crs f_cx f_phr f_phc f_cmp
-+ adc_held
++ adc_analog
 
 .control
 set num_threads=1

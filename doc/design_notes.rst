@@ -1312,7 +1312,7 @@ leave at their openings. A scratch copy of the residue bench (since
 replaced by that deck, 7.5) with timed
 lines gave -0.0796, -0.0271 and -0.1174% at tt, ss_cold and ff_hot against
 -0.080, -0.0473 and -0.1177% on transistors in the check of commit 5c12e39,
-and 0.02 points at ss_cold is a fifth of the limit. The
+and 0.02 points at ss_cold is a fifth of the limit (5.18). The
 whole-macro benches (conv2, conv4, startup and power) keep the phase driver
 on transistors.
 
@@ -1395,6 +1395,94 @@ and 1,044 s with Sparse and printed the same code (819) and the same
 total of 27.694 uW. Both power decks now select Sparse with `.option
 sparse`. The same pair of copies gave 238 against 254 CPU s for startup at
 tt and 1,611 against 1,671 s for conv4, so those benches keep KLU.
+
+5.18 Timed gate lines in the model's residue deck
+-------------------------------------------------
+
+benches/model_residue.sp runs nine times in a check (the model bench, the
+block runs of conv2 and the model_dnl fault, each at three corners), and
+with the phase driver on transistors it costs about 150 CPU s a run. It
+was moved onto adc_held with the timed gate lines of 5.16 (commit
+f07e022, with seq_model_residue in the Makefile's TIMED list), and it kept
+its state checks. The table holds no transition of the RZ lines, because
+the settle run never switches them, so tools/stepgen.py gave RZ the timing
+of RP, as it does in the offset, hold_loop and unity_loop benches. The
+change was to stand only if at every corner gain_error_pct moved by at
+most 0.005 points, each offset by at most 0.02 LSB, fit_residual_mv by at
+most 0.010 mV, settle_tau_ns by at most 2%, dnl_lsb by at most 0.02 LSB
+and sndr_db by at most 0.1 dB.
+
+The model bench was run with `signoff sim signoff/cricyc.toml model
+--corner CORNER --out ...` from a clone of commit a9e47f5 (transistor
+driver) and from commit f07e022 (timed lines), on the schematic, on
+2026-12-22, on a machine (8 cores, AMD EPYC as /proc/cpuinfo names it)
+that up to four other ngspice runs shared. The tt run of the transistor
+driver came from an earlier copy with the same deck and tools/model.py as
+commit a9e47f5. No run stopped. The model parameters come from the
+schematic block runs, and sndr_db and dnl_lsb from the model. They are
+given in the following table, each cell with the transistor driver first.
+
+======================  ==================  ==================  ==================
+Figure                  tt                  ss_cold             ff_hot
+======================  ==================  ==================  ==================
+gain_error_pct          -0.08765, -0.08818  -0.04748, -0.02763  -0.12906, -0.12978
+offset_minus_lsb        0.2035, 0.1901      0.1446, 0.0965      0.1765, 0.2414
+offset_zero_lsb         -0.0015, 0.0093     -0.0120, -0.0090    0.0172, 0.0168
+offset_plus_lsb         -0.2040, -0.1905    -0.1419, -0.0950    -0.1772, -0.2418
+step_mv                 -0.6045, -0.4747    -0.2038, -0.1426    -0.5843, -0.7337
+step_width_mv           148.94, 121.93      54.77, 60.53        300.00, 300.00
+fit_residual_mv         0.0152, 0.0323      0.0067, 0.0018      0.0703, 0.0672
+cycle_error_mv          0.508, 0.507        0.301, 0.187        0.595, 0.611
+settle_tau_ns           43.689, 43.646      43.186, 57.967      52.711, 69.619
+settle_strobe_error_mv  0.023, 0.023        0.028, 0.028        0.016, 0.024
+sndr_db                 57.073, 57.046      58.165, 58.254      55.415, 55.415
+dnl_lsb                 0.3043, 0.2899      0.2753, 0.2461      0.3047, 0.3192
+======================  ==================  ==================  ==================
+
+The change missed its bounds at every corner, so the deck keeps the phase
+driver on transistors. fit_residual_mv moved by 0.017 mV at tt,
+gain_error_pct by 0.020 points at ss_cold, the offsets by 0.048 LSB at
+ss_cold and by 0.065 LSB at ff_hot, settle_tau_ns by 34% at ss_cold and
+32% at ff_hot, and dnl_lsb by 0.029 LSB at ss_cold. The error of a single
+cycle, y - (2x - D Vref), moved by up to 0.091, 0.114 and 0.043 mV at tt,
+ss_cold and ff_hot. At ff_hot the level fit takes the largest width of
+tools/residue.py (300 mV), where its step and its offsets trade against
+each other, so a small change of the errors moves the offsets by more.
+settle_tau_ns is the slowest of the cycles' estimates from the errors left
+100 and 200 ns after the edge. With the timed lines it came from cycle 8
+at ss_cold (1.61 and 0.29 mV left) and from cycle 4 at ff_hot (0.31 and
+-0.07 mV), whose small or overshooting errors follow small changes of the
+settling waveform.
+
+Scratch runs of the residue deck alone at ss_cold separate the causes.
+The deck of commit a9e47f5 with its gate lines written out gave transition
+medians within 6.3 ps of the table for every line but RZ. The RZ lines
+switched 80 to 90 ps later than those of RP, with ramps of 0.19 to 0.22 ns
+against 0.08 to 0.10 ns. The timed deck with RZ timed from that run gave a
+gain error of -0.02692% against -0.02763% with the timing of RP. The held
+deck driven by the recorded gate lines themselves (piecewise linear,
+within 0.2 mV) gave -0.04125%, 0.006 points from the transistor run, with
+the offsets within 0.004 LSB of it and settle_tau_ns = 41.448 against
+43.186. Most of the change therefore comes from the
+table's one edge for each line and direction, a median delay with a
+linear ramp, and neither from RZ nor from the driver's load on its lines.
+
+The CPU times (user and system, /usr/bin/time) are given in the following
+table, each cell with the transistor driver first. The residue deck alone
+is the deck that signoff wrote into each run folder, run again with
+ngspice, the two decks of a corner side by side. Both gave the same
+residue.txt as their bench runs.
+
+==================  ==============  ==============  ==============  ==============
+Run                 tt (s)          ss_cold (s)     ff_hot (s)      Saved
+==================  ==============  ==============  ==============  ==============
+residue deck alone  148.3, 45.9     146.2, 45.1     161.1, 49.9     69%
+model bench         341.4, 212.2    306.3, 210.2    338.0, 224.7    34%
+==================  ==============  ==============  ==============  ==============
+
+With the timed deck signoff also reported the residue_fit row at ss_cold
+as not measured, because it took fit_residual_mv = 0.0018 against the
+0.098 mV limit for a figure not printed in mV.
 
 6 Logic and flow
 ================
