@@ -1417,8 +1417,8 @@ The model bench was run with `signoff sim signoff/cricyc.toml model
 driver) and from commit f07e022 (timed lines), on the schematic, on
 2026-12-22, on a machine (8 cores, AMD EPYC as /proc/cpuinfo names it)
 that up to four other ngspice runs shared. The tt run of the transistor
-driver came from an earlier copy with the same deck and tools/model.py as
-commit a9e47f5. No run stopped. The model parameters come from the
+driver came from an earlier copy whose Makefile, deck, tools/model.py and
+signoff/cricyc.toml are those of commit a9e47f5. No run stopped. The model parameters come from the
 schematic block runs, and sndr_db and dnl_lsb from the model. They are
 given in the following table, each cell with the transistor driver first.
 
@@ -1463,9 +1463,9 @@ gain error of -0.02692% against -0.02763% with the timing of RP. The held
 deck driven by the recorded gate lines themselves (piecewise linear,
 within 0.2 mV) gave -0.04125%, 0.006 points from the transistor run, with
 the offsets within 0.004 LSB of it and settle_tau_ns = 41.448 against
-43.186. Most of the change therefore comes from the
-table's one edge for each line and direction, a median delay with a
-linear ramp, and neither from RZ nor from the driver's load on its lines.
+43.186. Most of the change therefore comes from the table's one edge for
+each line and direction, a median delay with a linear ramp, and only a
+small part from RZ or from the driver's load on its lines.
 
 The CPU times (user and system, /usr/bin/time) are given in the following
 table, each cell with the transistor driver first. The residue deck alone
