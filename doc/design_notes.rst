@@ -1457,8 +1457,13 @@ settling waveform.
 Scratch runs of the residue deck alone at ss_cold separate the causes.
 The deck of commit a9e47f5 with its gate lines written out gave transition
 medians within 6.3 ps of the table for every line but RZ. The RZ lines
-switched 80 to 90 ps later than those of RP, with ramps of 0.19 to 0.22 ns
-against 0.08 to 0.10 ns. The timed deck with RZ timed from that run gave a
+switched 64 to 89 ps later than the table's RP lines, with ramps of 0.19
+to 0.22 ns against 0.08 to 0.10 ns. The same deck at tt and ff_hot put RZ
+57 to 68 ps and 38 to 56 ps after RP, again with about twice the ramp,
+while every other line stayed within 13.2 and 48.0 ps of the table. The
+settle bench never switches RZ, so its gate_timing row cannot see this,
+and the offset, hold_loop and unity_loop benches drive RZ with the timing
+of RP. The timed deck with RZ timed from that run gave a
 gain error of -0.02692% against -0.02763% with the timing of RP. The held
 deck driven by the recorded gate lines themselves (piecewise linear,
 within 0.2 mV) gave -0.04125%, 0.006 points from the transistor run, with
