@@ -16,6 +16,11 @@ model_residue: held cycles for the model's residue and settling parameters
 * end of the step. The decision of a cycle is read from the reference
 * enables of its transfer step, so the file follows the plan of the
 * Makefile.
+*
+* The phase driver stays on transistors, because the residue errors follow
+* the charge that the switches leave at their openings. The timed gate lines
+* of benches/held.inc moved the error of a cycle by up to 0.11 mV
+* (doc/design_notes.rst 5.18).
 .param tramp = 0.2u
 .param vin   = 0.1031
 .include $ROOT/spice/adc.sp
