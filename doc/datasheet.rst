@@ -323,12 +323,18 @@ ENOB                           8.91 (ff_hot)    9.19    9.37 (ss_cold)   bit    
 Largest abs(DNL)               0.275 (ss_cold)  0.304   0.305 (ff_hot)   LSB   0.5 max   R4
 Largest abs(INL)               0.417 (ss_cold)  0.562   0.656 (ff_hot)   LSB             R4
 Missing codes                  0                0       0                                R4
+Largest abs(DNL), long ramp    0.136 (ss_cold)  0.174   0.241 (ff_hot)   LSB             R9
+Largest abs(INL), long ramp    0.238 (ss_cold)  0.413   0.473 (ff_hot)   LSB             R9
 =============================  ===============  ======  ===============  ====  ========  ===
 
 SNDR misses its 56 dB at ff_hot, where the estimated noise is largest
 (signoff/pending). Without noise the model bench of commit c465dda gave
 61.21 and 61.54 dB at tt and ss_cold. INL is an end-point fit of the
-ramp's transitions.
+ramp's transitions. The ramp of the check holds about 69 samples a code,
+so its DNL carries about 0.12 LSB of histogram scatter. The long ramp of
+run R9 holds 1,100,000 samples, about 1,074 a code, with the same
+parameters, and gives the linearity of the model with less scatter
+(doc/linearity.rst).
 
 6.5 Start-up and power
 ----------------------
@@ -376,12 +382,19 @@ R7   conv2, model agreement,            5c12e39, and        conv2 and the agreem
                                         at ff_hot           tt, schematic
 R8   hold_loop of signoff/core.toml     73449fb             tt, ss_cold, ff_hot, extracted (Magic,
                                                             capacitance only), drawing of commit bc94451
+R9   model, make linearity              3be1c2f             tt, ss_cold, ff_hot, block runs on the schematic,
+                                                            ramp of 1,100,000 samples
+R10  settle on the extracted core       579df52             tt, ss_cold, ff_hot, extracted, from a scratch
+                                                            copy of signoff/core.toml with the settle bench
 ===  =================================  ==================  ==================================================
 
-Except for R8, every transistor figure is taken on the schematic core. Settling,
-residue and start-up have not been run on the extracted netlist, whose
-summing-node wiring of about 146 fF a side exceeds the schematic's
-estimates (signoff/pending, core_layout).
+Except for R8 and R10, every transistor figure is taken on the schematic
+core. On the extracted core (R10) the D = -1 cycle of the settle bench
+settled to 0.25 mV in 283.2, 294.1 and 209.6 ns at tt, ss_cold and ff_hot,
+but the D = +1 cycle ended 2.23 to 2.55 mV from 2x - D Vref, beyond the
+bench's 1 mV, because of the wiring couplings between the output lines and
+the capacitor plates (doc/design_notes.rst 8.8). Residue and start-up have
+not been run on the extracted netlist (signoff/pending, core_layout).
 
 7 Noise
 =======

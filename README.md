@@ -192,4 +192,8 @@ these figures compare only with runs on the same machine.
 doc/datasheet.rst describes the macro for its users. doc/design_review.rst
 keeps the review of the plan with the runs that cover each finding,
 doc/design_notes.rst keeps each design failure met, with its cause and fix,
-and doc/crossings.rst the benches at the crossings of the ranges.
+and doc/crossings.rst the benches at the crossings of the ranges. The long
+records that run outside CI are doc/mismatch.rst (`make mismatch`, the
+offset bench over 200 fixed-seed samples) and doc/linearity.rst (`make
+linearity`, the model's ramp with about 1,074 samples a code at every
+corner).
