@@ -12,16 +12,22 @@ settle: hold-phase settling of a full-scale residue step
 * around its start, counts as a failure.
 .param tramp = 0.2u
 .param vin   = 0.02
+.csparam vinv = {vin}
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_settle.inc
 
-* Input, +vin for the first sample and -vin from the second
-.param tswap = {12.5*tclk}
-Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tswap} {vcm + vin/2} {tswap + 1n} {vcm - vin/2})
-Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tswap} {vcm - vin/2} {tswap + 1n} {vcm + vin/2})
+* Input, +vin and -vin in turn from the first period of each copy's sampling
+* step (periods 0, 13, 22 and 43 of PLAN_settle)
+.param tneg1 = {13.5*tclk}
+.param tpos2 = {22.5*tclk}
+.param tneg2 = {43.5*tclk}
+Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tneg1} {vcm + vin/2} {tneg1 + 1n} {vcm - vin/2}
++ {tpos2} {vcm - vin/2} {tpos2 + 1n} {vcm + vin/2} {tneg2} {vcm + vin/2} {tneg2 + 1n} {vcm - vin/2})
+Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tneg1} {vcm - vin/2} {tneg1 + 1n} {vcm + vin/2}
++ {tpos2} {vcm + vin/2} {tpos2 + 1n} {vcm - vin/2} {tneg2} {vcm - vin/2} {tneg2 + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
 Rinn vinn_s vinn 1k
 
@@ -38,7 +44,10 @@ save v(xdut.g_u) v(xdut.gb_u) v(xdut.g_c2cm) v(xdut.gb_c2cm) v(xdut.g_c2y) v(xdu
 save v(xdut.gb_cdy) v(xdut.g_cdcm) v(xdut.gb_cdcm) v(xdut.g_cdx) v(xdut.gb_cdx) v(xdut.g_nrm) v(xdut.gb_nrm)
 save v(xdut.g_crs) v(xdut.gb_crs) v(xdut.g_cx) v(xdut.gb_cx) v(xdut.g_phr) v(xdut.gb_phr) v(xdut.g_phc)
 save v(xdut.gb_phc) v(xdut.strobe) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b)
-let tstop = (plan_periods + 0.5)*tclk
+
+* The last read falls on the closing clock edge of the plan, so the run
+* goes 5 ns past it.
+let tstop = (plan_periods + 0.5)*tclk + 5n
 tran 1n $&tstop 0 5n uic
 
 * gate lines of the phase driver, timed by tools/gatetime.py against the
@@ -49,10 +58,13 @@ let y = v(yp) - v(yn)
 let vref_now = v(vrefp) - v(vrefn)
 let vin_diff = v(vinp) - v(vinn)
 
-* residue periods and decisions of the two cycles, from seq_settle.inc
+* ----------------------------------------------------------------------------
+* Step 7 of the first two copies
+* ----------------------------------------------------------------------------
+
 let residue = vector(2)
-let residue[0] = 11
-let residue[1] = 19
+let residue[0] = first_residue_1
+let residue[1] = first_residue_2
 let decision = vector(2)
 let decision[0] = 1
 let decision[1] = -1
@@ -101,8 +113,168 @@ while k < 2
   let k = k + 1
 end
 
+* ----------------------------------------------------------------------------
+* Steps 5, 6 and 8 against held copies
+* ----------------------------------------------------------------------------
+
+* Copies 2 and 3 repeat copies 0 and 1 with the same input and decision and
+* hold steps 5, 6 and 8 four periods longer each. Each step is read at the
+* clock edge that ends it, where the next step's switches sample it, in the
+* short copy and in the held one.
+let hold = vector(4)
+let hold[0] = first_hold_1
+let hold[1] = first_hold_2
+let hold[2] = first_hold_3
+let hold[3] = first_hold_4
+let transfer = vector(4)
+let transfer[0] = first_transfer_1
+let transfer[1] = first_transfer_2
+let transfer[2] = first_transfer_3
+let transfer[3] = first_transfer_4
+let restore = vector(4)
+let restore[0] = first_restore_1
+let restore[1] = first_restore_2
+let restore[2] = first_restore_3
+let restore[3] = first_restore_4
+let step7 = vector(4)
+let step7[0] = first_residue_1
+let step7[1] = first_residue_2
+let step7[2] = first_residue_3
+let step7[3] = first_residue_4
+let store = vector(4)
+let store[0] = first_store_2
+let store[1] = first_store_4
+let store[2] = first_store_6
+let store[3] = first_store_8
+let next = vector(4)
+let next[0] = first_sample_2
+let next[1] = first_sample_3
+let next[2] = first_sample_4
+let next[3] = plan_periods
+
+let valid = 1
+let half = vddv/2
+let worst5 = 0
+let worst6 = 0
+let worst8 = 0
+let k = 0
+while k < 2
+  let h = k + 2
+
+  * plan of the held copy
+  let longer5 = (restore[h] - transfer[h]) - (restore[k] - transfer[k])
+  let longer6 = (step7[h] - restore[h]) - (step7[k] - restore[k])
+  let longer8 = (next[h] - store[h]) - (next[k] - store[k])
+  let before = (transfer[h] - hold[h]) - (transfer[k] - hold[k])
+  let between = (store[h] - step7[h]) - (store[k] - step7[k])
+  if longer5 <> 4 or longer6 <> 4 or longer8 <> 4 or before <> 0 or between <> 0
+    echo "Error: copy $&h does not hold steps 5, 6 and 8 of copy $&k four periods longer"
+    let valid = 0
+  end
+
+  * input at the sampling edge and decision in the first and last transfer period
+  let copy = vector(2)
+  let copy[0] = k
+  let copy[1] = h
+  let seen_x = vector(2)
+  let seen_d = vector(2)
+  let j = 0
+  while j < 2
+    let c = copy[j]
+    let tsample = (hold[c] + 0.5)*tclk
+    let x = 9
+    meas tran x find vin_diff at=$&tsample
+    let seen_x[j] = x
+    let tread0 = (transfer[c] + 1)*tclk
+    let tread1 = restore[c]*tclk
+    let found = 0
+    foreach tread $&tread0 $&tread1
+      let rp = 0
+      let rn = 0
+      let rz = 0
+      meas tran rp find v(xdut.g_rp) at=$tread
+      meas tran rn find v(xdut.g_rn) at=$tread
+      meas tran rz find v(xdut.g_rz) at=$tread
+      let d = 9
+      if rp > half and rn < half and rz < half
+        let d = 1
+      end
+      if rn > half and rp < half and rz < half
+        let d = -1
+      end
+      if rz > half and rp < half and rn < half
+        let d = 0
+      end
+      if found = 1 and d <> seen_d[j]
+        let d = 9
+      end
+      let seen_d[j] = d
+      let found = 1
+    end
+    let j = j + 1
+  end
+  let dk = decision[k]
+  let d_short = seen_d[0]
+  let d_held = seen_d[1]
+  if d_short <> dk or d_held <> dk
+    echo "Error: copies $&k and $&h saw decisions $&d_short and $&d_held, not $&dk"
+    let valid = 0
+  end
+  let x_ideal = dk*vinv
+  let x_short = seen_x[0]
+  let x_held = seen_x[1]
+  if abs(x_short - x_ideal) > 10u or abs(x_held - x_ideal) > 10u
+    echo "Error: copies $&k and $&h sampled $&x_short and $&x_held V, not $&x_ideal V"
+    let valid = 0
+  end
+
+  * each step at its closing edge, short copy and held copy
+  let tshort = vector(3)
+  let tshort[0] = (restore[k] + 0.5)*tclk
+  let tshort[1] = (step7[k] + 0.5)*tclk
+  let tshort[2] = (next[k] + 0.5)*tclk
+  let theld = vector(3)
+  let theld[0] = (restore[h] + 0.5)*tclk
+  let theld[1] = (step7[h] + 0.5)*tclk
+  let theld[2] = (next[h] + 0.5)*tclk
+  let error_mv = vector(3)
+  let drift_mv = vector(3)
+  let j = 0
+  while j < 3
+    let ta = tshort[j]
+    let tb = theld[j]
+    let tc = tb - 2*tclk
+    let ya = -9
+    let yb = 9
+    let yc = 9
+    meas tran ya find y at=$&ta
+    meas tran yb find y at=$&tb
+    meas tran yc find y at=$&tc
+    let error_mv[j] = 1000*(ya - yb)
+    let drift_mv[j] = 1000*(yb - yc)
+    let j = j + 1
+  end
+  let e5 = error_mv[0]
+  let e6 = error_mv[1]
+  let e8 = error_mv[2]
+  let s5 = drift_mv[0]
+  let s6 = drift_mv[1]
+  let s8 = drift_mv[2]
+  echo "copy $&k against copy $&h, decision $&dk: error_mv $&e5 $&e6 $&e8 (steps 5, 6, 8), held copy moved $&s5 $&s6 $&s8 mV over its last two periods"
+  if abs(error_mv[0]) > worst5
+    let worst5 = abs(error_mv[0])
+  end
+  if abs(error_mv[1]) > worst6
+    let worst6 = abs(error_mv[1])
+  end
+  if abs(error_mv[2]) > worst8
+    let worst8 = abs(error_mv[2])
+  end
+  let k = k + 1
+end
+
 * Reference droop in the transfer step of the first cycle (D = +1)
-let tt0 = (9 + 0.5)*tclk
+let tt0 = (first_transfer_1 + 0.5)*tclk
 let tt1 = tt0 + tclk - 5n
 meas tran vref_min min vref_now from=$&tt0 to=$&tt1
 meas tran vref_end find vref_now at=$&tt1
@@ -114,5 +286,10 @@ echo "ref_droop_mv = $&ref_droop_mv"
 echo "ref_end_error_mv = $&ref_end_error_mv"
 meas tran ibias_v find v(ibias) at=$&tt0
 echo "t_settle_ns = $&worst"
+if valid = 1
+  echo "step5_error_mv = $&worst5"
+  echo "step6_error_mv = $&worst6"
+  echo "step8_error_mv = $&worst8"
+end
 .endc
 .end
