@@ -238,29 +238,42 @@ while k < 2
   let theld[1] = (step7[h] + 0.5)*tclk
   let theld[2] = (next[h] + 0.5)*tclk
   let error_mv = vector(3)
+  let apart_mv = vector(3)
   let drift_mv = vector(3)
   let j = 0
   while j < 3
     let ta = tshort[j]
     let tb = theld[j]
     let tc = tb - 2*tclk
+    let td = tb - 4*tclk
     let ya = -9
     let yb = 9
     let yc = 9
+    let yd = 9
     meas tran ya find y at=$&ta
     meas tran yb find y at=$&tb
     meas tran yc find y at=$&tc
+    meas tran yd find y at=$&td
     let error_mv[j] = 1000*(ya - yb)
+    let apart_mv[j] = 1000*(ya - yd)
     let drift_mv[j] = 1000*(yb - yc)
     let j = j + 1
   end
+
+  * The error splits into the two copies' difference one period into the
+  * step and the held copy's own change over its four further periods.
   let e5 = error_mv[0]
   let e6 = error_mv[1]
   let e8 = error_mv[2]
+  let a5 = apart_mv[0]
+  let a6 = apart_mv[1]
+  let a8 = apart_mv[2]
   let s5 = drift_mv[0]
   let s6 = drift_mv[1]
   let s8 = drift_mv[2]
-  echo "copy $&k against copy $&h, decision $&dk: error_mv $&e5 $&e6 $&e8 (steps 5, 6, 8), held copy moved $&s5 $&s6 $&s8 mV over its last two periods"
+  echo "copy $&k against copy $&h, decision $&dk, steps 5 6 8: error_mv $&e5 $&e6 $&e8"
+  echo "copy $&k against copy $&h one period into the step: apart_mv $&a5 $&a6 $&a8"
+  echo "copy $&h over its last two held periods: drift_mv $&s5 $&s6 $&s8"
   if abs(error_mv[0]) > worst5
     let worst5 = abs(error_mv[0])
   end
