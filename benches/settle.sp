@@ -19,15 +19,11 @@ settle: hold-phase settling of a full-scale residue step
 .include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_settle.inc
 
-* Input, +vin and -vin in turn from the first period of each copy's sampling
-* step (periods 0, 13, 22 and 43 of PLAN_settle)
-.param tneg1 = {13.5*tclk}
-.param tpos2 = {22.5*tclk}
-.param tneg2 = {43.5*tclk}
-Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tneg1} {vcm + vin/2} {tneg1 + 1n} {vcm - vin/2}
-+ {tpos2} {vcm - vin/2} {tpos2 + 1n} {vcm + vin/2} {tneg2} {vcm + vin/2} {tneg2 + 1n} {vcm - vin/2})
-Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tneg1} {vcm - vin/2} {tneg1 + 1n} {vcm + vin/2}
-+ {tpos2} {vcm + vin/2} {tpos2 + 1n} {vcm - vin/2} {tneg2} {vcm - vin/2} {tneg2 + 1n} {vcm + vin/2})
+* Input, +vin for copies 0 and 1 and -vin from the sampling step of copy 2
+* (period 34 of PLAN_settle)
+.param tswap = {34.5*tclk}
+Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tswap} {vcm + vin/2} {tswap + 1n} {vcm - vin/2})
+Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tswap} {vcm - vin/2} {tswap + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
 Rinn vinn_s vinn 1k
 
@@ -59,12 +55,12 @@ let vref_now = v(vrefp) - v(vrefn)
 let vin_diff = v(vinp) - v(vinn)
 
 * ----------------------------------------------------------------------------
-* Step 7 of the first two copies
+* Step 7 of copies 0 and 2
 * ----------------------------------------------------------------------------
 
 let residue = vector(2)
 let residue[0] = first_residue_1
-let residue[1] = first_residue_2
+let residue[1] = first_residue_3
 let decision = vector(2)
 let decision[0] = 1
 let decision[1] = -1
@@ -117,7 +113,7 @@ end
 * Steps 5, 6 and 8 against held copies
 * ----------------------------------------------------------------------------
 
-* Copies 2 and 3 repeat copies 0 and 1 with the same input and decision and
+* Copies 1 and 3 repeat copies 0 and 2 with the same input and decision and
 * hold steps 5, 6 and 8 four periods longer each. Each step is read at the
 * clock edge that ends it, where the next step's switches sample it, in the
 * short copy and in the held one.
@@ -159,22 +155,23 @@ let worst6 = 0
 let worst8 = 0
 let k = 0
 while k < 2
-  let h = k + 2
+  let short = 2*k
+  let h = short + 1
 
   * plan of the held copy
-  let longer5 = (restore[h] - transfer[h]) - (restore[k] - transfer[k])
-  let longer6 = (step7[h] - restore[h]) - (step7[k] - restore[k])
-  let longer8 = (next[h] - store[h]) - (next[k] - store[k])
-  let before = (transfer[h] - hold[h]) - (transfer[k] - hold[k])
-  let between = (store[h] - step7[h]) - (store[k] - step7[k])
+  let longer5 = (restore[h] - transfer[h]) - (restore[short] - transfer[short])
+  let longer6 = (step7[h] - restore[h]) - (step7[short] - restore[short])
+  let longer8 = (next[h] - store[h]) - (next[short] - store[short])
+  let before = (transfer[h] - hold[h]) - (transfer[short] - hold[short])
+  let between = (store[h] - step7[h]) - (store[short] - step7[short])
   if longer5 <> 4 or longer6 <> 4 or longer8 <> 4 or before <> 0 or between <> 0
-    echo "Error: copy $&h does not hold steps 5, 6 and 8 of copy $&k four periods longer"
+    echo "Error: copy $&h does not hold steps 5, 6 and 8 of copy $&short four periods longer"
     let valid = 0
   end
 
   * input at the sampling edge and decision in the first and last transfer period
   let copy = vector(2)
-  let copy[0] = k
+  let copy[0] = short
   let copy[1] = h
   let seen_x = vector(2)
   let seen_d = vector(2)
@@ -217,22 +214,22 @@ while k < 2
   let d_short = seen_d[0]
   let d_held = seen_d[1]
   if d_short <> dk or d_held <> dk
-    echo "Error: copies $&k and $&h saw decisions $&d_short and $&d_held, not $&dk"
+    echo "Error: copies $&short and $&h saw decisions $&d_short and $&d_held, not $&dk"
     let valid = 0
   end
   let x_ideal = dk*vinv
   let x_short = seen_x[0]
   let x_held = seen_x[1]
   if abs(x_short - x_ideal) > 10u or abs(x_held - x_ideal) > 10u
-    echo "Error: copies $&k and $&h sampled $&x_short and $&x_held V, not $&x_ideal V"
+    echo "Error: copies $&short and $&h sampled $&x_short and $&x_held V, not $&x_ideal V"
     let valid = 0
   end
 
   * each step at its closing edge, short copy and held copy
   let tshort = vector(3)
-  let tshort[0] = (restore[k] + 0.5)*tclk
-  let tshort[1] = (step7[k] + 0.5)*tclk
-  let tshort[2] = (next[k] + 0.5)*tclk
+  let tshort[0] = (restore[short] + 0.5)*tclk
+  let tshort[1] = (step7[short] + 0.5)*tclk
+  let tshort[2] = (next[short] + 0.5)*tclk
   let theld = vector(3)
   let theld[0] = (restore[h] + 0.5)*tclk
   let theld[1] = (step7[h] + 0.5)*tclk
@@ -271,8 +268,8 @@ while k < 2
   let s5 = drift_mv[0]
   let s6 = drift_mv[1]
   let s8 = drift_mv[2]
-  echo "copy $&k against copy $&h, decision $&dk, steps 5 6 8: error_mv $&e5 $&e6 $&e8"
-  echo "copy $&k against copy $&h one period into the step: apart_mv $&a5 $&a6 $&a8"
+  echo "copy $&short against copy $&h, decision $&dk, steps 5 6 8: error_mv $&e5 $&e6 $&e8"
+  echo "copy $&short against copy $&h one period into the step: apart_mv $&a5 $&a6 $&a8"
   echo "copy $&h over its last two held periods: drift_mv $&s5 $&s6 $&s8"
   if abs(error_mv[0]) > worst5
     let worst5 = abs(error_mv[0])
