@@ -21,9 +21,13 @@ TIMED    := offset ota_ac hold_loop unity_loop cmfb_loop
 
 # Held-step plans, one word a step (tools/stepgen.py)
 PLAN_settle        := sample*6 hold compare store transfer:+1 restore residue store \
-                      sample*2 hold compare store transfer:+1*5 restore*5 residue store*5 \
+                      sample*2 hold compare store transfer:+1*5 \
+                      sample*2 hold compare store transfer:+1 restore*5 \
+                      sample*2 hold compare store transfer:+1 restore residue store*5 \
                       sample*2 hold compare store transfer:-1 restore residue store \
-                      sample*2 hold compare store transfer:-1*5 restore*5 residue store*5
+                      sample*2 hold compare store transfer:-1*5 \
+                      sample*2 hold compare store transfer:-1 restore*5 \
+                      sample*2 hold compare store transfer:-1 restore residue store*5
 PLAN_model_residue := sample*6 hold compare store \
                       transfer:0 restore residue store transfer:0 restore residue store \
                       transfer:+1 restore residue store transfer:+1 restore residue store \

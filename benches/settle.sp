@@ -19,9 +19,9 @@ settle: hold-phase settling of a full-scale residue step
 .include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_settle.inc
 
-* Input, +vin for copies 0 and 1 and -vin from the sampling step of copy 2
-* (period 34 of PLAN_settle)
-.param tswap = {34.5*tclk}
+* Input, +vin for copies 0 to 3 and -vin from the sampling step of copy 4
+* (period 47 of PLAN_settle)
+.param tswap = {47.5*tclk}
 Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tswap} {vcm + vin/2} {tswap + 1n} {vcm - vin/2})
 Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tswap} {vcm - vin/2} {tswap + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
@@ -55,7 +55,7 @@ let vref_now = v(vrefp) - v(vrefn)
 let vin_diff = v(vinp) - v(vinn)
 
 * ----------------------------------------------------------------------------
-* Step 7 of copies 0 and 2
+* Step 7 of copies 0 and 4
 * ----------------------------------------------------------------------------
 
 let residue = vector(2)
@@ -113,78 +113,95 @@ end
 * Steps 5, 6 and 8 against held copies
 * ----------------------------------------------------------------------------
 
-* Copies 1 and 3 repeat copies 0 and 2 with the same input and decision and
-* hold steps 5, 6 and 8 four periods longer each. Each step is read at the
-* clock edge that ends it, where the next step's switches sample it, in the
-* short copy and in the held one.
-let hold = vector(4)
+* Copy 0 and copy 4 are each followed by three copies with the same input
+* and decision that hold step 5, 6 or 8 four periods longer and end there.
+* One step is held in each, so the charge that C1 and C2 carry into step 8
+* is that of the short copy. Each step is read at the clock edge that ends
+* it, in the short copy and in its held copy.
+let hold = vector(8)
+let transfer = vector(8)
+let next = vector(8)
+let restore = vector(8)
+let step7 = vector(8)
+let store = vector(8)
 let hold[0] = first_hold_1
 let hold[1] = first_hold_2
 let hold[2] = first_hold_3
 let hold[3] = first_hold_4
-let transfer = vector(4)
+let hold[4] = first_hold_5
+let hold[5] = first_hold_6
+let hold[6] = first_hold_7
+let hold[7] = first_hold_8
 let transfer[0] = first_transfer_1
 let transfer[1] = first_transfer_2
 let transfer[2] = first_transfer_3
 let transfer[3] = first_transfer_4
-let restore = vector(4)
-let restore[0] = first_restore_1
-let restore[1] = first_restore_2
-let restore[2] = first_restore_3
-let restore[3] = first_restore_4
-let step7 = vector(4)
-let step7[0] = first_residue_1
-let step7[1] = first_residue_2
-let step7[2] = first_residue_3
-let step7[3] = first_residue_4
-let store = vector(4)
-let store[0] = first_store_2
-let store[1] = first_store_4
-let store[2] = first_store_6
-let store[3] = first_store_8
-let next = vector(4)
+let transfer[4] = first_transfer_5
+let transfer[5] = first_transfer_6
+let transfer[6] = first_transfer_7
+let transfer[7] = first_transfer_8
 let next[0] = first_sample_2
 let next[1] = first_sample_3
 let next[2] = first_sample_4
-let next[3] = plan_periods
+let next[3] = first_sample_5
+let next[4] = first_sample_6
+let next[5] = first_sample_7
+let next[6] = first_sample_8
+let next[7] = plan_periods
+
+* copies without the step hold -1
+let restore[0] = first_restore_1
+let restore[1] = -1
+let restore[2] = first_restore_2
+let restore[3] = first_restore_3
+let restore[4] = first_restore_4
+let restore[5] = -1
+let restore[6] = first_restore_5
+let restore[7] = first_restore_6
+let step7[0] = first_residue_1
+let step7[1] = -1
+let step7[2] = -1
+let step7[3] = first_residue_2
+let step7[4] = first_residue_3
+let step7[5] = -1
+let step7[6] = -1
+let step7[7] = first_residue_4
+let store[0] = first_store_2
+let store[1] = -1
+let store[2] = -1
+let store[3] = first_store_6
+let store[4] = first_store_8
+let store[5] = -1
+let store[6] = -1
+let store[7] = first_store_12
 
 let valid = 1
 let half = vddv/2
-let worst5 = 0
-let worst6 = 0
-let worst8 = 0
+let worst_step = vector(3)
+let worst_step[0] = 0
+let worst_step[1] = 0
+let worst_step[2] = 0
 let k = 0
 while k < 2
-  let short = 2*k
-  let h = short + 1
-
-  * plan of the held copy
-  let longer5 = (restore[h] - transfer[h]) - (restore[short] - transfer[short])
-  let longer6 = (step7[h] - restore[h]) - (step7[short] - restore[short])
-  let longer8 = (next[h] - store[h]) - (next[short] - store[short])
-  let before = (transfer[h] - hold[h]) - (transfer[short] - hold[short])
-  let between = (store[h] - step7[h]) - (store[short] - step7[short])
-  if longer5 <> 4 or longer6 <> 4 or longer8 <> 4 or before <> 0 or between <> 0
-    echo "Error: copy $&h does not hold steps 5, 6 and 8 of copy $&short four periods longer"
-    let valid = 0
-  end
+  let base = 4*k
+  let dk = decision[k]
 
   * input at the sampling edge and decision in the first and last transfer period
-  let copy = vector(2)
-  let copy[0] = short
-  let copy[1] = h
-  let seen_x = vector(2)
-  let seen_d = vector(2)
-  let j = 0
-  while j < 2
-    let c = copy[j]
+  let c = base
+  while c < base + 4
     let tsample = (hold[c] + 0.5)*tclk
     let x = 9
     meas tran x find vin_diff at=$&tsample
-    let seen_x[j] = x
+    if abs(x - dk*vinv) > 10u
+      echo "Error: copy $&c sampled $&x V, not $&dk times $&vinv V"
+      let valid = 0
+    end
+    let transfer_end = restore[c]
+    if transfer_end < 0
+      let transfer_end = next[c]
+    end
     let tread0 = (transfer[c] + 1)*tclk
-    let tread1 = restore[c]*tclk
-    let found = 0
+    let tread1 = transfer_end*tclk
     foreach tread $&tread0 $&tread1
       let rp = 0
       let rn = 0
@@ -202,45 +219,49 @@ while k < 2
       if rz > half and rp < half and rn < half
         let d = 0
       end
-      if found = 1 and d <> seen_d[j]
-        let d = 9
+      if d <> dk
+        echo "Error: copy $&c saw decision $&d at $tread s, not $&dk"
+        let valid = 0
       end
-      let seen_d[j] = d
-      let found = 1
     end
-    let j = j + 1
-  end
-  let dk = decision[k]
-  let d_short = seen_d[0]
-  let d_held = seen_d[1]
-  if d_short <> dk or d_held <> dk
-    echo "Error: copies $&short and $&h saw decisions $&d_short and $&d_held, not $&dk"
-    let valid = 0
-  end
-  let x_ideal = dk*vinv
-  let x_short = seen_x[0]
-  let x_held = seen_x[1]
-  if abs(x_short - x_ideal) > 10u or abs(x_held - x_ideal) > 10u
-    echo "Error: copies $&short and $&h sampled $&x_short and $&x_held V, not $&x_ideal V"
-    let valid = 0
+    let c = c + 1
   end
 
-  * each step at its closing edge, short copy and held copy
-  let tshort = vector(3)
-  let tshort[0] = (restore[short] + 0.5)*tclk
-  let tshort[1] = (step7[short] + 0.5)*tclk
-  let tshort[2] = (next[short] + 0.5)*tclk
-  let theld = vector(3)
-  let theld[0] = (restore[h] + 0.5)*tclk
-  let theld[1] = (step7[h] + 0.5)*tclk
-  let theld[2] = (next[h] + 0.5)*tclk
-  let error_mv = vector(3)
-  let apart_mv = vector(3)
-  let drift_mv = vector(3)
+  * first and last period of the step in the short copy and in the held copy
   let j = 0
   while j < 3
-    let ta = tshort[j]
-    let tb = theld[j]
+    let held = base + 1 + j
+    if j = 0
+      let step = 5
+      let short_start = transfer[base]
+      let short_end = restore[base]
+      let held_start = transfer[held]
+    end
+    if j = 1
+      let step = 6
+      let short_start = restore[base]
+      let short_end = step7[base]
+      let held_start = restore[held]
+    end
+    if j = 2
+      let step = 8
+      let short_start = store[base]
+      let short_end = next[base]
+      let held_start = store[held]
+    end
+    let held_end = next[held]
+    let longer = (held_end - held_start) - (short_end - short_start)
+    let lead_short = short_start - hold[base]
+    let lead_held = held_start - hold[held]
+    if held_start < 0 or longer <> 4 or lead_short <> lead_held
+      echo "Error: copy $&held does not repeat copy $&base with step $&step held four periods longer"
+      let valid = 0
+    end
+
+    * The error splits into the difference between the copies where the
+    * short one ends and the held copy's own change after that.
+    let ta = (short_end + 0.5)*tclk
+    let tb = (held_end + 0.5)*tclk
     let tc = tb - 2*tclk
     let td = tb - 4*tclk
     let ya = -9
@@ -251,34 +272,14 @@ while k < 2
     meas tran yb find y at=$&tb
     meas tran yc find y at=$&tc
     meas tran yd find y at=$&td
-    let error_mv[j] = 1000*(ya - yb)
-    let apart_mv[j] = 1000*(ya - yd)
-    let drift_mv[j] = 1000*(yb - yc)
+    let error_mv = 1000*(ya - yb)
+    let apart_mv = 1000*(ya - yd)
+    let drift_mv = 1000*(yb - yc)
+    echo "copy $&base against copy $&held, decision $&dk, step $&step: error_mv $&error_mv apart_mv $&apart_mv drift_mv $&drift_mv"
+    if abs(error_mv) > worst_step[j]
+      let worst_step[j] = abs(error_mv)
+    end
     let j = j + 1
-  end
-
-  * The error splits into the two copies' difference one period into the
-  * step and the held copy's own change over its four further periods.
-  let e5 = error_mv[0]
-  let e6 = error_mv[1]
-  let e8 = error_mv[2]
-  let a5 = apart_mv[0]
-  let a6 = apart_mv[1]
-  let a8 = apart_mv[2]
-  let s5 = drift_mv[0]
-  let s6 = drift_mv[1]
-  let s8 = drift_mv[2]
-  echo "copy $&short against copy $&h, decision $&dk, steps 5 6 8: error_mv $&e5 $&e6 $&e8"
-  echo "copy $&short against copy $&h one period into the step: apart_mv $&a5 $&a6 $&a8"
-  echo "copy $&h over its last two held periods: drift_mv $&s5 $&s6 $&s8"
-  if abs(error_mv[0]) > worst5
-    let worst5 = abs(error_mv[0])
-  end
-  if abs(error_mv[1]) > worst6
-    let worst6 = abs(error_mv[1])
-  end
-  if abs(error_mv[2]) > worst8
-    let worst8 = abs(error_mv[2])
   end
   let k = k + 1
 end
@@ -296,6 +297,9 @@ echo "ref_droop_mv = $&ref_droop_mv"
 echo "ref_end_error_mv = $&ref_end_error_mv"
 meas tran ibias_v find v(ibias) at=$&tt0
 echo "t_settle_ns = $&worst"
+let worst5 = worst_step[0]
+let worst6 = worst_step[1]
+let worst8 = worst_step[2]
 if valid = 1
   echo "step5_error_mv = $&worst5"
   echo "step6_error_mv = $&worst6"
