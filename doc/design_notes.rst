@@ -1396,6 +1396,95 @@ total of 27.694 uW. Both power decks now select Sparse with `.option
 sparse`. The same pair of copies gave 238 against 254 CPU s for startup at
 tt and 1,611 against 1,671 s for conv4, so those benches keep KLU.
 
+5.19 Steps 5, 6 and 8 without a row
+-----------------------------------
+
+The row hold_settling reads step 7 alone. C2 takes the end of step 5 at the
+5 to 6 edge, C1 the end of step 6 at the 6 to 7 edge and CD the end of
+step 8 at the 8 to 5 edge, and no row read any of them. At ss_cold step 6
+was still 0.65 to 0.79 mV off at its falling clock edge and reached 0.25 mV
+only after 477 to 495 ns (design review G3), so a slower restore loop could
+have passed the check.
+
+The settle bench now runs eight copies of a cycle in one transient (90
+periods against 20). Copy 0 is the former first cycle (x = +20 mV, D = +1)
+with a store step after its residue step. Copies 1, 2 and 3 repeat it
+after two sampling periods and end after holding step 5, 6 or 8 for five
+periods. Copies 4 to 7 do the same with x = -20 mV and D = -1. Each step is
+read at the rising clock edge that ends it, in the short copy and in its
+held copy, and the larger difference of the two decisions is printed as
+step5_error_mv, step6_error_mv and step8_error_mv. The project rows
+transfer_settling, restore_settling and store_settling hold each to
+0.25 mV. The run prints an Error line and none of these figures when a held
+copy does not repeat its short copy with the one step four periods longer,
+when the gate lines of RP, RN and RZ do not show the forced decision in the
+first and last period of every transfer step, or when a copy's input at its
+sampling edge is more than 10 uV from the intended one. t_settle_ns is read
+in copies 0 and 4 as before.
+
+A first cut held steps 5, 6 and 8 in one copy of each decision (64
+periods). Its held copy carried settled ends of steps 5 and 6 into step 7
+through C2 and C1, so its step 8 differed from the short copy's by the
+errors of steps 5 and 6 as well. With each held copy right after its short
+copy (commit 1483015), store_settling read 0.304 and 0.295 mV at tt and
+ss_cold, about the sum of the step 5 and step 6 figures (0.136 and
+0.142 mV at tt), and with both held copies after both short ones (commit
+e164e8c) 0.189 mV at tt. Each held copy now holds one step, so its charges
+entering the held step are those of the short copy. The e164e8c deck also
+stopped at ff_hot at 24.41 us ('timestep too small', node vcm), 8.7 ns
+after a rising clock edge in a held transfer step.
+
+Each deck was run with `signoff sim signoff/cricyc.toml settle --corner
+CORNER` on the schematic, the old deck from a copy of commit a9e47f5 and
+the new one on commit a7c28b0, the two runs of each corner started
+together, on 2026-12-22. The figures are given in the following table,
+each cell of a figure that both decks print with the old deck first.
+
+=========================  ================  ================  ================
+Figure                     tt                ss_cold           ff_hot
+=========================  ================  ================  ================
+step5_error_mv             0.1359            0.1406            0.0895
+step6_error_mv             0.0323            0.0175            0.0383
+step8_error_mv             0.1920            0.1875            0.1382
+t_settle_ns                208.52, 208.57    231.90, 231.75    221.86, 221.86
+timing_error_ps            0.5, 22.5         0.5, 11.0         0.5, 28.1
+=========================  ================  ================  ================
+
+Every row is met at every corner. Step 6 ends within 0.04 mV of its held
+value, so the slow approach seen at its falling edge is over by the 6 to 7
+edge. The worse decision is D = -1 for every figure, and there 65 to 75% of
+each step 5 and step 8 figure is already present one period into the step,
+before the held copy holds any longer. The copies are alike from their
+sampling step on, so that part comes from what precedes each copy, and its
+source was not traced. The held copies still moved by 2 to 13 uV over
+their last two periods.
+
+The gate timing moved because the medians of tools/gatetime.py now include
+the transitions of the longer plan. The worst lines were 10 ns closings at
+tt and ff_hot (CDCM 10.600 against 10.577 ns in the table, PHC 9.368
+against 9.340 ns) and a 4 ns opening of C2Y at ss_cold (5.777 against
+5.788 ns), within the 50 ps of gate_timing. benches/gate_timing.csv is
+unchanged.
+
+The CPU times (user and system, /usr/bin/time around `signoff sim`) of the
+same runs are given in the following table. The machine has 8 cores, and
+/proc/cpuinfo names its processor "AMD EPYC". Other runs shared it.
+
+===========  ==============  ==============  ==========
+Corner       Old deck (s)    New deck (s)    Ratio
+===========  ==============  ==============  ==========
+tt           79.7            347.5           4.4
+ss_cold      80.0            337.4           4.2
+ff_hot       88.6            373.9           4.2
+===========  ==============  ==============  ==========
+
+The 64-period cut of commit e164e8c took 241.3 and 244.9 CPU s at tt and
+ss_cold. At the old deck's 653 CPU s for three corners in the check of
+commit 5c12e39, the new deck would add about 2,100 CPU s to `make check`.
+The new deck runs 90.5 periods against 20.5, about 4.4 times the old
+deck's exposure to a simulator stop. Its runs at the three corners
+finished, and no stop census was run.
+
 6 Logic and flow
 ================
 

@@ -250,11 +250,11 @@ covers it. Results come from `make check` on commit 694d890
 
 The design landed at commit b473673 was read and partly run again against
 the specification, in three parts: the netlists and benches, the model and
-the logic, and the CPU time of the check. Its findings G1, G6, G7, G8 and
+the logic, and the CPU time of the check. Its findings G1, G3, G6, G7, G8 and
 G9, and the model's part of G2, are kept below with the fix and the run
-that covers each. The circuit's part of G2 and G3 to G5 (step 6 settling,
-the output stage's bias and one opening out of order) belong to the drawn
-core and are not built yet. Results come from the run named in each row,
+that covers each. The circuit's part of G2, G4 and G5 (the output stage's
+bias and one opening out of order) belong to the drawn core and are not
+built yet. Results come from the run named in each row,
 on the schematic.
 
 .. list-table::
@@ -293,6 +293,20 @@ on the schematic.
      - model at tt, ss_cold and ff_hot: the level fit leaves 15, 7 and 70 uV
        against 180, 118 and 95 uV for one gain error, and dnl_lsb is 0.188,
        0.159 and 0.319 (signoff sim of the deck of commit c465dda).
+   * - G3
+     - Step 6, which C1 samples at the 6 to 7 edge, rested on no row, and
+       at ss_cold it was still 0.65 to 0.79 mV off at its falling clock
+       edge. Steps 5 and 8 had no row either.
+     - medium
+     - settle repeats each of its two cycles three times with step 5, 6
+       or 8 held four periods longer, reads each step at the edge that
+       ends it in the short and the held copy, and the project rows
+       transfer_settling, restore_settling and store_settling hold the
+       differences to 0.25 mV. The run prints no such figure when a held
+       copy saw another input or decision (doc/design_notes.rst 5.19).
+     - settle at tt, ss_cold and ff_hot on commit a7c28b0: step 5 0.136,
+       0.141 and 0.090 mV, step 6 0.032, 0.017 and 0.038 mV, step 8 0.192,
+       0.188 and 0.138 mV, all met (`signoff sim`, schematic).
    * - G6
      - The power bench's logic run read code 817 against 819 without
        stopping: a flop fell between clock edges in one long step while a

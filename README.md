@@ -73,6 +73,9 @@ following table.
 | unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 94.2 | 95.7 | 105.8 | schematic |
 | cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 70.1 | 72.9 | 70.4 | schematic |
 | hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.5 | 231.9 | 221.9 | schematic |
+| transfer_settling (own row, settle on commit a7c28b0, step 5 against a copy held four periods longer) | 0.25 mV | 0.136 | 0.141 | 0.090 | schematic |
+| restore_settling (own row, settle on commit a7c28b0, step 6 likewise) | 0.25 mV | 0.032 | 0.017 | 0.038 | schematic |
+| store_settling (own row, settle on commit a7c28b0, step 8 likewise) | 0.25 mV | 0.192 | 0.188 | 0.138 | schematic |
 | residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.56 | | | schematic |
 | startup (output common mode from 10 us after the ramp to D2) | 20 mV | 4.4 | 10.5 | 3.3 | schematic |
 | power (analog run and logic run) | 60 uW | 27.69 | | | schematic |
@@ -85,6 +88,11 @@ following table.
 | flow_route, flow_setup_slack, flow_hold_slack (flow) | 0, 0 ns min, 0 ns min | 0, 1.10 ns, 0.18 ns | | | routed FSM |
 | residue_gain (own row, residue) | 0.1% | -0.080 | -0.047 | -0.118 (missed) | schematic |
 | comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 | | | schematic |
+
+The rows transfer_settling, restore_settling and store_settling come from
+`signoff sim signoff/cricyc.toml settle` at each corner on commit a7c28b0,
+whose deck also gave t_settle_ns = 208.57, 231.75 and 221.86 ns
+(doc/design_notes.rst 5.19).
 
 conv2 converted +0.1255 and -0.4700 V to 640 and 31 at every corner (ideal
 640 and 30), on transistors and in the model alike, and conv4 converted
