@@ -12,14 +12,16 @@ settle: hold-phase settling of a full-scale residue step
 * around its start, counts as a failure.
 .param tramp = 0.2u
 .param vin   = 0.02
+.csparam vinv = {vin}
 .include $ROOT/spice/adc.sp
 .include $ROOT/benches/sources.inc
 .include $ROOT/build/limit_ramp_500ns.inc
 .include $ROOT/build/comb_edge.inc
 .include $ROOT/build/seq/seq_settle.inc
 
-* Input, +vin for the first sample and -vin from the second
-.param tswap = {12.5*tclk}
+* Input, +vin for copies 0 to 3 and -vin from the sampling step of copy 4
+* (period 47 of PLAN_settle)
+.param tswap = {47.5*tclk}
 Vinp vinp_s 0 pwl(0 {vcm + vin/2} {tswap} {vcm + vin/2} {tswap + 1n} {vcm - vin/2})
 Vinn vinn_s 0 pwl(0 {vcm - vin/2} {tswap} {vcm - vin/2} {tswap + 1n} {vcm + vin/2})
 Rinp vinp_s vinp 1k
@@ -38,7 +40,10 @@ save v(xdut.g_u) v(xdut.gb_u) v(xdut.g_c2cm) v(xdut.gb_c2cm) v(xdut.g_c2y) v(xdu
 save v(xdut.gb_cdy) v(xdut.g_cdcm) v(xdut.gb_cdcm) v(xdut.g_cdx) v(xdut.gb_cdx) v(xdut.g_nrm) v(xdut.gb_nrm)
 save v(xdut.g_crs) v(xdut.gb_crs) v(xdut.g_cx) v(xdut.gb_cx) v(xdut.g_phr) v(xdut.gb_phr) v(xdut.g_phc)
 save v(xdut.gb_phc) v(xdut.strobe) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b)
-let tstop = (plan_periods + 0.5)*tclk
+
+* The last read falls on the closing clock edge of the plan, so the run
+* goes 5 ns past it.
+let tstop = (plan_periods + 0.5)*tclk + 5n
 tran 1n $&tstop 0 5n uic
 
 * gate lines of the phase driver, timed by tools/gatetime.py against the
@@ -49,10 +54,13 @@ let y = v(yp) - v(yn)
 let vref_now = v(vrefp) - v(vrefn)
 let vin_diff = v(vinp) - v(vinn)
 
-* residue periods and decisions of the two cycles, from seq_settle.inc
+* ----------------------------------------------------------------------------
+* Step 7 of copies 0 and 4
+* ----------------------------------------------------------------------------
+
 let residue = vector(2)
-let residue[0] = 11
-let residue[1] = 19
+let residue[0] = first_residue_1
+let residue[1] = first_residue_3
 let decision = vector(2)
 let decision[0] = 1
 let decision[1] = -1
@@ -101,8 +109,183 @@ while k < 2
   let k = k + 1
 end
 
+* ----------------------------------------------------------------------------
+* Steps 5, 6 and 8 against held copies
+* ----------------------------------------------------------------------------
+
+* Copy 0 and copy 4 are each followed by three copies with the same input
+* and decision that hold step 5, 6 or 8 four periods longer and end there.
+* One step is held in each, so the charge that C1 and C2 carry into step 8
+* is that of the short copy. Each step is read at the clock edge that ends
+* it, in the short copy and in its held copy.
+let hold = vector(8)
+let transfer = vector(8)
+let next = vector(8)
+let restore = vector(8)
+let step7 = vector(8)
+let store = vector(8)
+let hold[0] = first_hold_1
+let hold[1] = first_hold_2
+let hold[2] = first_hold_3
+let hold[3] = first_hold_4
+let hold[4] = first_hold_5
+let hold[5] = first_hold_6
+let hold[6] = first_hold_7
+let hold[7] = first_hold_8
+let transfer[0] = first_transfer_1
+let transfer[1] = first_transfer_2
+let transfer[2] = first_transfer_3
+let transfer[3] = first_transfer_4
+let transfer[4] = first_transfer_5
+let transfer[5] = first_transfer_6
+let transfer[6] = first_transfer_7
+let transfer[7] = first_transfer_8
+let next[0] = first_sample_2
+let next[1] = first_sample_3
+let next[2] = first_sample_4
+let next[3] = first_sample_5
+let next[4] = first_sample_6
+let next[5] = first_sample_7
+let next[6] = first_sample_8
+let next[7] = plan_periods
+
+* copies without the step hold -1
+let restore[0] = first_restore_1
+let restore[1] = -1
+let restore[2] = first_restore_2
+let restore[3] = first_restore_3
+let restore[4] = first_restore_4
+let restore[5] = -1
+let restore[6] = first_restore_5
+let restore[7] = first_restore_6
+let step7[0] = first_residue_1
+let step7[1] = -1
+let step7[2] = -1
+let step7[3] = first_residue_2
+let step7[4] = first_residue_3
+let step7[5] = -1
+let step7[6] = -1
+let step7[7] = first_residue_4
+let store[0] = first_store_2
+let store[1] = -1
+let store[2] = -1
+let store[3] = first_store_6
+let store[4] = first_store_8
+let store[5] = -1
+let store[6] = -1
+let store[7] = first_store_12
+
+let valid = 1
+let half = vddv/2
+let worst_step = vector(3)
+let worst_step[0] = 0
+let worst_step[1] = 0
+let worst_step[2] = 0
+let k = 0
+while k < 2
+  let base = 4*k
+  let dk = decision[k]
+
+  * input at the sampling edge and decision in the first and last transfer period
+  let c = base
+  while c < base + 4
+    let tsample = (hold[c] + 0.5)*tclk
+    let x = 9
+    meas tran x find vin_diff at=$&tsample
+    if abs(x - dk*vinv) > 10u
+      echo "Error: copy $&c sampled $&x V, not $&dk times $&vinv V"
+      let valid = 0
+    end
+    let transfer_end = restore[c]
+    if transfer_end < 0
+      let transfer_end = next[c]
+    end
+    let tread0 = (transfer[c] + 1)*tclk
+    let tread1 = transfer_end*tclk
+    foreach tread $&tread0 $&tread1
+      let rp = 0
+      let rn = 0
+      let rz = 0
+      meas tran rp find v(xdut.g_rp) at=$tread
+      meas tran rn find v(xdut.g_rn) at=$tread
+      meas tran rz find v(xdut.g_rz) at=$tread
+      let d = 9
+      if rp > half and rn < half and rz < half
+        let d = 1
+      end
+      if rn > half and rp < half and rz < half
+        let d = -1
+      end
+      if rz > half and rp < half and rn < half
+        let d = 0
+      end
+      if d <> dk
+        echo "Error: copy $&c saw decision $&d at $tread s, not $&dk"
+        let valid = 0
+      end
+    end
+    let c = c + 1
+  end
+
+  * first and last period of the step in the short copy and in the held copy
+  let j = 0
+  while j < 3
+    let held = base + 1 + j
+    if j = 0
+      let step = 5
+      let short_start = transfer[base]
+      let short_end = restore[base]
+      let held_start = transfer[held]
+    end
+    if j = 1
+      let step = 6
+      let short_start = restore[base]
+      let short_end = step7[base]
+      let held_start = restore[held]
+    end
+    if j = 2
+      let step = 8
+      let short_start = store[base]
+      let short_end = next[base]
+      let held_start = store[held]
+    end
+    let held_end = next[held]
+    let longer = (held_end - held_start) - (short_end - short_start)
+    let lead_short = short_start - hold[base]
+    let lead_held = held_start - hold[held]
+    if held_start < 0 or longer <> 4 or lead_short <> lead_held
+      echo "Error: copy $&held does not repeat copy $&base with step $&step held four periods longer"
+      let valid = 0
+    end
+
+    * The error splits into the difference between the copies where the
+    * short one ends and the held copy's own change after that.
+    let ta = (short_end + 0.5)*tclk
+    let tb = (held_end + 0.5)*tclk
+    let tc = tb - 2*tclk
+    let td = tb - 4*tclk
+    let ya = -9
+    let yb = 9
+    let yc = 9
+    let yd = 9
+    meas tran ya find y at=$&ta
+    meas tran yb find y at=$&tb
+    meas tran yc find y at=$&tc
+    meas tran yd find y at=$&td
+    let error_mv = 1000*(ya - yb)
+    let apart_mv = 1000*(ya - yd)
+    let drift_mv = 1000*(yb - yc)
+    echo "copy $&base against copy $&held, decision $&dk, step $&step: error_mv $&error_mv apart_mv $&apart_mv drift_mv $&drift_mv"
+    if abs(error_mv) > worst_step[j]
+      let worst_step[j] = abs(error_mv)
+    end
+    let j = j + 1
+  end
+  let k = k + 1
+end
+
 * Reference droop in the transfer step of the first cycle (D = +1)
-let tt0 = (9 + 0.5)*tclk
+let tt0 = (first_transfer_1 + 0.5)*tclk
 let tt1 = tt0 + tclk - 5n
 meas tran vref_min min vref_now from=$&tt0 to=$&tt1
 meas tran vref_end find vref_now at=$&tt1
@@ -114,5 +297,13 @@ echo "ref_droop_mv = $&ref_droop_mv"
 echo "ref_end_error_mv = $&ref_end_error_mv"
 meas tran ibias_v find v(ibias) at=$&tt0
 echo "t_settle_ns = $&worst"
+let worst5 = worst_step[0]
+let worst6 = worst_step[1]
+let worst8 = worst_step[2]
+if valid = 1
+  echo "step5_error_mv = $&worst5"
+  echo "step6_error_mv = $&worst6"
+  echo "step8_error_mv = $&worst8"
+end
 .endc
 .end
