@@ -27,7 +27,8 @@ PLAN_settle        := sample*6 hold compare store transfer:+1 restore residue st
                       sample*2 hold compare store transfer:-1 restore residue store \
                       sample*2 hold compare store transfer:-1*5 \
                       sample*2 hold compare store transfer:-1 restore*5 \
-                      sample*2 hold compare store transfer:-1 restore residue store*5
+                      sample*2 hold compare store transfer:-1 restore residue store*5 \
+                      transfer:0 restore
 PLAN_model_residue := sample*6 hold compare store \
                       transfer:0 restore residue store transfer:0 restore residue store \
                       transfer:+1 restore residue store transfer:+1 restore residue store \

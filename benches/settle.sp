@@ -41,8 +41,9 @@ save v(xdut.gb_cdy) v(xdut.g_cdcm) v(xdut.gb_cdcm) v(xdut.g_cdx) v(xdut.gb_cdx) 
 save v(xdut.g_crs) v(xdut.gb_crs) v(xdut.g_cx) v(xdut.gb_cx) v(xdut.g_phr) v(xdut.gb_phr) v(xdut.g_phc)
 save v(xdut.gb_phc) v(xdut.strobe) v(xdut.ph1) v(xdut.ph1b) v(xdut.ph2) v(xdut.ph2b)
 
-* The last read falls on the closing clock edge of the plan, so the run
-* goes 5 ns past it.
+* The plan ends with a transfer at D = 0 and a restore, which no figure
+* reads, so that gates.txt holds the closing and opening of the RZ lines
+* for the timing table.
 let tstop = (plan_periods + 0.5)*tclk + 5n
 tran 1n $&tstop 0 5n uic
 
@@ -147,7 +148,7 @@ let next[3] = first_sample_5
 let next[4] = first_sample_6
 let next[5] = first_sample_7
 let next[6] = first_sample_8
-let next[7] = plan_periods
+let next[7] = first_transfer_9
 
 * copies without the step hold -1
 let restore[0] = first_restore_1

@@ -151,10 +151,17 @@ class GateLineTest(unittest.TestCase):
 
     def test_sibling_stands_in_for_an_untimed_group(self):
         table = full_table()
-        for key in [key for key in table if key[0] in ("g_rz", "gb_rz")]:
+        for key in [key for key in table if key[0] in ("g_rn", "gb_rn")]:
             del table[key]
-        points = stepgen.gate_points(stepgen.parse("sample transfer:0"), TCLK, table)
-        self.assertEqual(points["g_rz"][-1][1], 1)
+        points = stepgen.gate_points(stepgen.parse("sample transfer:-1"), TCLK, table)
+        self.assertEqual(points["g_rn"][-1][1], 1)
+
+    def test_rz_has_no_sibling(self):
+        table = full_table()
+        for key in [key for key in table if key[0] in ("g_rz", "gb_rz") and key[2] != "s"]:
+            del table[key]
+        with self.assertRaises(ValueError):
+            stepgen.gate_points(stepgen.parse("sample transfer:0"), TCLK, table)
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ EDGE = 0.2e-9
 
 # Gate lines of groups that the timing runs leave still take the timing of
 # a group with the same gate cell and driver.
-SIBLING = {"rz": "rp", "rn": "rp"}
+SIBLING = {"rn": "rp"}
 HOLD_END = 1e-3
 
 # Corner of each timing set, chosen by the deck's supply
