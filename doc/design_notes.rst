@@ -1614,6 +1614,48 @@ the same thresholds to the last digit (+132.656/-132.656, +119.531/-128.281,
 with "never decides high below the top of the window" and "never decides
 low above the bottom of the window".
 
+5.22 RZ lines in the timing table
+---------------------------------
+
+Cause. The settle runs that benches/gate_timing.csv is measured from
+switch only RP and RN, so the table held no transition of the RZ lines, and
+tools/stepgen.py gave RZ the timing of RP in the held-step benches that use
+it (offset, hold_loop and unity_loop). The RZ lines of the transistor driver
+switch later than that, with about twice the ramp (5.18), and the
+gate_timing row could not see it.
+
+Fix. The settle plan now ends with a transfer at D = 0 and a restore, which
+no figure reads, so gates.txt holds both edges of the RZ lines. The table
+was measured again from the settle runs of commit f1a9c5a at the three
+corners (`signoff sim signoff/cricyc.toml settle --corner C`, schematic,
+phase driver on transistors). The old table's check failed on those runs
+with "the table has no f transition of g_rz after a r edge", and
+tools/stepgen.py no longer lets RZ borrow the timing of RP, so a missing row
+stops the build. The new RZ rows close 0.848, 0.935 and 0.790 ns after the
+edge at tt, ss_cold and ff_hot with ramps of 0.149, 0.194 and 0.123 ns,
+against 0.780 ns and 0.064 ns for RP at tt. The other rows moved by at most
+28 ps, because the medians now come from the longer plan of 5.19.
+
+The timed benches were run side by side on this machine from copies of
+commit 4d3a272 (old table) and of commit dcf4595 (new table)
+(`signoff sim signoff/cricyc.toml offset hold_loop unity_loop cmfb_loop
+ota_ac`, schematic). The figures are given in the following table, old
+first.
+
+=========================  ==================  ==================  ==================
+Figure                     tt                  ss_cold             ff_hot
+=========================  ==================  ==================  ==================
+ota_gain (dB)              94.6688, 94.6716    97.3156, 97.3171    87.6642, 87.6628
+hold_phase_margin (deg)    73.33, 73.33        76.41, 76.41        82.42, 82.41
+unity_phase_margin (deg)   94.27, 94.28        95.65, 95.65        105.79, 105.79
+cmfb_phase_margin (deg)    69.83, 69.82        72.90, 72.90        72.46, 72.43
+residue_offset, 3 sigma    -0.5399, -0.5444
+(LSB, 30 samples)
+=========================  ==================  ==================  ==================
+
+The settle bench with the new table gave timing_error_ps and ramp_error_ps
+of 0.5 at every corner and the figures of 5.19 again.
+
 6 Logic and flow
 ================
 
