@@ -2028,6 +2028,202 @@ The sndr row (56 dB) is met at tt and ss_cold and missed at ff_hot by 0.52
 dB, and sndr_stretch (59 dB) is missed at every corner, so the row stands in
 signoff/pending. The DNL row holds at every corner.
 
+7.9 Frozen OTA noise at ff_hot
+------------------------------
+
+Cause. The sndr row misses at ff_hot because the OTA noise that the four
+openings of 7.8 freeze lies well above the architecture's estimate of
+n(1 + k) kT/(beta Cc). The noise decks were run at ff_hot in a scratch
+clone of commit a9e47f5 whose tools/noise.py also wrote the variance of
+every noise source, through a scratch bench that runs tools/noise.py alone
+(`signoff sim signoff/cricyc.toml noiseonly --corner ff_hot`, schematic,
+estimate from .noise). It repeated the totals of 7.8 to the printed digit
+(490.33 uV at the input). The split by device is given in the following
+table, in uV rms at the level of the sample. Each row holds both sides, and
+each device's induced gate noise is counted with it.
+
+=============================================  ======  =====  ========  =======
+Devices                                        Sample  Store  Transfer  Restore
+=============================================  ======  =====  ========  =======
+nulling resistors XRZA, XRZB                   173.6   109.0  91.3      119.1
+first-stage loads XMLA, XMLB                   136.1   147.8  94.0      89.6
+input pair XM1A, XM1B                          129.4   140.7  89.0      83.7
+pseudo-resistors XMRA1 to 4, XMRB1 to 4        106.2   81.3   53.5      66.7
+output PMOS XMPA, XMPB                         97.9    68.5   62.8      70.9
+output NMOS XMNA, XMNB                         76.6    54.3   49.6      55.4
+CX switches XMXAN, XMXAP, XMXBN, XMXBP         47.4    0.3    0.2       32.4
+keepers XMKA, XMKB                             35.6    38.8   24.5      23.2
+cascodes XMCA, XMCB, XMQA, XMQB                18.7    14.3   15.1      15.2
+OTA in all (spice/ota.sp)                      309.8   263.6  187.6     208.8
+CMFB in all (spice/cmfb.sp)                    9.9     7.5    9.5       8.8
+=============================================  ======  =====  ========  =======
+
+The CMFB plays no part. Flicker noise makes 1.4 to 2.8% of each step's
+variance and the rest is thermal. The loads make as much noise as the pair,
+and the nulling resistors make the most in the sample and restore steps,
+where CX is closed.
+
+The band sets the figure more than any one device. The noise bandwidth of
+the OTA part of each step (its variance over the square of its density at
+1 MHz) is 21.8, 13.9, 21.3 and 24.0 MHz in the sample, store, transfer and
+restore steps, against loop crossovers near 4 MHz in steps 1 and 6 and 5.7
+MHz in the others, and half of the sample step's OTA variance lies above 20
+MHz. Each side's compensation branch is XRZA (16 kohm) in series with Cc,
+and CX is switched onto the same node za. Above 1/(2 pi Rz C), 4 MHz with
+CX and 12 MHz without, the branch looks like Rz, so the first stage stops
+integrating and the loop gain stays near unity up to the output pole. Over
+that band the sampled charge takes the first stage's noise, the 4kTRz of
+the resistors and the noise of the second stage, which then reaches the
+output directly. The pseudo-resistors count with the second stage, because
+their thermal noise sits on the class-AB gates gna and gnb behind CA
+(200 fF) and drives the output NMOS. A larger Cc alone helps less than its
+ratio, because the zero falls with it.
+
+Attempts. Each change was made in a scratch clone of commit a9e47f5,
+screened with the scratch noise bench at ff_hot, and judged by `signoff sim
+signoff/cricyc.toml model --corner ff_hot` (schematic block parameters,
+noise estimated from .noise). The changes are given in the following table
+with their scratch commits. Each row adds its change to the row above
+unless it says "in place of", and a row without a commit was screened in
+the clone before the next commit. The sndr_db column comes from the model
+bench, the first row's from commit e743ab1. The noise columns of the last
+three rows come from the model bench's own noise run, the others from the
+screen.
+
+===========================================================  =======  =======  =========  =========
+Change (scratch commit)                                      Sample   Store    Input      sndr_db
+                                                             OTA uV   OTA uV   total uV
+===========================================================  =======  =======  =========  =========
+none (a9e47f5)                                               309.8    263.6    490.3      55.42
+CX switches on v1a and v1b in place of za and zb (ce13d91)   281.6    263.5    468.0      55.568
+XMLA, XMLB and XMCD at L = 4 um                              274.7    252.8    454.7
+Cc 1.2 pF                                                    268.9    231.9    434.0
+XRZA and XRZB about 12 kohm (dc7af33)                        268.5    221.1    424.3      stopped
+XRZA and XRZB about 10 kohm in place of 12 kohm (70c2ed0)    268.5    216.6    420.4      stopped
+CX 2.4 pF, on the 12 kohm row (6ad1841)                      264.5    221.2    421.4      56.222
+CA 0.3 pF (96e9e71)                                          242.6    216.8    403.2
+Cc 0.8 pF in place of 1.2 pF (8d0a4ff)                       246.7    241.0    425.6      no figure
+Cc 1.0 pF in place of 0.8 pF (ba6c27d)                       244.4    226.3    412.0      56.289
+CX 1.6 pF in place of 2.4 pF (56c6a2a)                       252.9    226.3    417.7      56.230
+CA 0.25 pF in place of 0.3 pF (874dbb8)                      260.0    227.9    423.8      56.128
+===========================================================  =======  =======  =========  =========
+
+Moving CX past the nulling resistors cut their share of the sample step
+from 174 to 61 uV and the sample step's noise bandwidth from 21.8 to 16.9
+MHz, while the second stage and the CX switches took back part of the gain.
+Four runs gave no sndr figure, none of them for a fault of the circuit. The
+model bench of dc7af33 and 70c2ed0 stopped with "timestep too small" at node
+vcm at 25.2033 us in the residue deck, the instant of 7.5. A screen of
+ce13d91 with 10 kohm stopped the same way in noise_settle at 5.2033 us, and
+a screen with CA 0.4 pF and 12 kohm on the 1.2 pF row failed the
+operating-point check of tools/noise.py (cmc 0.1881 V against 0.1906 V in
+the transient). At 8d0a4ff the residue deck finished and its cycle 4 held
+3 uV of strobe error, but that cycle's error changed sign between 100 and
+200 ns (+73 and -56 uV), so the one-exponential fit of tools/model.py read
+380 ns and the model then failed its own threshold check (31 LSB). The fit
+does not reject a cycle whose error changes sign, and this stays open.
+
+The attempts that reached 56 dB were judged by the rows below, at the
+corner where each was tightest on the schematic of commit 5c12e39. The
+results are given in the following table (`signoff sim signoff/cricyc.toml
+BENCH --corner CORNER` in each scratch clone, schematic). The first column
+gives the figures of the README (commit 5c12e39) and, for the model rows,
+of commit e743ab1. cmfb_loop of attempt 1 was run only to trace the
+failures of attempts 2 and 3.
+
+=====================================  =======  =========  ===========  ===========  =========
+Row, limit, corner                     Before   1          2            3            4
+                                                ce13d91    6ad1841      ba6c27d      56c6a2a
+=====================================  =======  =========  ===========  ===========  =========
+sndr, 56 dB min, ff_hot                55.42    55.568     56.222       56.289       56.230
+dnl, 0.5 LSB max, ff_hot               0.305    0.3192     0.3047       0.3627       0.3482
+residue_gain, 0.1% max, ff_hot         -0.129   -0.1325    -0.1313      -0.1462      -0.1457
+hold_settling, 350 ns max, ss_cold     231.9    not run    355.84       290.29       290.33
+hold_phase_margin, 60 deg min, tt      73.3     not run    77.43        74.56        74.56
+unity_phase_margin, 45 deg min, tt     94.2     not run    55.69        56.13        53.24
+cmfb_phase_margin, 45 deg min, tt      70.1     64.75      no crossing  no crossing  55.59
+ota_gain, 66 dB min, tt                94.3     not run    107.31       96.09        96.06
+power, 60 uW max, tt                   27.69    not run    27.713       27.753       27.748
+=====================================  =======  =========  ===========  ===========  =========
+
+Attempt 1 missed the sndr row. Attempt 2 missed hold_settling, because Cc
+of 1.2 pF slows the hold step. In attempts 2 and 3 the common-mode loop
+gain at the lowest tone of the cmfb_loop bench lay below 1 (0.897 and 0.946
+in step 6), so tools/loopgain.py found no crossing and the row gave no
+value. CX of 2.4 pF slows the common-mode loop as well, and with CX back at
+1.6 pF the crossing returned.
+
+Attempt 4 meets every row of the table. It changes spice/ota.sp as given
+in the following table, against commit a9e47f5. Every other device, CX
+(XCXA, XCXB, 1.6 pF) included, is unchanged, and so are the junction areas
+of the lengthened devices.
+
+=================================  ====================================  ====================================
+Devices                            Commit a9e47f5                        Attempt 4
+=================================  ====================================  ====================================
+XMXAN, XMXAP                       drain on za                           drain on v1a
+XMXBN, XMXBP                       drain on zb                           drain on v1b
+XMLA, XMLB                         sg13_lv_pmos W 4.4 um, L 2 um         sg13_lv_pmos W 4.4 um, L 4 um
+XMCD                               sg13_lv_pmos W 2 um, L 2 um           sg13_lv_pmos W 2 um, L 4 um
+XRZA, XRZB                         rppd w 0.5 um, l 32 um (16 kohm)      rppd w 0.5 um, l 24 um (12 kohm)
+XCCA, XCCB                         cap_cmim 23 um x 23 um (0.80 pF)      cap_cmim 25.8 um x 25.8 um (1.00 pF)
+XCAA, XCAB                         cap_cmim 11.5 um x 11.5 um (0.20 pF)  cap_cmim 14.1 um x 14.1 um (0.30 pF)
+=================================  ====================================  ====================================
+
+The same attempt at the other corners gave the figures below (schematic,
+same commands).
+
+==================================  =========  ==========  =========
+Row                                 tt         ss_cold     ff_hot
+==================================  =========  ==========  =========
+sndr (model, dB)                    57.385     no figure   56.230
+dnl (model, LSB)                    0.2899     no figure   0.3482
+residue_gain (model, %)             -0.0974    no figure   -0.1457
+input-referred noise (uV)           350.3      no figure   417.7
+hold_phase_margin (deg)             74.56      76.05       83.11
+unity_phase_margin (deg)            53.24      60.51       65.96
+cmfb_phase_margin (deg)             55.59      59.25       53.63
+==================================  =========  ==========  =========
+
+At ss_cold the model bench stopped in tools/noise.py, whose restore deck
+held cmc at 0.3450 V against 0.3428 V in the transient, beyond its 2 mV
+bound, with a tail current 4.9% above the transient's. Attempt 5
+(874dbb8, CA 0.25 pF) gave the same stop at ss_cold (0.3450 against 0.3427
+V) and 56.128 dB at ff_hot, so CA is not its cause, and the step that has
+not settled at the end of the restore step at ss_cold was not traced. The
+sndr row is therefore not shown at every corner by any attempt. Against the
+circuit of commit 5c12e39, attempt 4 also costs about 40 degrees of unity
+margin and 15 degrees of CMFB margin, and it moves residue_gain to -0.097%
+at tt, inside its 0.1% by little, and to -0.146% at ff_hot, where the row
+was already missed. The drawn core, its LVS, the extracted hold margin,
+conv2, conv4, startup, offset and cmp_threshold were not run with any of
+these changes, so spice/ota.sp keeps the circuit of commit a9e47f5.
+
+The CPU time of the runs is given in the following table, as user and
+system time from /usr/bin/time on this machine (8 cores, "AMD EPYC"),
+which other simulations shared throughout.
+
+=====================================  ====  ======================================================
+Bench and corner                       Runs  CPU s of each run
+=====================================  ====  ======================================================
+noise screen, ff_hot                   11    95.0, 95.4, 29.1 (stopped), 100.7, 101.0, 53.5
+                                             (failed check), 97.4, 95.0, 94.8, 97.7, 101.7
+noise screen, tt (a9e47f5)             1     83.4
+model, ff_hot                          8     339.8, 116.9 (stopped), 117.8 (stopped), 337.3,
+                                             340.4 (no figure), 348.9, 361.8, 341.8
+model, tt and ss_cold (56c6a2a)        2     323.6, 257.8 (no figure)
+model, ss_cold (874dbb8)               1     249.3 (no figure)
+settle, ss_cold                        3     82.3, 83.1, 84.5
+hold_loop, tt, ss_cold, ff_hot         5     31.5, 35.8, 33.1, 31.2, 31.8
+unity_loop, tt, ss_cold, ff_hot        5     29.9, 29.3, 32.9, 30.2, 28.9
+cmfb_loop, tt, ss_cold, ff_hot         6     66.8, 59.0, 61.7, 60.7, 67.5, 63.9
+ota_ac, tt                             3     14.4, 15.1, 15.4
+power, tt                              3     504.4, 549.4, 553.0
+=====================================  ====  ======================================================
+
+A first screen with CA 0.4 pF ran for about a minute without the CA change
+before it was stopped, and its time was not recorded.
+
 8 Layout
 ========
 
