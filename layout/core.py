@@ -35,6 +35,7 @@ WIRE = 0.2            # Metal2 stubs, Metal3 tracks and Metal4 trunks
 TRACK = 0.6           # track and trunk pitch
 CHANNEL_MARGIN = 0.8  # from a row's extent to its first track
 GAP = 1.0             # between the extents of two devices of a row
+UNIT_GAP = 3.0        # between capacitor units, to keep their Metal5 plates apart
 WELL_GAP = 2.5        # between a device in NWell and one outside it
 TAP_REACH = 18.0      # under LU.b's 20 um from N+ active to a substrate tie
 
@@ -401,7 +402,15 @@ def is_well(name):
 
 
 def spacing(one, other):
+    if one in UNITS and other in UNITS:
+        return UNIT_GAP
     return WELL_GAP if is_well(one) != is_well(other) else GAP
+
+
+def lifted(name, flip):
+    """A transistor or tap whose pins face up stands at the row's top, so
+    that its drain and source reach the channel above on short stubs."""
+    return not flip and DEVICES[name]["kind"] in ("nmos", "pmos", "ptap", "ntap")
 
 
 def local(name, flip):
@@ -433,13 +442,19 @@ def place_row(row):
     edge, inner = (-total / 2, centre[0][0]) if centre else (0.0, None)
     for (left, flip), (right, _) in reversed(pairs):
         trans, width, tall = local(left, flip)
-        gap = spacing(left, inner) if inner else GAP / 2
+        gap = spacing(left, inner) if inner else spacing(left, right) / 2
         right_edge = draw(left)[0].dbbox().transformed(trans).right
         placed_left = pya.DTrans(edge - gap - right_edge, 0) * trans
         entries.append((left, placed_left))
         entries.append((right, pya.DTrans(pya.DTrans.M90) * placed_left))
         edge, inner = edge - gap - width, left
         height = max(height, tall)
+
+    # Long parallel drain and source stubs of a short device in a tall row
+    # couple its terminals by several fF, so such devices are raised.
+    shown = dict(centre + [one for one, _ in pairs] + [(b, f) for (_, f), (b, _) in pairs])
+    entries = [(name, pya.DTrans(0, height - local(name, shown[name])[2]) * trans if lifted(name, shown[name]) else trans)
+               for name, trans in entries]
     return entries, height
 
 
