@@ -37,6 +37,7 @@ CHANNEL_MARGIN = 0.8  # from a row's extent to its first track
 GAP = 1.0             # between the extents of two devices of a row
 UNIT_GAP = 3.0        # between capacitor units, to keep their Metal5 plates apart
 WELL_GAP = 2.5        # between a device in NWell and one outside it
+TRUNK_APART = 1.8     # between the trunks of two nets that are kept apart
 TAP_REACH = 18.0      # under LU.b's 20 um from N+ active to a substrate tie
 
 # ============================================================================
@@ -199,6 +200,22 @@ for s, o in (("p", "n"), ("n", "p")):
     sw["no"] = tg_loop(f"no{s}", f"y{s}", f"on{s}", "g_nrm", "gb_nrm")
     sw["ci"] = tg_loop(f"ci{s}", f"x{s}", f"in{o}", "g_crs", "gb_crs")
     sw["co"] = tg_loop(f"co{s}", f"y{s}", f"on{o}", "g_crs", "gb_crs")
+
+# Nets kept apart: the output lines from the plates and summing nets, and
+# the plates of one capacitor (or one summing net) from every other
+OUTPUT_LINES = {"oap", "oan", "onp", "onn", "yp", "yn"}
+PLATE_GROUPS = {}
+for side in "pn":
+    for group, nets_of_group in (("c1", ("c1l", "c1r")), ("c2", ("c2a", "c2b")), ("cd", ("cdb", "cdt")), ("x", ("x",)), ("in", ("in",))):
+        for net in nets_of_group:
+            PLATE_GROUPS[net + side] = group + side
+
+
+def clash(one, other):
+    if one in OUTPUT_LINES and other in PLATE_GROUPS or other in OUTPUT_LINES and one in PLATE_GROUPS:
+        return True
+    return one in PLATE_GROUPS and other in PLATE_GROUPS and PLATE_GROUPS[one] != PLATE_GROUPS[other]
+
 
 PORTS = ("vdd vss ibias vinp vinn vrefp vrefn vcm oap oan onp onn yp yn icmp1 icmp2 "
          "g_a gb_a g_b gb_b g_rp gb_rp g_rn gb_rn g_rz gb_rz g_x gb_x g_c1cm gb_c1cm g_u gb_u "
@@ -484,6 +501,8 @@ nets = {}
 for channel, pins in pins_of.items():
     for net, x, *_ in pins:
         nets.setdefault(net, {}).setdefault(channel, []).append(x)
+for channel in range(len(ROWS) + 1):
+    nets["vss"].setdefault(channel, [])
 
 # Mirror partners of the nets, from the terminals of the mirrored devices;
 # a net that two pairs would map differently has none
@@ -510,10 +529,14 @@ def mirrored(net):
 trunks = {}         # net -> (x, first channel, last channel)
 
 
-def free_column(x, first, last):
+def free_column(x, first, last, net):
     if any(abs(x - other) < 0.7 for row in range(first, last) for other in blocked_rows.get(row, [])):
         return False
-    return not any(abs(x - other) < TRACK - 0.01 and not (last < a or b < first) for other, a, b in trunks.values())
+    for name, (other, a, b) in trunks.items():
+        apart = TRUNK_APART if clash(net, name) else TRACK
+        if abs(x - other) < apart - 0.01 and not (last < a or b < first):
+            return False
+    return True
 
 
 for net in sorted(nets, key=lambda n: (-(max(nets[n]) - min(nets[n])), n)):
@@ -528,7 +551,7 @@ for net in sorted(nets, key=lambda n: (-(max(nets[n]) - min(nets[n])), n)):
         x = round(start + TRACK * ((step + 1) // 2) * (1 if step % 2 else -1), 3)
         if other and abs(x) < TRACK / 2:
             continue
-        if free_column(x, first, last) and (not other or free_column(-x, first, last)):
+        if free_column(x, first, last, net) and (not other or free_column(-x, first, last, other)):
             trunks[net] = (x, first, last)
             if other:
                 trunks[other] = (-x, first, last)
@@ -586,7 +609,37 @@ def assign_tracks(channel):
                     placed_at[net] = track
                     used.append(spans[net])
         track += 1
-    return placed_at, spans, track
+    return add_shields(channel, placed_at, spans, track)
+
+
+def add_shields(channel, placed_at, spans, count):
+    """A vss track between every two tracks of nets kept apart that would
+    face each other within three pitches. Each shield runs out to the vss
+    trunk, where it is tied."""
+    needed = {}
+    for one, low_index in placed_at.items():
+        for other, high_index in placed_at.items():
+            if not (low_index < high_index <= low_index + 3 and clash(one, other)):
+                continue
+            low, high = max(spans[one][0], spans[other][0]), min(spans[one][1], spans[other][1])
+            if high <= low:
+                continue
+            exposed = [(low, high)]
+            for net, index in placed_at.items():
+                if low_index < index < high_index:
+                    a, b = spans[net]
+                    exposed = [part for s0, s1 in exposed for part in ((s0, min(s1, a)), (max(s0, b), s1)) if part[1] > part[0] + 0.01]
+            for s0, s1 in exposed:
+                a, b = needed.get(low_index, (s0, s1))
+                needed[low_index] = (min(a, s0), max(b, s1))
+    tie = trunks["vss"][0]
+    gaps = sorted(needed)
+    moved = {net: index + sum(1 for gap in gaps if gap < index) for net, index in placed_at.items()}
+    shields = []
+    for k, gap in enumerate(gaps):
+        low, high = needed[gap]
+        shields.append((gap + 1 + k, min(low, tie - 0.3), max(high, tie + 0.3)))
+    return moved, spans, count + len(gaps), shields
 
 
 tracks = {channel: assign_tracks(channel) for channel in range(len(ROWS) + 1)}
@@ -603,6 +656,10 @@ for index in range(len(ROWS) + 1):
     if index < len(ROWS):
         row_y[index] = y
         y += row_entries[index][1]
+
+
+def shield_y(channel, index):
+    return channel_y[channel] + index * TRACK
 
 
 def track_y(channel, net):
@@ -632,15 +689,20 @@ for channel, pins in pins_of.items():
         via_stack(top, x, end, 2, 3)
 
 # tracks, as wide as a via pad so that pads leave no notch
-for channel, (assigned, spans, count) in tracks.items():
+for channel, (assigned, spans, count, shields) in tracks.items():
     for net, index in assigned.items():
         low, high = spans[net]
         y = track_y(channel, net)
+        box(top, METAL3, low, y - PAD / 2, high, y + PAD / 2)
+    for index, low, high in shields:
+        y = shield_y(channel, index)
         box(top, METAL3, low, y - PAD / 2, high, y + PAD / 2)
 
 # trunks
 for net, (x, first, last) in trunks.items():
     ys = [track_y(channel, net) for channel in range(first, last + 1) if net in tracks[channel][0]]
+    if net == "vss":
+        ys += [shield_y(channel, index) for channel in range(first, last + 1) for index, *_ in tracks[channel][3]]
     box(top, METAL4, x - WIRE / 2, min(ys) - PAD / 2, x + WIRE / 2, max(ys) + PAD / 2)
     for y in ys:
         via_stack(top, x, y, 3, 4)
@@ -691,7 +753,7 @@ for index, (entries, height) in enumerate(row_entries):
 
 # port labels on their tracks
 for net in PORTS:
-    found = [(channel, spans[net]) for channel, (assigned, spans, count) in tracks.items() if net in assigned]
+    found = [(channel, spans[net]) for channel, (assigned, spans, count, shields) in tracks.items() if net in assigned]
     if not found:
         raise RuntimeError(f"the port {net} has no wire")
     channel, (low, high) = found[0]
@@ -704,7 +766,7 @@ for index, (entries, height) in enumerate(row_entries):
     print(f"row {index}: {extent.width():.1f} um x {height:.1f} um")
 
 for net in globals().get("show", "").split():
-    for channel, (assigned, spans, count) in tracks.items():
+    for channel, (assigned, spans, count, shields) in tracks.items():
         if net in assigned:
             print(f"{net}: channel {channel} track {assigned[net]} of {count}, x {spans[net][0]:.1f} to {spans[net][1]:.1f}")
     if net in trunks:
