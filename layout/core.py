@@ -38,6 +38,7 @@ GAP = 1.0             # between the extents of two devices of a row
 UNIT_GAP = 3.0        # between capacitor units, to keep their Metal5 plates apart
 WELL_GAP = 2.5        # between a device in NWell and one outside it
 TRUNK_APART = 1.8     # between the trunks of two nets that are kept apart
+PLATE_CLEARANCE = 0.8 # from a trunk to the edge of a plate that its net is kept apart from
 TAP_REACH = 18.0      # under LU.b's 20 um from N+ active to a substrate tie
 
 # ============================================================================
@@ -486,9 +487,13 @@ def place_row(row):
 row_entries = [place_row(row) for row in ROWS]
 pins_of = {}        # channel -> [(net, x, row, y in row, facing up)]
 blocked_rows = {}   # row -> [x] of Metal4 under capacitor pins
+plates_of = {}      # row -> [(left, right, bottom plate, top plate)] of capacitor units
 for index, (entries, height) in enumerate(row_entries):
     for name, trans in entries:
         cell, pins, blocked = draw(name)
+        if name in UNITS:
+            extent = cell.dbbox().transformed(trans)
+            plates_of.setdefault(index, []).append((extent.left, extent.right, DEVICES[name]["bottom"], DEVICES[name]["top"]))
         for net, x, y, direction in pins:
             point = trans * pya.DPoint(x, y)
             facing = 1 if (trans * pya.DVector(0, direction)).y > 0 else -1
@@ -532,6 +537,12 @@ trunks = {}         # net -> (x, first channel, last channel)
 def free_column(x, first, last, net):
     if any(abs(x - other) < 0.7 for row in range(first, last) for other in blocked_rows.get(row, [])):
         return False
+    # a trunk passes a unit of a capacitor that its net is kept apart from
+    # only in the gap beside it, clear of the plate's edge
+    for row in range(first, last):
+        for left, right, *plates in plates_of.get(row, []):
+            if left - PLATE_CLEARANCE < x < right + PLATE_CLEARANCE and any(clash(net, plate) for plate in plates):
+                return False
     for name, (other, a, b) in trunks.items():
         apart = TRUNK_APART if clash(net, name) else TRACK
         if abs(x - other) < apart - 0.01 and not (last < a or b < first):
@@ -603,7 +614,9 @@ def assign_tracks(channel):
         if not ready and track > len(spans) + 1:
             raise RuntimeError(f"channel {channel}: cyclic column constraints among {[n for n in spans if n not in placed_at]}")
         used = []
-        for group in sorted(ready, key=lambda g: min(spans[n][0] for n in g)):
+        # output lines and plates first, so that the stubs of a switch's two
+        # sides run side by side over the shortest length
+        for group in sorted(ready, key=lambda g: (not any(n in OUTPUT_LINES or n in PLATE_GROUPS for n in g), min(spans[n][0] for n in g))):
             if all(spans[n][1] + TRACK < low or high + TRACK < spans[n][0] for n in group for low, high in used):
                 for net in group:
                     placed_at[net] = track
