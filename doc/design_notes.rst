@@ -2173,6 +2173,9 @@ the other way. Every pin runs on Metal2 into the channel above or below
 its row, where its net has a Metal3 track, and a net that reaches several
 channels has a Metal4 trunk. A net and its mirror partner share a track
 and take mirrored trunk columns, so both sides are wired alike.
+Transistors and taps whose drain and source face up stand at the top of
+their row, and vss tracks shield the output lines and the capacitor plates
+from each other (8.9).
 
 The summing nodes meet the capacitor units at their top plates, in the
 channels on both sides of the summing switch row. That row holds the X,
@@ -2370,4 +2373,130 @@ charge that C1, C2 and CD carry from one step to the next is no longer the
 charge of one capacitor, and the ratio independence is lost. The fix is in
 the drawing: output lines kept off the capacitor array or shielded by a
 grounded or vcm track, and the plates of different capacitors kept apart.
-It has not been drawn yet.
+The drawings that followed are given in 8.9.
+
+8.9 Shielded tracks and raised switches
+---------------------------------------
+
+Three drawings were tried on the couplings of 8.8. Each was judged by the
+settle bench on its extracted core, from the scratch configuration of 8.8
+(`signoff sim signoff/core.toml settle --corner C` in a clone of the
+commit, never committed), and the couplings come from the netlist of that
+run. The plate and summing nets are x, in and the two plates of C1, C2 and
+CD on each side. A coupling counts between plates when its two nets belong
+to different capacitors or summing nets, and between an output and a plate
+when one net is oap, oan, onp, onn, yp or yn.
+
+In the drawing of 8.8 the largest couplings were not beside the capacitor
+array. A copy of the script that wrote out its tracks, trunks and pins,
+with KLayout's net extraction and Magic's sidewall and overlap
+coefficients, split each coupling by layer. Of yp to C1's left plate
+(18.0 fF in the extracted netlist), 10.3 fF came from the Metal2 stubs of
+switch B, whose drain and source stubs run side by side at 0.31 um from the
+top of the 12 um device to the channel, about 17 um above it in the
+28.8 um row of the reference switches. The Metal3 tracks of the channel
+gave 3.7 fF and the device's own Metal1 strips 2.9 fF. The stubs of the X switches and of
+switch U in the crossbar's row were likewise the largest part of x to C1's
+right plate and of yp to x. C2's bottom plate to CD's top plate (17.0 fF)
+came from two pairs of neighbouring tracks, in the channels below and
+above the capacitor units.
+
+The drawings change layout/core.py as follows.
+
+- Commit eb9730c: every transistor and tap whose drain and source face up
+  stands at the top of its row, so that its stubs are as short as the
+  channel allows, and the capacitor units stand 3 um apart (1 um before).
+- Commit 75b5810: as eb9730c, and a vss track is drawn between any two
+  tracks within three pitches whose nets are kept apart. Each such shield
+  runs out to the vss trunk, which now reaches every channel, and is tied
+  there. Trunks of nets kept apart stand at least 1.8 um apart.
+- Commit 3e83803: as 75b5810, and a trunk passes a capacitor unit whose
+  plates its net is kept apart from only in the gap beside it, at least
+  0.8 um from the plate's edge. Output lines and plates take the lowest
+  tracks of each channel, which shortens the stubs of the switches between
+  them.
+
+The extracted figures are given in the following table, for the p side
+where a coupling is named (the n side is equal within 0.1 fF). Every
+settle run is listed, and "fail" is the bench's 10,000 ns failure value.
+
+=============================================  ===============  ===============  ===============  ===============
+Figure                                         commit 6003a14   commit eb9730c   commit 75b5810   commit 3e83803
+=============================================  ===============  ===============  ===============  ===============
+size (um)                                      209.42 x 240.71  209.42 x 240.71  209.42 x 246.71  209.42 x 249.11
+area (um2)                                     50,409           50,409           51,666           52,169
+outputs to plates, both sides (fF)             157.0            75.2             57.4             45.7
+plates among themselves, both sides (fF)       250.2            167.9            86.9             80.9
+references, inputs and vcm to plates (fF)      171.8            113.1            112.8            96.9
+yp to C1's left plate (fF)                     18.03            5.51             7.18             5.03
+yp to CD's top plate (fF)                      17.68            8.31             7.09             5.46
+yp to C2's bottom plate (fF)                   15.27            6.38             4.63             4.51
+yp to xp (fF)                                  9.40             4.47             4.51             4.46
+C2's bottom plate to CD's top plate (fF)       17.00            8.81             3.21             1.62
+xp to C1's right plate (fF)                    17.10            12.02            4.70             4.68
+tt miss_mv, D = +1 and D = -1                  2.23, -0.25      -1.11, 2.82      3.67, -3.33      3.34, -2.97
+tt y_start (mV, x = +20 and -20)               12.7, -11.6      16.2, -15.2      17.5, -17.6      17.8, -17.6
+tt t_settle_ns                                 fail             fail             fail             fail
+ss_cold miss_mv, y_start (mV)                  not run          not run          not run          2.78, -2.66; 17.9, -17.8
+ff_hot miss_mv, y_start (mV)                   not run          not run          not run          4.17, -3.50; 17.7, -17.3
+hold_phase_margin at tt, ss_cold (deg)         70.35, 73.00     70.58, 73.40     70.46, 73.06     70.44, 73.03
+hold_phase_margin at ff_hot (deg)              not run          not run          not run          79.71
+drc and lvs                                    clean, match     clean, match     clean, match     clean, match
+layout fault layout_c1c2                       caught           caught           caught           caught
+settle CPU at tt (s)                           92.1             98.8             89.7             98.7
+hold_loop CPU at tt, ss_cold (s)               41.2, 43.4       42.9, 48.8       42.3, 43.1       42.1, 45.4
+=============================================  ===============  ===============  ===============  ===============
+
+The hold margins come from `signoff sim signoff/core.toml hold_loop
+--corner C` on the project's configuration of each commit, and DRC, LVS
+and the fault from `signoff run signoff/core.toml --only drc,lvs` and
+`--only faults` there. The drawing of commit 6003a14 is that of section 8,
+and the settle figures of its column come from this series. CPU seconds
+are user and system time from /usr/bin/time on this machine (AMD EPYC,
+shared with other runs). The settle runs of commit 3e83803 at ss_cold and
+ff_hot took 95.0 and 103.2 s.
+
+No drawing meets the bench. The shields took the outputs' couplings to
+the plates from 157.0 to 45.7 fF and the couplings among plates from 250.2
+to 80.9 fF, and the restore step now ends at 0.89 x instead of 0.6 x, but
+the miss grew, because the two errors of 8.8 had partly cancelled each
+other in the D = -1 cycle. The miss of commit 3e83803 has the sign of
+D in both cycles, so it acts as a gain error on D Vref.
+
+What is left is mostly the switches' own terminals. yp to C1's left plate
+now holds 2.9 fF of switch B's Metal1 strips and 1.8 fF of its stubs, and
+each switch between an output and a plate, or between two plates, holds
+about 3 fF of Metal1 between its drain and source strips, which the kit's
+PCell draws and no shield can reach. The tt run of commit 75b5810 was
+repeated with groups of the extracted couplings removed or added (ngspice
+on copies of the run folder, same deck), with the results below.
+
+=================================================================  ========  ==============  ==============  ============
+Change to the extracted netlist of commit 75b5810 at tt            fF        miss (mV)       y_start (mV)    t (ns)
+=================================================================  ========  ==============  ==============  ============
+none                                                               0         3.67, -3.33     17.5, -17.6     fail, fail
+couplings between nets kept apart removed                          144.3     -0.02, 0.00     19.8, -20.1     261.2, 239.2
+outputs to plates removed                                          57.4      0.47, -0.03     20.2, -20.2     262.9, 241.2
+plates among themselves removed                                    86.9      2.96, -2.97     17.4, -17.6     fail, fail
+y to x removed (across switch U)                                   9.0       1.77, -1.43     19.8, -19.9     fail, fail
+y to C2's bottom plate removed (across switch C2Y)                 9.3       3.67, -3.32     17.6, -17.7     fail, fail
+y to C1's left plate and CD's top plate removed                    28.5      3.51, -3.10     17.6, -17.7     fail, fail
+plates and outputs to vss removed                                  539.9     3.97, -3.49     17.6, -17.3     fail, fail
+outputs to plates matched by the other output to the same plate    57.4      0.34, -0.04     20.1, -20.2     273.9, 260.8
+=================================================================  ========  ==============  ==============  ============
+
+The same matching on the tt run of commit 3e83803 (45.7 fF added) gave
+0.45 and -0.11 mV and y_start 20.4 and -20.2 mV, settling in 263.1 and
+263.6 ns. The output lines' couplings to the plates set the error, and y to x across switch U
+alone, 4.5 fF a side, moves it by 1.9 mV. A coupling from yp to a plate of
+the p side, matched by an equal one from yn to the same plate, carries only
+the output's common mode, so the differential error cancels. Such
+neutralizing couplings (about 19 fF a side, one for each of switches U,
+B, C2Y and CDY) are the remaining fix in the drawing. They have not been
+drawn, and they must track the Metal1 strips of the switches across the
+corners.
+
+Commit 3e83803 is the best drawing. It has the smallest couplings, its
+restore step ends closest to x, its miss has one cause, and with the
+matching above it settles at tt within the bench. It keeps the hold
+margins and is 3.5% taller than the drawing of section 8.
