@@ -2496,6 +2496,13 @@ B, C2Y and CDY) are the remaining fix in the drawing. They have not been
 drawn, and they must track the Metal1 strips of the switches across the
 corners.
 
+The references are not mirror partners, because each side's RP and RN
+switches take them in the opposite order, so their tracks differ between
+the sides. In commit 3e83803 C1's left plate couples to vrefn by 7.40 fF on
+the p side and 14.88 fF on the n side (14.91 and 22.09 fF before). The
+runs of 8.8 found the references' couplings to the plates harmless at tt.
+tools/summing_caps.py now also prints the bottom plates of C1, C2 and CD.
+
 Commit 3e83803 is the best drawing. It has the smallest couplings, its
 restore step ends closest to x, its miss has one cause, and with the
 matching above it settles at tt within the bench. It keeps the hold

@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # summing_caps.py    wiring capacitance of the core's summing nodes
 # ----------------------------------------------------------------------------
-"""Print the extracted wiring capacitance of the summing nodes and the
-output lines of the drawn core, from the netlist that signoff extracts
+"""Print the extracted wiring capacitance of the summing nodes, the bottom
+plates and the output lines of the drawn core, from the netlist that signoff extracts
 (signoff extract signoff/core.toml core).
 
 Each figure is the sum of the wiring capacitors on the net (Magic's C
@@ -18,6 +18,7 @@ import sys
 # Summing side of the network (crossbar, X switches and top plates), then the output lines
 SUMMING = ["xnet_xp", "xnet_xn", "inp", "inn", "xnet_c1rp", "xnet_c1rn",
            "xnet_c2ap", "xnet_c2an", "xnet_cdbp", "xnet_cdbn"]
+BOTTOMS = ["xnet_c1lp", "xnet_c1ln", "xnet_c2bp", "xnet_c2bn", "xnet_cdtp", "xnet_cdtn"]
 OUTPUTS = ["oap", "oan", "onp", "onn", "yp", "yn"]
 
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)f?$", re.I)
@@ -71,7 +72,7 @@ def main(argv=None):
         caps = read(handle.read())
 
     print(f"{'net':<12}{'total fF':>10}{'to vss fF':>11}  largest coupling")
-    for group, names in (("summing nodes", SUMMING), ("output lines", OUTPUTS)):
+    for group, names in (("summing nodes", SUMMING), ("bottom plates", BOTTOMS), ("output lines", OUTPUTS)):
         print(f"# {group}")
         for net in names:
             total, ground, largest, share = summary(caps, net)
