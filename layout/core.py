@@ -35,10 +35,7 @@ WIRE = 0.2            # Metal2 stubs, Metal3 tracks and Metal4 trunks
 TRACK = 0.6           # track and trunk pitch
 CHANNEL_MARGIN = 0.8  # from a row's extent to its first track
 GAP = 1.0             # between the extents of two devices of a row
-UNIT_GAP = 3.0        # between capacitor units, to keep their Metal5 plates apart
 WELL_GAP = 2.5        # between a device in NWell and one outside it
-TRUNK_APART = 1.8     # between the trunks of two nets that are kept apart
-PLATE_CLEARANCE = 0.8 # from a trunk to the edge of a plate that its net is kept apart from
 TAP_REACH = 18.0      # under LU.b's 20 um from N+ active to a substrate tie
 
 # ============================================================================
@@ -415,6 +412,9 @@ def draw(name):
 # ============================================================================
 
 
+UNIT_GAP = 3.0         # between capacitor units, to keep their Metal5 plates apart
+
+
 def is_well(name):
     return DEVICES[name]["kind"] in ("pmos", "ntap")
 
@@ -531,7 +531,9 @@ def mirrored(net):
     return other if other not in (None, net) and partner.get(other) == net else None
 
 
-trunks = {}         # net -> (x, first channel, last channel)
+TRUNK_APART = 1.8      # between the trunks of two nets that are kept apart
+PLATE_CLEARANCE = 0.8  # from a trunk to the edge of a plate that its net is kept apart from
+trunks = {}            # net -> (x, first channel, last channel)
 
 
 def free_column(x, first, last, net):
