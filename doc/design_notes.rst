@@ -2506,4 +2506,6 @@ tools/summing_caps.py now also prints the bottom plates of C1, C2 and CD.
 Commit 3e83803 is the best drawing. It has the smallest couplings, its
 restore step ends closest to x, its miss has one cause, and with the
 matching above it settles at tt within the bench. It keeps the hold
-margins and is 3.5% taller than the drawing of section 8.
+margins and is 3.5% taller than the drawing of section 8. Commit f5996e3
+moves three of its constants in the script, and its GDS differs from that
+of commit 3e83803 on no layer (KLayout XOR).
