@@ -2485,16 +2485,27 @@ plates and outputs to vss removed                                  539.9     3.9
 outputs to plates matched by the other output to the same plate    57.4      0.34, -0.04     20.1, -20.2     273.9, 260.8
 =================================================================  ========  ==============  ==============  ============
 
-The same matching on the tt run of commit 3e83803 (45.7 fF added) gave
-0.45 and -0.11 mV and y_start 20.4 and -20.2 mV, settling in 263.1 and
-263.6 ns. The output lines' couplings to the plates set the error, and y to x across switch U
-alone, 4.5 fF a side, moves it by 1.9 mV. A coupling from yp to a plate of
+The same matching on the runs of commit 3e83803 (45.7 fF added) gave the
+figures below.
+
+=========  ==============  ==============  ============
+Corner     miss (mV)       y_start (mV)    t (ns)
+=========  ==============  ==============  ============
+tt         0.45, -0.11     20.4, -20.2     263.1, 263.6
+ss_cold    0.20, -0.04     20.2, -20.2     265.1, 265.1
+ff_hot     1.06, -0.34     20.6, -20.2     fail, 214.9
+=========  ==============  ==============  ============
+
+The output lines' couplings to the plates set the error, and y to x
+across switch U alone, 4.5 fF a side, moves it by 1.9 mV. A coupling from yp to a plate of
 the p side, matched by an equal one from yn to the same plate, carries only
 the output's common mode, so the differential error cancels. Such
 neutralizing couplings (about 19 fF a side, one for each of switches U,
 B, C2Y and CDY) are the remaining fix in the drawing. They have not been
 drawn, and they must track the Metal1 strips of the switches across the
-corners.
+corners. At ff_hot the matched netlist still misses by 1.06 mV, so the
+matching alone is not enough there, and the couplings among the plates
+(80.9 fF) are the next to reduce.
 
 The references are not mirror partners, because each side's RP and RN
 switches take them in the opposite order, so their tracks differ between
@@ -2505,7 +2516,7 @@ tools/summing_caps.py now also prints the bottom plates of C1, C2 and CD.
 
 Commit 3e83803 is the best drawing. It has the smallest couplings, its
 restore step ends closest to x, its miss has one cause, and with the
-matching above it settles at tt within the bench. It keeps the hold
+matching above it settles within the bench at tt and ss_cold. It keeps the hold
 margins and is 3.5% taller than the drawing of section 8. Commit f5996e3
 moves three of its constants in the script, and its GDS differs from that
 of commit 3e83803 on no layer (KLayout XOR).
