@@ -2413,8 +2413,8 @@ The drawings change layout/core.py as follows.
 - Commit 3e83803: as 75b5810, and a trunk passes a capacitor unit whose
   plates its net is kept apart from only in the gap beside it, at least
   0.8 um from the plate's edge. Output lines and plates take the lowest
-  tracks of each channel, which shortens the stubs of the switches between
-  them.
+  tracks that the column order of each channel allows, which shortens the
+  stubs of the switches between them.
 
 The extracted figures are given in the following table, for the p side
 where a coupling is named (the n side is equal within 0.1 fF). Every
@@ -2496,14 +2496,14 @@ ss_cold    0.20, -0.04     20.2, -20.2     265.1, 265.1
 ff_hot     1.06, -0.34     20.6, -20.2     fail, 214.9
 =========  ==============  ==============  ============
 
-The output lines' couplings to the plates set the error, and y to x
-across switch U alone, 4.5 fF a side, moves it by 1.9 mV. A coupling from yp to a plate of
-the p side, matched by an equal one from yn to the same plate, carries only
-the output's common mode, so the differential error cancels. Such
-neutralizing couplings (about 19 fF a side, one for each of switches U,
-B, C2Y and CDY) are the remaining fix in the drawing. They have not been
-drawn, and they must track the Metal1 strips of the switches across the
-corners. At ff_hot the matched netlist still misses by 1.06 mV, so the
+The output lines' couplings to the plates set the error, and y to x across
+switch U alone, 4.5 fF a side, moves it by 1.9 mV. A coupling from yp to a
+plate of the p side, matched by an equal one from yn to the same plate,
+carries only the output's common mode, so the differential error cancels.
+Such neutralizing couplings (about 19 fF a side, one for each of switches
+U, B, C2Y and CDY) are the remaining fix in the drawing. They have not
+been drawn, and they must track the Metal1 strips of the switches across
+the corners. At ff_hot the matched netlist still misses by 1.06 mV, so the
 matching alone is not enough there, and the couplings among the plates
 (80.9 fF) are the next to reduce.
 
@@ -2516,7 +2516,7 @@ tools/summing_caps.py now also prints the bottom plates of C1, C2 and CD.
 
 Commit 3e83803 is the best drawing. It has the smallest couplings, its
 restore step ends closest to x, its miss has one cause, and with the
-matching above it settles within the bench at tt and ss_cold. It keeps the hold
-margins and is 3.5% taller than the drawing of section 8. Commit f5996e3
-moves three of its constants in the script, and its GDS differs from that
-of commit 3e83803 on no layer (KLayout XOR).
+matching above it settles within the bench at tt and ss_cold. It keeps the
+hold margins and is 3.5% taller than the drawing of section 8. Commit
+f5996e3 moves three of its constants in the script, and its GDS differs
+from that of commit 3e83803 on no layer (KLayout XOR).
