@@ -26,7 +26,7 @@ The features of the macro are these:
 * one supply of 1.14 to 1.32 V, -20 to 85 C
 * 27.7 uW at 1.20 V and 27 C, analog and logic together
 * parallel 10-bit code with a done flag
-* drawn core of 209.42 um x 240.71 um with common-centroid capacitors
+* drawn core of 209.42 um x 249.11 um with common-centroid capacitors
 
 2 Block diagram
 ===============
@@ -251,7 +251,7 @@ OTA DC gain                              87.66 (ff_hot)   94.67   97.32 (ss_cold
 Hold phase margin, step 8                73.33 (tt)       73.33   82.42 (ff_hot)     deg   60 min    R1
 Hold phase margin, step 7                85.08 (tt)       85.08   91.51 (ff_hot)     deg             R1
 Hold crossover, step 8                   4.70 (ss_cold)   4.82    5.59 (ff_hot)      MHz             R1
-Hold phase margin, step 8, extracted     70.35 (tt)       70.35   79.62 (ff_hot)     deg   60 min    R8
+Hold phase margin, step 8, extracted     70.44 (tt)       70.44   79.71 (ff_hot)     deg   60 min    R8
 Unity phase margin, step 1               94.27 (tt)       94.27   105.79 (ff_hot)    deg   45 min    R1
 Unity phase margin, step 6               103.15 (tt)      103.15  110.90 (ss_cold)   deg             R1
 Unity crossover, step 1                  4.54 (tt)        4.54    5.75 (ff_hot)      MHz             R1
@@ -380,20 +380,19 @@ R6   conv4, startup                     c4dc860             tt, schematic
 R7   conv2, model agreement,            5c12e39, and        conv2 and the agreement at tt and ss_cold,
      cmp_threshold, startup             46608dc for conv2   startup at ss_cold and ff_hot, cmp_threshold at
                                         at ff_hot           tt, schematic
-R8   hold_loop of signoff/core.toml     73449fb             tt, ss_cold, ff_hot, extracted (Magic,
-                                                            capacitance only), drawing of commit bc94451
+R8   hold_loop of signoff/core.toml     3e83803             tt, ss_cold, ff_hot, extracted (Magic,
+                                                            capacitance only), shielded drawing
 R9   model, make linearity              3be1c2f             tt, ss_cold, ff_hot, block runs on the schematic,
                                                             ramp of 1,100,000 samples
-R10  settle on the extracted core       579df52             tt, ss_cold, ff_hot, extracted, from a scratch
+R10  settle on the extracted core       3e83803             tt, ss_cold, ff_hot, extracted, from a scratch
                                                             copy of signoff/core.toml with the settle bench
 ===  =================================  ==================  ==================================================
 
 Except for R8 and R10, every transistor figure is taken on the schematic
-core. On the extracted core (R10) the D = -1 cycle of the settle bench
-settled to 0.25 mV in 283.2, 294.1 and 209.6 ns at tt, ss_cold and ff_hot,
-but the D = +1 cycle ended 2.23 to 2.55 mV from 2x - D Vref, beyond the
-bench's 1 mV, because of the wiring couplings between the output lines and
-the capacitor plates (doc/design_notes.rst 8.8). Residue and start-up have
+core. On the extracted core (R10) both cycles of the settle bench ended
+their residue step 2.66 to 4.17 mV from 2x - D Vref, beyond the bench's
+1 mV, because of couplings between the output lines and the capacitor
+plates, now mostly inside the switches (doc/design_notes.rst 8.8 and 8.9). Residue and start-up have
 not been run on the extracted netlist (signoff/pending, core_layout).
 
 7 Noise
@@ -457,19 +456,26 @@ on in the hold, compare, restore and residue steps only. The budget was
 
 The core (ota, cmfb and scnet) is drawn by layout/core.py from the kit's
 PCells, with C1, C2 and CD of each side as common-centroid arrays of four
-units. The drawing of commit bc94451 is given in the following table.
+units. The drawing of commit 3e83803, with vss shields between the tracks
+of the output lines and the capacitor plates (doc/design_notes.rst 8.9), is
+given in the following table.
 
-====================================  ===========================================
-Figure                                Value
-====================================  ===========================================
-Size                                  209.42 um x 240.71 um (50,409 um2)
-DRC (kit's KLayout deck)              no violation
-LVS                                   174 devices and 52 ports match
-Hold phase margin, extracted          70.35, 73.00, 79.62 deg at tt, ss_cold,
-                                      ff_hot (run R8)
-Summing-node wiring, extracted        149.0 fF (p side), 143.0 fF (n side)
-====================================  ===========================================
+=======================================  ===========================================
+Figure                                   Value
+=======================================  ===========================================
+Size                                     209.42 um x 249.11 um (52,169 um2)
+DRC (kit's KLayout deck)                 no violation
+LVS                                      174 devices and 52 ports match
+Hold phase margin, extracted             70.44, 73.03, 79.71 deg at tt, ss_cold,
+                                         ff_hot (`signoff sim signoff/core.toml
+                                         hold_loop`, commit 3e83803)
+Couplings of the outputs to the plates   45.7 fF, both sides
+Couplings among the plates               80.9 fF, both sides
+=======================================  ===========================================
 
+The residue step of the extracted core still ends 2.7 to 4.2 mV from
+2x - D Vref (signoff/pending, core_layout), so the macro's figures in this
+datasheet are those of the schematic core.
 The comparators, the phase driver and the FSM are not drawn. The drawing
 is shown below (doc/layout_core.png).
 
