@@ -352,10 +352,19 @@ on the schematic.
        windows in one transient. startup ends after D2. KLU in every
        transient deck. Four sampling periods in the offset bench and a
        1 ns comb were tried and rejected (doc/design_notes.rst 5.10 to
-       5.14).
-     - make check took 21,373 CPU s (356 CPU minutes) on 8 cores of one
-       AMD EPYC machine in the .ci/run of commit 5c12e39, against 180 CPU
-       minutes, so check_cpu stays in signoff/pending. Side by side on
+       5.14). The held-step benches take the phase driver's gate lines
+       as timed sources, checked against the driver by the gate_timing
+       row, with the RZ lines since 5.22; the power decks select Sparse;
+       the model is built with Verilator; the threshold search drops its
+       window trials (5.16, 5.17, 5.20 to 5.22). The residue deck on
+       timed lines was rejected (5.18).
+     - make check took 9,215 CPU s (154 CPU minutes) on 8 cores of one
+       AMD EPYC machine in the .ci/run of commit 8503391, but the same
+       decks took about twice as long on the machine of this kind that
+       made the earlier runs, where a check of commit d5ea935 took
+       15,930 CPU s, so check_cpu stays in signoff/pending. Before that,
+       make check took 21,373 CPU s (356 CPU minutes) on that slower
+       machine in the .ci/run of commit 5c12e39. Side by side on
        that machine: startup 504 to 230 CPU s at tt, the three loop
        benches 3,321 to 2,529 CPU s over the corners, settle 9% less with
        KLU, and conv2's second transistor conversion at each corner gone.

@@ -47,73 +47,69 @@ The files are given in the following table.
 
 ## 2 Results
 
-The figures below come from `.ci/run` on commit 5c12e39 in a clean clone
+The figures below come from `.ci/run` on commit 8503391 in a clean clone
 with an empty HOME (2026-12-22), whose `signoff run signoff/cricyc.toml` is
 the check of CI. They are schematic figures, with estimated wire loads, at
 the corners of the locked table (tt 1.20 V 27 C, ss_cold 1.14 V -20 C,
-ff_hot 1.32 V 85 C). The drawn core has its own configuration,
-signoff/core.toml, which judges its layout (DRC and LVS) and the hold
-margin of its extracted netlist, 70.31, 72.96 and 79.59 degrees at tt,
-ss_cold and ff_hot (`signoff sim signoff/core.toml hold_loop` on commit
-bc94451, doc/design_notes.rst 8). signoff/cricyc.toml still simulates the
-schematic core (signoff/pending, core_layout), so hold_phase_margin and
-hold_settling in the table are schematic figures.
-In that check conv2 stopped at ff_hot with KLU, so its deck now selects
-Sparse. The ff_hot figures of conv2 come from `signoff sim
-signoff/cricyc.toml conv2 --corner ff_hot` on commit 46608dc, which ran the
-same deck as the check of commit b497399 did. The results are given in the
-following table.
+ff_hot 1.32 V 85 C), and model figures where the source says so. The drawn
+core has its own configuration, signoff/core.toml, which judges its layout
+(DRC and LVS), the layout fault and the hold margin of its extracted
+netlist. signoff/cricyc.toml still simulates the schematic core
+(signoff/pending, core_layout), because the extracted core's residue step
+still misses its final value. The results are given in the following
+table, where the extracted column comes from the shielded drawing of
+commit 3e83803 (`signoff sim signoff/core.toml hold_loop`, and the settle
+bench from a scratch copy of signoff/core.toml, doc/design_notes.rst 8.9).
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 | schematic |
-| convert_dc_typical (conv4, four inputs) | 2 LSB | 0 | | | schematic |
-| ota_gain (ota_ac) | 66 dB min | 94.3 | 96.7 | 87.6 | schematic |
-| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.3 | 76.4 | 82.3 | schematic |
-| unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 94.2 | 95.7 | 105.8 | schematic |
-| cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 70.1 | 72.9 | 70.4 | schematic |
-| hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.5 | 231.9 | 221.9 | schematic |
-| transfer_settling (own row, settle on commit a7c28b0, step 5 against a copy held four periods longer) | 0.25 mV | 0.136 | 0.141 | 0.090 | schematic |
-| restore_settling (own row, settle on commit a7c28b0, step 6 likewise) | 0.25 mV | 0.032 | 0.017 | 0.038 | schematic |
-| store_settling (own row, settle on commit a7c28b0, step 8 likewise) | 0.25 mV | 0.192 | 0.188 | 0.138 | schematic |
-| residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.56 | | | schematic |
-| startup (output common mode from 10 us after the ramp to D2) | 20 mV | 4.4 | 10.5 | 3.3 | schematic |
-| power (analog run and logic run) | 60 uW | 27.69 | | | schematic |
-| power_stretch | 35 uW | 27.69 | | | schematic |
-| sndr (model with its .noise estimate, commit d425228) | 56 dB min | 57.1 | 58.2 | 55.5 (missed) | model |
-| dnl (model with its .noise estimate, commit d425228) | 0.5 LSB | 0.30 | 0.26 | 0.33 | model |
-| model_agreement (conv2, its two inputs) | 1 LSB | 0 | 0 | 0 | model and schematic |
-| fsm_self_check (fsm_check, Icarus) | 0 failures | 0 | | | RTL |
-| fsm_reset (fsm_reset, Icarus) | 0 unknown outputs | 0 | | | RTL |
-| flow_route, flow_setup_slack, flow_hold_slack (flow) | 0, 0 ns min, 0 ns min | 0, 1.10 ns, 0.18 ns | | | routed FSM |
-| residue_gain (own row, residue) | 0.1% | -0.080 | -0.047 | -0.118 (missed) | schematic |
-| comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 | | | schematic |
-
-The rows transfer_settling, restore_settling and store_settling come from
-`signoff sim signoff/cricyc.toml settle` at each corner on commit a7c28b0,
-whose deck also gave t_settle_ns = 208.57, 231.75 and 221.86 ns
-(doc/design_notes.rst 5.19).
+| Row | Limit | tt | ss_cold | ff_hot | Source | Extracted (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|---|---|
+| convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 | schematic | not run |
+| convert_dc_typical (conv4, four inputs) | 2 LSB | 0 | | | schematic | not run |
+| ota_gain (ota_ac) | 66 dB min | 94.67 | 97.32 | 87.66 | schematic | not run |
+| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.33 | 76.41 | 82.41 | schematic | 70.44, 73.03, 79.71 |
+| unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 94.28 | 95.65 | 105.79 | schematic | not run |
+| cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 69.82 | 72.90 | 72.43 | schematic | not run |
+| hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.57 | 231.75 | 221.86 | schematic | fails: final value 2.7 to 4.2 mV off |
+| residue_offset (offset, 30 samples at tt) | 2 LSB at 3 sigma | 0.54 | | | schematic | not run |
+| startup (output common mode from 10 us after the ramp to D2) | 20 mV | 4.43 | 10.54 | 3.29 | schematic | not run |
+| power (analog run and logic run) | 60 uW | 27.69 | | | schematic | not run |
+| power_stretch | 35 uW | 27.69 | | | schematic | not run |
+| sndr (model with its .noise estimate) | 56 dB min | 57.07 | 58.17 | 55.42 (missed) | model | |
+| sndr_stretch | 59 dB min | 57.07 (missed) | 58.17 (missed) | 55.42 (missed) | model | |
+| dnl (model, ramp of 72,000 samples) | 0.5 LSB | 0.30 | 0.28 | 0.30 | model | |
+| model_agreement (conv2, its two inputs) | 1 LSB | 0 | 0 | 0 | model and schematic | |
+| fsm_self_check (fsm_check, Icarus) | 0 failures | 0 | | | RTL | |
+| fsm_reset (fsm_reset, Icarus) | 0 unknown outputs | 0 | | | RTL | |
+| flow_route, flow_setup_slack, flow_hold_slack (flow) | 0, 0 ns min, 0 ns min | 0, 1.10 ns, 0.18 ns | | | routed FSM | |
+| residue_gain (own row, model bench's residue deck) | 0.1% | -0.088 | -0.047 | -0.129 (missed) | schematic | not run |
+| residue_fit (own row, level fit's worst residual) | 0.0977 mV | 0.0152 | 0.0067 | 0.0703 | schematic | not run |
+| comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 | | | schematic | |
+| transfer_settling (own row, step 5 against its held copy) | 0.25 mV | 0.136 | 0.141 | 0.090 | schematic | not run |
+| restore_settling (own row, step 6) | 0.25 mV | 0.032 | 0.017 | 0.038 | schematic | not run |
+| store_settling (own row, step 8) | 0.25 mV | 0.192 | 0.188 | 0.138 | schematic | not run |
+| gate_timing (own row, timed gate lines against the phase driver) | 50 ps | 0.5 | 0.5 | 0.5 | schematic | |
 
 conv2 converted +0.1255 and -0.4700 V to 640 and 31 at every corner (ideal
 640 and 30), on transistors and in the model alike, and conv4 converted
--0.4900, +0.1245, +0.1255 and +0.3000 V to 10, 639, 640 and 819, exactly
-the ideal codes. startup took D1 = +1 and D2 = 0 at every corner, as the
-ideal conversion of +0.3 V does. Of the 27.69 uW at tt, the OTA with its
-bias takes 21.52 uW, the comparators 2.07 uW, the FSM 1.94 uW, the CMFB
-with its reference 1.20 uW and the phase driver 0.90 uW, and the logic run
-took the analog run's code, decisions and enables (doc/design_notes.rst
-5.8 and 5.9). The sndr and dnl rows come from `signoff sim
-signoff/cricyc.toml model` at each corner on commit d425228, whose model
-takes kT/C and the sampled OTA noise from the .noise decks of tools/noise.py
-(doc/design_notes.rst 7.8). Without that noise the same bench gave 61.4,
-61.6 and 60.9 dB, and with it sndr misses at ff_hot (signoff/pending). The planted faults were all caught in that check: the CMFB
-sign error drives the common mode 600 mV off and D1 and D2 to 0, which
-fails startup at every corner, the misweighted decision gives 928 failures
-in fsm_check, C1CM and CDX dropped from the restore step give 21,906
-enable failures in fsm_check, and the short second-stage length of the
-OTA moves model.dnl_lsb past its row. The offset bench fails with the CMFB
-sign error as well (doc/design_notes.rst 5.12). Every open row stands in
-signoff/pending with its reason.
+-0.4900, +0.1245, +0.1255 and +0.3000 V to the ideal codes. startup took
+D1 = +1 and D2 = 0 at every corner, as the ideal conversion of +0.3 V does.
+Of the 27.69 uW at tt, the OTA with its bias takes 21.52 uW, the
+comparators 2.07 uW, the FSM 1.94 uW, the CMFB with its reference 1.20 uW
+and the phase driver 0.90 uW (doc/design_notes.rst 5.8 and 5.9). The sndr
+and dnl rows come from the model bench, whose model takes the level fit of
+its nine-cycle residue deck and the kT/C and sampled OTA noise of the
+.noise decks of tools/noise.py (doc/design_notes.rst 7.4 and 7.8). sndr
+misses at ff_hot, where six recorded circuit attempts reached at best
+56.03 dB with costs elsewhere (doc/design_notes.rst 7.9), and residue_gain
+misses at ff_hot (signoff/pending). The long ramp of `make linearity`
+(doc/linearity.rst, commit 3be1c2f, about 1,074 samples a code) gives the
+model's DNL as 0.17, 0.14 and 0.24 LSB without the histogram scatter of
+the check's ramp. The planted faults are all caught: the CMFB sign error
+drives the common mode 600 mV off and D1 and D2 to 0, which fails startup
+at every corner, the misweighted decision and the dropped restore enables
+fail fsm_check, and the short second-stage length of the OTA moves
+model.dnl_lsb past its row (0.566 LSB at ff_hot, doc/design_notes.rst
+7.7). Every open row stands in signoff/pending with its reason.
 
 The same transistor benches at the crossings of the ranges are in
 doc/crossings.rst, and the datasheet is doc/datasheet.rst.
@@ -145,53 +141,54 @@ the FSM build included.
 
 ## 4 Run times
 
-`.ci/run` on commit 5c12e39, in a clean clone with an empty HOME, ended
-SIGNOFF FAIL with "148 passed, 1 failed" in 4,359 s of wall time, because
-conv2 stopped at ff_hot with KLU (section 2). `make check` took 21,373 CPU
-seconds (356 CPU minutes, user and system time from /usr/bin/time) on the
-8 cores of this machine, whose processor /proc/cpuinfo names "AMD EPYC".
-One or two other simulations shared the machine during parts of the run. That is over
-the 180 CPU minutes that `make check` may take (signoff/pending,
-check_cpu). The CPU time of each bench and fault is given in the following
-table. It is summed over the processes of each run folder, as
-tools/cputime.py read them from /proc once a second during that check
-(the counters that /usr/bin/time reads), and `.ci/run` prints the same
-table with each check. The runs add up to 21,144 s, and the rest is the
+`.ci/run` on commit 8503391, in a clean clone with an empty HOME, ended
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/cricyc.toml, with "223 passed, 0 failed", in 2,205 s of wall time.
+`make check` took 9,215 CPU seconds (154 CPU minutes, 9,155 s user and
+60 s system from /usr/bin/time) on the 8 cores of this machine, whose
+processor /proc/cpuinfo names "AMD EPYC". Two simulations of other work
+shared the machine during parts of the run. The CPU time of each bench and
+fault is given in the following table, summed over the processes of each
+run folder as tools/cputime.py read them from /proc once a second during
+that check (the counters that /usr/bin/time reads). `.ci/run` prints the
+same table with each check. The runs add up to 8,944 s, and the rest is the
 build, the unit tests and signoff itself.
 
 | Bench or fault | Runs | CPU time of the runs (s) |
 |---|---|---|
-| offset (30 mismatch samples) | 30 | 4,629 |
-| conv2 (two conversions and the model at each corner) | 3 | 3,254 (ff_hot stopped at 76.4 us after 820 s, and took 1,202 s with Sparse) |
-| power (analog run and logic run) | 1 | 1,818 |
-| conv4 (four conversions) | 1 | 1,798 |
-| cmfb_loop | 3 | 1,495 |
-| model (block runs and model records) | 3 | 1,349 |
-| fault model_dnl (model at each corner) | 3 | 1,014 |
-| cmp_threshold (30 mismatch samples) | 30 | 1,003 |
-| residue | 3 | 927 |
-| hold_loop | 3 | 732 |
-| startup | 3 | 718 |
-| unity_loop | 3 | 698 |
-| settle | 3 | 653 |
-| fault cmfb_sign (startup at each corner) | 3 | 505 |
-| ota_ac | 3 | 358 |
-| flow (OpenROAD, both corners) | 1 | 168 |
-| fsm_check, fsm_reset, faults fsm_weight and fsm_restore (Icarus) | 4 | 25 |
+| conv2 (two conversions, the model's block runs and the model at each corner) | 3 | 2,055 |
+| settle (two cycles and six held copies at each corner) | 3 | 1,329 |
+| fault model_dnl (model at each corner) | 3 | 902 |
+| model (block runs, .noise decks and model records) | 3 | 900 |
+| conv4 (four conversions) | 1 | 841 |
+| power (analog run and logic run) | 1 | 634 |
+| offset (30 mismatch samples) | 30 | 584 |
+| cmp_threshold (30 mismatch samples) | 30 | 368 |
+| startup | 3 | 334 |
+| fault cmfb_sign (startup at each corner) | 3 | 327 |
+| cmfb_loop | 3 | 227 |
+| hold_loop of signoff/core.toml (extracted core) | 3 | 109 |
+| hold_loop | 3 | 102 |
+| unity_loop | 3 | 97 |
+| flow (OpenROAD, both corners) | 1 | 69 |
+| ota_ac | 3 | 44 |
+| drc, lvs and the layout fault of the core | 3 | 13 |
+| fsm_check, fsm_reset, faults fsm_weight and fsm_restore (Icarus) | 4 | 11 |
 
-A conversion costs about 400 to 500 CPU s here, and every clock period of
-a transistor run costs 5 to 9 CPU s of PSP evaluation whatever steers the
-time step. The changes of this landing, each measured side by side with the
-old deck (doc/design_notes.rst 5.10 to 5.15), are these: conv2 converts its
-inputs once and runs the model in the same bench (the agreement bench and
-its second transistor conversion at each corner are gone), the loop benches
-read both probes in one transient (24% less), startup ends after D2 (504 to
-230 CPU s at tt), and KLU selects the linear solver (9% less on settle).
-The offset bench runs four more periods to prove its own state, and two
-levers were rejected: four sampling periods in place of six moved the
-offset, and a 1 ns edge comb stopped 14 of 60 census runs. CPU seconds of
-one run differ by a factor of about 2 between machines of this kind, so
-these figures compare only with runs on the same machine.
+The same decks took about twice as many CPU seconds on the machine of this
+kind that made the earlier runs (conv4 1,611 s in doc/design_notes.rst 5.17
+against 841 s here, the three hold_loop runs 204 s in 5.16 against 102 s),
+and a clean-clone check of commit d5ea935 there took 15,930 CPU s. CPU
+seconds therefore compare only side by side on one machine, and on a slow
+machine of this kind this check would take about 300 CPU minutes
+(signoff/pending, check_cpu). The changes since that check, each measured side by side here, are these: the model is
+built with Verilator (264 against 341 CPU s for the model bench at tt,
+doc/design_notes.rst 5.20), the threshold search drops its two window
+trials (5.21), the settle bench holds copies of steps 5, 6 and 8 for their
+rows (4.2 to 4.4 times its old CPU time, 5.19), and the timing table gained
+the RZ lines (5.22). The model's residue deck on timed gate lines saved 69%
+of its time but moved the residue figures beyond their bounds, so it was
+rejected (5.18).
 
 `make crossings` on commit 493ca52 took 7,416 CPU seconds for its 21 runs.
 
