@@ -152,7 +152,10 @@ fault is given in the following table, summed over the processes of each
 run folder as tools/cputime.py read them from /proc once a second during
 that check (the counters that /usr/bin/time reads). `.ci/run` prints the
 same table with each check. The runs add up to 8,944 s, and the rest is the
-build, the unit tests and signoff itself.
+build, the unit tests and signoff itself. The clean-clone `.ci/run` of
+commit 2261e0d, which adds the shielded drawing of the core and documents,
+gave the same verdicts and figures, with "223 passed, 0 failed", in
+9,376 CPU s (156 CPU minutes) and 2,000 s of wall time on the same machine.
 
 | Bench or fault | Runs | CPU time of the runs (s) |
 |---|---|---|
