@@ -18,9 +18,10 @@ step.
 benches/cmp_threshold.sp searches both comparator thresholds at the
 nominal sample. model/cricyc_model.sv, built with Verilator around
 rtl/cyclic_fsm.sv, then converts a coherent sine and a slow ramp, and
-tools/spectrum.py and tools/linearity.py measure the two records. A sweep is converted once more
-with each threshold moved by the comparator_threshold row's limit in both
-directions, and its codes may move by no more than SHIFT_BOUND.
+tools/spectrum.py and tools/linearity.py measure the two records. A sweep
+is converted once more with each threshold moved by the
+comparator_threshold row's limit in both directions, and its codes may
+move by no more than SHIFT_BOUND.
 
 The noise of the model (kT/C and the sampled OTA noise) comes from the
 .noise decks of tools/noise.py at the same corner, as noise_sample and

@@ -57,16 +57,17 @@ core has its own configuration, signoff/core.toml, which judges its layout
 netlist. signoff/cricyc.toml still simulates the schematic core
 (signoff/pending, core_layout), because the extracted core's residue step
 still misses its final value. The results are given in the following
-table, where the extracted column comes from the shielded drawing of
-commit 3e83803 (`signoff sim signoff/core.toml hold_loop`, and the settle
-bench from a scratch copy of signoff/core.toml, doc/design_notes.rst 8.9).
+table, where the extracted column comes from the shielded drawing: the
+hold margin from `signoff run signoff/core.toml` in the `.ci/run` of commit
+2261e0d, and the settle bench from a scratch copy of signoff/core.toml on
+commit 3e83803 (doc/design_notes.rst 8.9).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|---|
 | convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 | schematic | not run |
 | convert_dc_typical (conv4, four inputs) | 2 LSB | 0 | | | schematic | not run |
 | ota_gain (ota_ac) | 66 dB min | 94.67 | 97.32 | 87.66 | schematic | not run |
-| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.33 | 76.41 | 82.41 | schematic | 70.44, 73.03, 79.71 |
+| hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.33 | 76.41 | 82.41 | schematic | 70.45, 73.02, 79.71 |
 | unity_phase_margin (unity_loop, worse of steps 1 and 6) | 45 deg min | 94.28 | 95.65 | 105.79 | schematic | not run |
 | cmfb_phase_margin (cmfb_loop, worst of steps 1, 6 and 7) | 45 deg min | 69.82 | 72.90 | 72.43 | schematic | not run |
 | hold_settling (settle, step 7, to 0.25 mV) | 350 ns | 208.57 | 231.75 | 221.86 | schematic | fails: final value 2.7 to 4.2 mV off |
