@@ -122,9 +122,9 @@ ff_hot     ff       1.32        85 C         bcs
 The remaining conditions, under which every figure of section 6 was
 measured, are given in the following table.
 
-==========================  =============================================
+==========================  ====================================================
 Condition                   Value
-==========================  =============================================
+==========================  ====================================================
 Clock                       1.25 MHz (800 ns), 1 ns edges through 100 ohm
 Vref (vrefp - vrefn)        0.5 V
 vcm                         0.6 V
@@ -132,7 +132,14 @@ ibias                       1 uA
 Reference source impedance  500 ohm on vrefp, vrefn and vcm
 Input source impedance      1 kohm on vinp and on vinn
 Full scale                  1.0 Vpp differential
-==========================  =============================================
+Simulation                  Whole-macro transient runs carry a breakpoint every
+                            0.5 ns from 1 to 14 ns after each clock edge and a
+                            bound on the time step through the supply ramp (a
+                            breakpoint every 1 ns, or a 100 MHz tone into 1 pF,
+                            tools/combgen.py), and conv2 and the power decks use
+                            Sparse in place of KLU. Without them ngspice often
+                            stops with 'timestep too small'.
+==========================  ====================================================
 
 5 Conversion and timing
 =======================
@@ -236,7 +243,9 @@ Model code against transistor code, conv2      0       0       0       LSB    1 
 conv2 converted +0.1255 V and -0.4700 V to 640 and 31 at every corner
 (ideal 640 and 30), on transistors and in the model alike. conv4 converted
 -0.4900, +0.1245, +0.1255 and +0.3000 V to 10, 639, 640 and 819, which are
-the ideal codes. All are schematic figures.
+the ideal codes. All are schematic figures. With the drawn core, inputs
+near full scale at ff_hot convert with more than 2 LSB of error
+(section 9).
 
 6.2 Amplifier and loops
 -----------------------
@@ -293,17 +302,18 @@ Comparator threshold error, 3 sigma                                   23.5      
 =========================================  ================  =======  ================  ====  ==========  ===
 
 The residue gain error misses its limit of 0.1% at ff_hot with -0.129%,
-so that row is not met (signoff/pending, residue_gain). The error follows
-the charge that the X, CDX and crossbar switches leave on the summing node
-at their openings, and no fix has been shown yet. The residue offset is
-the input-referred offset after polarity reversal over 30 fixed-seed
-mismatch samples at tt (seeds 1 to 30, sigma 0.168 LSB, samples from -0.428
-to +0.232 LSB), with no trim. The nominal threshold is the upper
-comparator's against its ideal of +125 mV, found to 2.2 mV, and the lower
-one lies at the same distance below zero. The threshold error is the worse
-polarity over 30 mismatch samples at tt. All figures of this table are
-schematic figures, and the residue gain error and the nominal threshold come
-from the block runs of the model bench.
+and, with the drawn core, at every corner, so that row is not met
+(signoff/pending, residue_gain). The error follows the charge that the X,
+CDX and crossbar switches leave on the summing node at their openings, and
+no fix has been shown yet. The residue offset is the input-referred offset
+after polarity reversal over 30 fixed-seed mismatch samples at tt (seeds 1
+to 30, sigma 0.168 LSB, samples from -0.428 to +0.232 LSB), with no trim.
+The nominal threshold is the upper comparator's against its ideal of
++125 mV, found to 2.2 mV, and the lower one lies at the same distance below
+zero. The threshold error is the worse polarity over 30 mismatch samples at
+tt. All figures of this table are schematic figures, and the residue gain
+error and the nominal threshold come from the block runs of the model
+bench.
 
 6.4 Linearity and SNDR
 ----------------------
@@ -334,7 +344,8 @@ ramp's transitions. The ramp of the check holds about 69 samples a code,
 so its DNL carries about 0.12 LSB of histogram scatter. The long ramp of
 run R9 holds 1,100,000 samples, about 1,074 a code, with the same
 parameters, and gives the linearity of the model with less scatter
-(doc/linearity.rst).
+(doc/linearity.rst). With the residue of the drawn core, the model's DNL
+misses its 0.5 LSB limit (section 9).
 
 6.5 Start-up and power
 ----------------------
@@ -475,7 +486,9 @@ Couplings among the plates               80.9 fF, both sides
 
 The residue step of the extracted core still ends 2.7 to 4.2 mV from
 2x - D Vref (signoff/pending, core_layout), so the macro's figures in this
-datasheet are those of the schematic core.
+datasheet are those of the schematic core. With the drawn core, the
+residue gain error misses 0.1%, the model's DNL misses 0.5 LSB, and inputs
+near full scale at ff_hot convert with more than 2 LSB of error.
 The comparators, the phase driver and the FSM are not drawn. The drawing
 is shown below (doc/layout_core.png).
 

@@ -372,3 +372,10 @@ on the schematic.
        up to 2.0 degrees in step 1 of unity_loop and 1.1 degrees in step 7
        of cmfb_loop, where the old benches read the loop before it had
        settled from power-up (doc/design_notes.rst 5.15).
+   * - G10
+     - The documents of commit a2c8007 gave the drawn core's residue gain,
+       DNL and near-full-scale conversion as not run, and never named the
+       time-step limiter.
+     - medium
+     - Written as failing, with the limiter in datasheet section 4.
+     - signoff/pending, core_layout.

@@ -59,12 +59,14 @@ netlist. signoff/cricyc.toml still simulates the schematic core
 still misses its final value. The results are given in the following
 table, where the extracted column comes from the shielded drawing: the
 hold margin from `signoff run signoff/core.toml` in the `.ci/run` of commit
-2261e0d, and the settle bench from a scratch copy of signoff/core.toml on
-commit 3e83803 (doc/design_notes.rst 8.9).
+2261e0d, the settle bench from a scratch copy of signoff/core.toml on
+commit 3e83803 (doc/design_notes.rst 8.9), and the convert_dc,
+residue_gain and dnl entries from whole-macro runs with the drawn core,
+which the check does not hold (signoff/pending, core_layout).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Extracted (tt, ss_cold, ff_hot) |
 |---|---|---|---|---|---|---|
-| convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 | schematic | not run |
+| convert_dc (conv2, two inputs) | 2 LSB | 1 | 1 | 1 | schematic | fails at ff_hot near full scale |
 | convert_dc_typical (conv4, four inputs) | 2 LSB | 0 | | | schematic | not run |
 | ota_gain (ota_ac) | 66 dB min | 94.67 | 97.32 | 87.66 | schematic | not run |
 | hold_phase_margin (hold_loop, worse of steps 7 and 8) | 60 deg min | 73.33 | 76.41 | 82.41 | schematic | 70.45, 73.02, 79.71 |
@@ -77,12 +79,12 @@ commit 3e83803 (doc/design_notes.rst 8.9).
 | power_stretch | 35 uW | 27.69 | | | schematic | not run |
 | sndr (model with its .noise estimate) | 56 dB min | 57.07 | 58.17 | 55.42 (missed) | model | |
 | sndr_stretch | 59 dB min | 57.07 (missed) | 58.17 (missed) | 55.42 (missed) | model | |
-| dnl (model, ramp of 72,000 samples) | 0.5 LSB | 0.30 | 0.28 | 0.30 | model | |
+| dnl (model, ramp of 72,000 samples) | 0.5 LSB | 0.30 | 0.28 | 0.30 | model | fails with the drawn core's residue |
 | model_agreement (conv2, its two inputs) | 1 LSB | 0 | 0 | 0 | model and schematic | |
 | fsm_self_check (fsm_check, Icarus) | 0 failures | 0 | | | RTL | |
 | fsm_reset (fsm_reset, Icarus) | 0 unknown outputs | 0 | | | RTL | |
 | flow_route, flow_setup_slack, flow_hold_slack (flow) | 0, 0 ns min, 0 ns min | 0, 1.10 ns, 0.18 ns | | | routed FSM | |
-| residue_gain (own row, model bench's residue deck) | 0.1% | -0.088 | -0.047 | -0.129 (missed) | schematic | not run |
+| residue_gain (own row, model bench's residue deck) | 0.1% | -0.088 | -0.047 | -0.129 (missed) | schematic | fails |
 | residue_fit (own row, level fit's worst residual) | 0.0977 mV | 0.0152 | 0.0067 | 0.0703 | schematic | not run |
 | comparator_threshold (own row, 30 samples at tt) | 60 mV at 3 sigma | 23.5 | | | schematic | |
 | transfer_settling (own row, step 5 against its held copy) | 0.25 mV | 0.136 | 0.141 | 0.090 | schematic | not run |
