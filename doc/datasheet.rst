@@ -303,17 +303,17 @@ Comparator threshold error, 3 sigma                                   23.5      
 
 The residue gain error misses its limit of 0.1% at ff_hot with -0.129%,
 and, with the drawn core, at every corner, so that row is not met
-(signoff/pending, residue_gain). The error follows the charge that the X,
-CDX and crossbar switches leave on the summing node at their openings, and
-no fix has been shown yet. The residue offset is the input-referred offset
-after polarity reversal over 30 fixed-seed mismatch samples at tt (seeds 1
-to 30, sigma 0.168 LSB, samples from -0.428 to +0.232 LSB), with no trim.
-The nominal threshold is the upper comparator's against its ideal of
-+125 mV, found to 2.2 mV, and the lower one lies at the same distance below
-zero. The threshold error is the worse polarity over 30 mismatch samples at
-tt. All figures of this table are schematic figures, and the residue gain
-error and the nominal threshold come from the block runs of the model
-bench.
+(signoff/pending, residue_gain). On the schematic the error follows the
+charge that the X, CDX and crossbar switches leave on the summing node at
+their openings, and no fix has been shown yet. The residue offset is the
+input-referred offset after polarity reversal over 30 fixed-seed mismatch
+samples at tt (seeds 1 to 30, sigma 0.168 LSB, samples from -0.428 to
++0.232 LSB), with no trim. The nominal threshold is the upper comparator's
+against its ideal of +125 mV, found to 2.2 mV, and the lower one lies at
+the same distance below zero. The threshold error is the worse polarity
+over 30 mismatch samples at tt. All figures of this table are schematic
+figures, and the residue gain error and the nominal threshold come from the
+block runs of the model bench.
 
 6.4 Linearity and SNDR
 ----------------------

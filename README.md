@@ -144,57 +144,58 @@ the FSM build included.
 
 ## 4 Run times
 
-`.ci/run` on commit 8503391, in a clean clone with an empty HOME, ended
+`.ci/run` on commit ada8be0, in a clean clone with an empty HOME, ended
 SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/cricyc.toml, with "223 passed, 0 failed", in 2,205 s of wall time.
-`make check` took 9,215 CPU seconds (154 CPU minutes, 9,155 s user and
-60 s system from /usr/bin/time) on the 8 cores of this machine, whose
-processor /proc/cpuinfo names "AMD EPYC". Two simulations of other work
-shared the machine during parts of the run. The CPU time of each bench and
-fault is given in the following table, summed over the processes of each
-run folder as tools/cputime.py read them from /proc once a second during
-that check (the counters that /usr/bin/time reads). `.ci/run` prints the
-same table with each check. The runs add up to 8,944 s, and the rest is the
-build, the unit tests and signoff itself. The clean-clone `.ci/run` of
-commit 2261e0d, which adds the shielded drawing of the core and documents,
-gave the same verdicts and figures, with "223 passed, 0 failed", in
-9,376 CPU s (156 CPU minutes) and 2,000 s of wall time on the same machine.
+signoff/cricyc.toml, with "223 passed, 0 failed", in 3,613 s of wall time.
+`make check` took 18,421 CPU seconds (307 CPU minutes, 18,325 s user and
+96 s system from /usr/bin/time) on the 8 cores of a machine whose
+processor /proc/cpuinfo names "Intel(R) Xeon(R) Processor @ 2.00GHz", with
+no other work running. That is over the 180 CPU minutes of CI
+(signoff/pending, check_cpu). The `.ci/run` of commit 8503391 ran the same
+benches of signoff/cricyc.toml, which have not changed since (the core's
+drawing has, in commit 3e83803), on an 8-core "AMD EPYC" machine in
+9,215 CPU s (154 CPU minutes, 9,155 s user and 60 s system, 2,205 s wall),
+while two simulations of other work shared it during parts of the run; the
+`.ci/run` of commit 2261e0d there took 9,376 CPU s. The CPU time of each
+bench and fault in both checks is given in the following table, summed over
+the processes of each run folder as tools/cputime.py read them from /proc
+once a second (the counters that /usr/bin/time reads). `.ci/run` prints the
+same table with each check. The runs add up to 18,026 s on the Xeon and
+8,944 s on the EPYC, and the rest is the build, the unit tests and signoff
+itself.
 
-| Bench or fault | Runs | CPU time of the runs (s) |
-|---|---|---|
-| conv2 (two conversions, the model's block runs and the model at each corner) | 3 | 2,055 |
-| settle (two cycles and six held copies at each corner) | 3 | 1,329 |
-| fault model_dnl (model at each corner) | 3 | 902 |
-| model (block runs, .noise decks and model records) | 3 | 900 |
-| conv4 (four conversions) | 1 | 841 |
-| power (analog run and logic run) | 1 | 634 |
-| offset (30 mismatch samples) | 30 | 584 |
-| cmp_threshold (30 mismatch samples) | 30 | 368 |
-| startup | 3 | 334 |
-| fault cmfb_sign (startup at each corner) | 3 | 327 |
-| cmfb_loop | 3 | 227 |
-| hold_loop of signoff/core.toml (extracted core) | 3 | 109 |
-| hold_loop | 3 | 102 |
-| unity_loop | 3 | 97 |
-| flow (OpenROAD, both corners) | 1 | 69 |
-| ota_ac | 3 | 44 |
-| drc, lvs and the layout fault of the core | 3 | 13 |
-| fsm_check, fsm_reset, faults fsm_weight and fsm_restore (Icarus) | 4 | 11 |
+| Bench or fault | Runs | CPU s, Xeon, ada8be0 | CPU s, EPYC, 8503391 |
+|---|---|---|---|
+| conv2 (two conversions, the model's block runs and the model at each corner) | 3 | 4,461 | 2,055 |
+| settle (two cycles and six held copies at each corner) | 3 | 3,080 | 1,329 |
+| conv4 (four conversions) | 1 | 1,760 | 841 |
+| model (block runs, .noise decks and model records) | 3 | 1,578 | 900 |
+| fault model_dnl (model at each corner) | 3 | 1,437 | 902 |
+| offset (30 mismatch samples) | 30 | 1,373 | 584 |
+| power (analog run and logic run) | 1 | 965 | 634 |
+| cmp_threshold (30 mismatch samples) | 30 | 689 | 368 |
+| startup | 3 | 641 | 334 |
+| fault cmfb_sign (startup at each corner) | 3 | 529 | 327 |
+| cmfb_loop | 3 | 472 | 227 |
+| hold_loop of signoff/core.toml (extracted core) | 3 | 273 | 109 |
+| hold_loop | 3 | 222 | 102 |
+| unity_loop | 3 | 222 | 97 |
+| flow (OpenROAD, both corners) | 1 | 167 | 69 |
+| ota_ac | 3 | 98 | 44 |
+| drc, lvs and the layout fault of the core | 3 | 35 | 13 |
+| fsm_check, fsm_reset, faults fsm_weight and fsm_restore (Icarus) | 4 | 25 | 11 |
 
-The same decks took about twice as many CPU seconds on the machine of this
-kind that made the earlier runs (conv4 1,611 s in doc/design_notes.rst 5.17
-against 841 s here, the three hold_loop runs 204 s in 5.16 against 102 s),
-and a clean-clone check of commit d5ea935 there took 15,930 CPU s. CPU
-seconds therefore compare only side by side on one machine, and on a slow
-machine of this kind this check would take about 300 CPU minutes
-(signoff/pending, check_cpu). The changes since that check, each measured side by side here, are these: the model is
-built with Verilator (264 against 341 CPU s for the model bench at tt,
-doc/design_notes.rst 5.20), the threshold search drops its two window
-trials (5.21), the settle bench holds copies of steps 5, 6 and 8 for their
-rows (4.2 to 4.4 times its old CPU time, 5.19), and the timing table gained
-the RZ lines (5.22). The model's residue deck on timed gate lines saved 69%
-of its time but moved the residue figures beyond their bounds, so it was
-rejected (5.18).
+The Xeon took 1.5 to 2.7 times the CPU seconds of the EPYC for the same
+decks, so CPU seconds compare only side by side on one machine. On 2 cores
+the Xeon's check would take at least 154 minutes of wall time against
+CI's 120. The changes measured side by side on the EPYC before commit 8503391
+are these: the model is built with Verilator (264 against 341 CPU s for
+the model bench at tt, doc/design_notes.rst 5.20), the threshold search
+drops its two window trials (5.21), the settle bench holds copies of steps
+5, 6 and 8 for their rows (4.2 to 4.4 times its old CPU time, 5.19), and
+the timing table gained the RZ lines (5.22). The model's residue deck on
+timed gate lines saved 69% of its time but moved the residue figures
+beyond their bounds, so it was rejected (5.18).
 
 `make crossings` on commit 493ca52 took 7,416 CPU seconds for its 21 runs.
 
